@@ -1,0 +1,37 @@
+# ---------------------------------------------------------------------------
+# Makefile   builds and checks the anti-alias channel
+# ---------------------------------------------------------------------------
+PYTHON  ?= python3
+CONFIG  := signoff/channel.toml
+CORNER  ?= tt
+
+.PHONY: all netlists channel bench test signoff clean
+
+all: netlists cosim
+
+# ---------------------------------------------------------------------------
+# Generated netlists
+# ---------------------------------------------------------------------------
+netlists:
+	$(PYTHON) scripts/netlists.py --check
+
+include mk/cosim.mk
+
+# ---------------------------------------------------------------------------
+# Main job: the whole channel at one corner
+# ---------------------------------------------------------------------------
+channel: all
+	signoff sim $(CONFIG) channel --corner $(CORNER)
+
+bench: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ---------------------------------------------------------------------------
+# Tests and sign-off
+# ---------------------------------------------------------------------------
+test: all
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,330 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# channel.py   calibration run and held-code measurements
+# ---------------------------------------------------------------------------
+"""Runs the whole channel in ngspice at one corner and prints its figures.
+
+Usage, from the project root:
+    python3 benches/channel.py channel     the channel bench
+    python3 benches/channel.py drift       calibration at 27 C, cutoff at the corner
+
+The sign-off tool sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and
+SIGNOFF_TEMP. Run by hand, give them in the environment as well.
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import figures  # noqa: E402
+from measure.ngspice import MeasureError, column, read_table  # noqa: E402
+
+# ---------------------------------------------------------------------------
+# Bench settings
+# ---------------------------------------------------------------------------
+RAMP_US = 10            # supply ramp from zero
+PG_VOLTS = 1.55         # power-good threshold
+SUPPLY_OHMS = 10        # supply source resistance
+SOURCE_OHMS = 1e3       # signal and clock source resistance
+EDGE_NS = 2             # clock and logic edges
+CLOCK_HZ = 1e6
+CAL_SPAN_US = 100       # from power-good to the end of the calibration run
+OUTPUT_LOAD = "0.2p"
+VCM_LOAD = "0.5p"
+RESET_CODE = 32
+HD3_HZ = 10e3
+HD3_VPP = 0.05
+HD3_PERIODS = 2         # analysed, after two settling periods
+IDD_WINDOW = (100e-6, 300e-6)
+CM_OFFSETS = (0.0, -3e-3, 3e-3)   # input common mode about vcm
+NOISE_BAND = (1.0, 100e3)
+LOGIC = ["cal_en", "phi_clk", "int_rst", "chop", "strobe"]
+HELD = {"cal_en": 0, "phi_clk": 0, "int_rst": 1, "chop": 0, "strobe": 1}
+
+HIERARCHY = ["cells/gm_cell.spice", "cells/gm_array.spice", "cells/biquad.spice",
+             "cells/bias_reg.spice", "cells/cal_int.spice", "cells/aaf_core.spice"]
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not set: {', '.join(missing)}")
+    settings = {name[8:].lower(): os.environ[name] for name in names}
+    for name in ("header", "netlist"):
+        if not Path(settings[name]).is_file():
+            raise BenchError(f"SIGNOFF_{name.upper()}: no such file {settings[name]}")
+    settings["vdd"] = float(settings["vdd"])
+    settings["temp"] = float(settings["temp"])
+    settings["dir"] = Path(settings["dir"])
+    settings["dir"].mkdir(parents=True, exist_ok=True)
+    return settings
+
+
+# ---------------------------------------------------------------------------
+# Deck pieces
+# ---------------------------------------------------------------------------
+def header(settings, temp=None):
+    text = Path(settings["header"]).read_text()
+    if temp is not None:
+        text, count = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp:g}", text)
+        if count != 1:
+            raise BenchError("the corner header holds no single .temp line")
+    includes = [f'.include "{settings["netlist"]}"']
+    includes += [f'.include "{ROOT / name}"' for name in HIERARCHY]
+    return text + "\n".join(includes) + "\n"
+
+
+def iptat_amps(temp):
+    return 40e-9 * (temp + 273.15) / 300.15
+
+
+def core(temp, vdd_node="vdd", signal="dc 0 ac 1", offset=0.0):
+    """The channel with its loads, reference current and input drive from vcm."""
+    return f"""
+* channel
+xdut {vdd_node} 0 inp inm outp outm vcm iptat code5 code4 code3 code2 code1 code0 cal_en phi_clk int_rst chop strobe comp aaf_core
+
+* loads
+cl_outp outp 0 {OUTPUT_LOAD}
+cl_outm outm 0 {OUTPUT_LOAD}
+cl_vcm  vcm  0 {VCM_LOAD}
+ccomp   comp 0 5f
+
+* reference current, drawn out of the pin
+iiptat iptat 0 {iptat_amps(temp):.6e}
+
+* input about vcm through the source resistance
+vsig sig 0 {signal}
+einp inp_drive 0 poly(2) vcm 0 sig 0 {offset:g} 1 0.5
+einm inm_drive 0 poly(2) vcm 0 sig 0 {offset:g} 1 -0.5
+rinp inp_drive inp {SOURCE_OHMS:g}
+rinm inm_drive inm {SOURCE_OHMS:g}
+"""
+
+
+def supply_ramp(vdd):
+    return f"""
+* supply ramp through the source resistance
+vsupply supply 0 pwl(0 0 {RAMP_US}u {vdd:g})
+rsupply supply vdd {SUPPLY_OHMS:g}
+vmeter vdd vdd_core 0
+"""
+
+
+def held_logic(vdd, code, supply="vdd"):
+    lines = ["* code and controls held by the bench"]
+    for bit in range(6):
+        level = vdd if code >> bit & 1 else 0
+        lines.append(f"vcode{bit} code{bit}_drive 0 {level:g}")
+        lines.append(f"rcode{bit} code{bit}_drive code{bit} {SOURCE_OHMS:g}")
+    for name, high in HELD.items():
+        lines.append(f"v{name} {name}_drive 0 {vdd if high else 0:g}")
+        lines.append(f"r{name} {name}_drive {name} {SOURCE_OHMS:g}")
+    return "\n".join(lines) + "\n"
+
+
+def run(deck_text, name, settings, minutes=5):
+    folder = settings["dir"]
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                              text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice ran over {minutes} minutes") from None
+    log.write_text(done.stdout + done.stderr)
+    bad = [line for line in (done.stdout + done.stderr).splitlines()
+           if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted", line)]
+    if done.returncode != 0 or bad:
+        reason = bad[0] if bad else f"exit code {done.returncode}"
+        raise BenchError(f"{name}: ngspice failed: {reason.strip()[:160]}; see {log}")
+    if "Transient op finished" in done.stdout:
+        raise BenchError(f"{name}: the operating point converged only by the transient fallback; see {log}")
+    return done.stdout
+
+
+# ---------------------------------------------------------------------------
+# Calibration from the supply ramp
+# ---------------------------------------------------------------------------
+def calibrate(settings, temp):
+    vdd = settings["vdd"]
+    stop_us = RAMP_US + CAL_SPAN_US
+    outputs = " ".join(f"v(code{bit})" for bit in range(6))
+    deck = f"""* channel calibration from the supply ramp
+{header(settings, temp)}
+.include "{ROOT / 'benches/cosim/controller.spice'}"
+{supply_ramp(vdd)}
+{core(temp, 'vdd_core')}
+* power-good at {PG_VOLTS} V, a bench detector with a real edge
+bpg pg_ideal 0 v = {{ {vdd:g} * 0.5 * (1 + tanh((v(vdd) - {PG_VOLTS}) / 0.002)) }}
+rpg pg_ideal pg {SOURCE_OHMS:g}
+cpg pg 0 1p
+
+* 1 MHz reference clock
+vclk clk_drive 0 pulse(0 {vdd:g} 0.5u {EDGE_NS}n {EDGE_NS}n {0.5e6 / CLOCK_HZ - EDGE_NS * 1e-3:g}u {1e6 / CLOCK_HZ:g}u)
+rclk clk_drive clk {SOURCE_OHMS:g}
+
+* controller
+xctrl clk pg comp code5 code4 code3 code2 code1 code0 done cal_en phi_clk int_rst chop strobe vdd 0 controller
+
+.options method=gear
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(pg) v(done) {outputs} v(xdut.vddf) v(vcm)
+tran 10n {stop_us}u 0 20n
+wrdata calibration.txt v(vdd) v(pg) v(done) {outputs} v(xdut.vddf) v(vcm)
+.endc
+.end
+"""
+    run(deck, "calibration", settings, minutes=4)
+    table = read_table(settings["dir"] / "calibration.txt")
+    time = column(table, "time")
+    half = vdd / 2
+    t_pg = figures.first_rise(time, column(table, "v(pg)"), half)
+    done = column(table, "v(done)")
+    try:
+        t_done = figures.first_rise(time, done, half, after=t_pg)
+    except MeasureError:
+        t_done = None
+    code = sum((1 << bit) for bit in range(6) if column(table, f"v(code{bit})")[-1] > half)
+    rails = {"vddf": float(column(table, "v(xdut.vddf)")[-1]), "vcm": float(column(table, "v(vcm)")[-1])}
+    return {"t_pg": t_pg, "t_done": t_done, "code": code, "rails": rails}
+
+
+# ---------------------------------------------------------------------------
+# Held-code measurements
+# ---------------------------------------------------------------------------
+def held_deck(settings, temp, code, rails, analysis, title, offset=0.0, signal="dc 0 ac 1"):
+    vdd = settings["vdd"]
+    return f"""* {title}
+{header(settings, temp)}
+vsupply vdd 0 {vdd:g}
+vmeter vdd vdd_core 0
+{core(temp, 'vdd_core', signal, offset)}
+{held_logic(vdd, code)}
+.nodeset v(xdut.vddf)={rails['vddf']:.4f} v(vcm)={rails['vcm']:.4f}
+.control
+set wr_singlescale
+set wr_vecnames
+{analysis}
+.endc
+.end
+"""
+
+
+def ac_response(settings, temp, code, rails, name, offset=0.0):
+    analysis = f"""ac dec 40 100 2meg
+let response = v(outp) - v(outm)
+wrdata {name}.txt response"""
+    title = f"frequency response at code {code}, input common mode vcm {offset * 1e3:+g} mV"
+    run(held_deck(settings, temp, code, rails, analysis, title, offset), name, settings)
+    table = read_table(settings["dir"] / f"{name}.txt")
+    freq = column(table, "frequency").real
+    gain = figures.magnitude_db(column(table, "response"))
+    return figures.cutoff(freq, gain, 1e3), figures.gain_at(freq, gain, 1e3)
+
+
+def input_noise(settings, temp, code, rails, name, offset=0.0):
+    analysis = f"""noise v(outp, outm) vsig dec 40 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}
+setplot noise1
+wrdata {name}.txt inoise_spectrum"""
+    title = f"input noise at code {code}, input common mode vcm {offset * 1e3:+g} mV"
+    run(held_deck(settings, temp, code, rails, analysis, title, offset), name, settings)
+    table = read_table(settings["dir"] / f"{name}.txt")
+    return figures.integrated_rms(column(table, "frequency"), column(table, "inoise_spectrum"), *NOISE_BAND)
+
+
+def distortion_and_current(settings, temp, code, rails, name, offset=0.0):
+    period = 1 / HD3_HZ
+    stop = (2 + HD3_PERIODS) * period
+    analysis = f"""tran 50n {stop:g} 0 {period / 400:g}
+wrdata {name}.txt v(outp) v(outm) i(vmeter)"""
+    title = f"10 kHz tone and supply current at code {code}, input common mode vcm {offset * 1e3:+g} mV"
+    signal = f"sin(0 {HD3_VPP / 2:g} {HD3_HZ:g})"
+    deck = held_deck(settings, temp, code, rails, analysis, title, offset, signal)
+    run(deck.replace(".control", ".options reltol=1e-5 vntol=1e-8\n.control"), name, settings)
+    table = read_table(settings["dir"] / f"{name}.txt")
+    time = column(table, "time")
+    output = column(table, "v(outp)") - column(table, "v(outm)")
+    hd3 = figures.harmonic_dbc(time, output, HD3_HZ, periods=HD3_PERIODS)
+    idd = figures.average(time, column(table, "i(vmeter)"), *IDD_WINDOW)
+    return hd3, idd
+
+
+# ---------------------------------------------------------------------------
+# Benches
+# ---------------------------------------------------------------------------
+def channel(settings):
+    temp = settings["temp"]
+    result = calibrate(settings, temp)
+    code, rails = result["code"], result["rails"]
+    print(f"code = {code}")
+    print(f"vddf_v = {rails['vddf']:.4f}")
+    print(f"vcm_v = {rails['vcm']:.4f}")
+    fc_uncal, _ = ac_response(settings, temp, RESET_CODE, rails, "ac_reset")
+    print(f"fc_uncal_khz = {fc_uncal / 1e3:.3f}")
+    if result["t_done"] is None:
+        print("done_rose = 0")
+        print("calibrated = 0")
+        return
+    print("done_rose = 1")
+    print(f"t_done_us = {(result['t_done'] - result['t_pg']) * 1e6:.3f}")
+
+    # filter rows at the input common-mode limits and at vcm, worst of the three
+    cutoffs, gains, noises, distortions, currents = {}, {}, {}, {}, {}
+    for offset in CM_OFFSETS:
+        label = f"cm{round(offset * 1e3):+d}mv".replace("+", "p").replace("-", "m")
+        cutoffs[label], gains[label] = ac_response(settings, temp, code, rails, f"ac_{label}", offset)
+        noises[label] = input_noise(settings, temp, code, rails, f"noise_{label}", offset)
+        distortions[label], currents[label] = distortion_and_current(settings, temp, code, rails, f"tone_{label}", offset)
+        print(f"fc_{label}_khz = {cutoffs[label] / 1e3:.3f}")
+        print(f"gain_1k_{label}_db = {gains[label]:.4f}")
+        print(f"noise_{label}_uvrms = {noises[label] * 1e6:.3f}")
+        print(f"hd3_{label}_dbc = {distortions[label]:.2f}")
+    fc = figures.farthest(cutoffs, 100e3)[1]
+    gain = figures.farthest(gains, 0.0)[1]
+    print(f"fc_khz = {fc / 1e3:.3f}")
+    print(f"gain_1k_db = {gain:.4f}")
+    print(f"noise_uvrms = {figures.largest(noises)[1] * 1e6:.3f}")
+    print(f"hd3_dbc = {figures.largest(distortions)[1]:.2f}")
+    print(f"idd_ua = {currents['cm0mv'] * 1e6:.4f}")
+    calibrated = 0 < code < 63 and abs(gain) <= 3 and 50e3 <= fc <= 200e3
+    print(f"calibrated = {int(calibrated)}")
+
+
+def drift(settings):
+    result = calibrate(settings, 27.0)
+    if result["t_done"] is None:
+        raise BenchError("the calibration at 27 C never raised done")
+    code, rails = result["code"], result["rails"]
+    print(f"code = {code}")
+    fc_room, _ = ac_response(settings, 27.0, code, rails, "ac_room")
+    fc_corner, _ = ac_response(settings, settings["temp"], code, rails, "ac_corner")
+    print(f"fc_room_khz = {fc_room / 1e3:.3f}")
+    print(f"fc_corner_khz = {fc_corner / 1e3:.3f}")
+    print(f"fc_drift_pct = {(fc_corner / fc_room - 1) * 100:.3f}")
+
+
+def main(argv):
+    benches = {"channel": channel, "drift": drift}
+    if len(argv) != 1 or argv[0] not in benches:
+        sys.exit(f"usage: channel.py {'|'.join(benches)}")
+    try:
+        benches[argv[0]](environment())
+    except (BenchError, MeasureError) as error:
+        sys.exit(f"{argv[0]}: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,160 @@
+// ---------------------------------------------------------------------------
+// sar_ctrl.sv   power-up gm calibration controller
+// ---------------------------------------------------------------------------
+module sar_ctrl (
+    input  logic       clk,
+    input  logic       pg,
+    input  logic       comp,
+    output logic [5:0] code,
+    output logic       done,
+    output logic       cal_en,
+    output logic       phi_clk,
+    output logic       int_rst,
+    output logic       chop,
+    output logic       strobe
+);
+
+    localparam int WAIT_CYCLES      = 26;
+    localparam int INTEGRATE_CYCLES = 4;
+
+    typedef enum logic [2:0] {
+        WAIT,
+        SETTLE,
+        RESET,
+        INTEGRATE,
+        DECIDE,
+        HOLD
+    } phase_t;
+
+    // -----------------------------------------------------------------------
+    // Reset synchroniser
+    // -----------------------------------------------------------------------
+    logic sync_first, sync_second;
+
+    always_ff @(posedge clk or negedge pg) begin
+        if (!pg) begin
+            sync_first  <= 1'b0;
+            sync_second <= 1'b0;
+        end else begin
+            sync_first  <= 1'b1;
+            sync_second <= sync_first;
+        end
+    end
+
+    // -----------------------------------------------------------------------
+    // Search state
+    // -----------------------------------------------------------------------
+    phase_t     phase, phase_next;
+    logic [4:0] count, count_next;
+    logic [2:0] bit_index, bit_index_next;
+    logic [5:0] code_next;
+
+    function automatic logic [4:0] settle_cycles(input logic [2:0] index);
+        case (index)
+            3'd5:    settle_cycles = 5'd0;
+            3'd4:    settle_cycles = 5'd5;
+            3'd3:    settle_cycles = 5'd4;
+            3'd2:    settle_cycles = 5'd3;
+            3'd1:    settle_cycles = 5'd3;
+            default: settle_cycles = 5'd2;
+        endcase
+    endfunction
+
+    always_comb begin
+        phase_next     = phase;
+        count_next     = count + 5'd1;
+        bit_index_next = bit_index;
+        code_next      = code;
+
+        case (phase)
+            WAIT:
+                if (count == 5'(WAIT_CYCLES - 1)) begin
+                    phase_next = SETTLE;
+                    if (settle_cycles(bit_index) == 5'd0) phase_next = RESET;
+                    count_next = 5'd0;
+                end
+
+            SETTLE:
+                if (count == settle_cycles(bit_index) - 5'd1) begin
+                    phase_next = RESET;
+                    count_next = 5'd0;
+                end
+
+            RESET: begin
+                phase_next = INTEGRATE;
+                count_next = 5'd0;
+            end
+
+            INTEGRATE:
+                if (count == 5'(INTEGRATE_CYCLES - 1)) begin
+                    phase_next = DECIDE;
+                    count_next = 5'd0;
+                end
+
+            DECIDE: begin
+                code_next[bit_index] = comp;
+                count_next           = 5'd0;
+                if (bit_index == 3'd0) begin
+                    phase_next = HOLD;
+                end else begin
+                    bit_index_next            = bit_index - 3'd1;
+                    code_next[bit_index_next] = 1'b1;
+                    phase_next                = SETTLE;
+                    if (settle_cycles(bit_index_next) == 5'd0) phase_next = RESET;
+                end
+            end
+
+            default: begin
+                phase_next = HOLD;
+                count_next = count;
+            end
+        endcase
+    end
+
+    // Outputs are registered from the next state, so every pin changes on
+    // one clock edge without decode glitches.
+    always_ff @(posedge clk or negedge sync_second) begin
+        if (!sync_second) begin
+            phase     <= WAIT;
+            count     <= 5'd0;
+            bit_index <= 3'd5;
+            code      <= 6'b100000;
+            done      <= 1'b0;
+            int_rst   <= 1'b1;
+            chop      <= 1'b0;
+            strobe    <= 1'b1;
+        end else begin
+            phase     <= phase_next;
+            count     <= count_next;
+            bit_index <= bit_index_next;
+            code      <= code_next;
+            done      <= (phase_next == HOLD);
+            int_rst   <= (phase_next != INTEGRATE) && (phase_next != DECIDE);
+            chop      <= ((phase_next == INTEGRATE) && (count_next >= 5'd2)) || (phase_next == DECIDE);
+            strobe    <= (phase_next != DECIDE);
+        end
+    end
+
+    // -----------------------------------------------------------------------
+    // Front-end enable and clock gate
+    // -----------------------------------------------------------------------
+    // cal_en is a copy of the second synchroniser stage, so the start-up
+    // wait counts from the release and not one cycle later.
+    logic enable_next, enable_latched;
+
+    assign enable_next = sync_first && (phase_next != HOLD);
+
+    always_ff @(posedge clk or negedge pg) begin
+        if (!pg) cal_en <= 1'b0;
+        else     cal_en <= enable_next;
+    end
+
+    // The gate latch takes the same next value as cal_en, so phi_clk
+    // pulses on exactly the edges at which cal_en is high.
+    always_latch begin
+        if (!clk) enable_latched = enable_next;
+    end
+
+    assign phi_clk = clk & enable_latched;
+
+endmodule
