@@ -13,13 +13,26 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 MAIN_UNITS = 8
-LOAD_UNITS = 2
+LOAD_UNITS = MAIN_UNITS // 4
+MAX_COMMON_MODE_LOOP_GAIN = 0.5
 DUMMY_UNITS = 4
 C1_UNITS = 20
 C2_UNITS = 10
 CAP_SIDE_UM = 20
 
 RULE = "* " + "-" * 75
+
+
+def common_mode_loop_gain(main, load):
+    """Positive common-mode gain around Gm3 and Gm2, in unit conductances.
+
+    Each gm_cell loads its outputs with 4 * load units for common mode. The internal
+    node carries two cells' loads, and the output node one cell's load plus Gm4's main
+    inverters, which act as a diode for common mode.
+    """
+    if main <= 0 or load <= 0:
+        raise ValueError("unit counts must be positive")
+    return main * main / (4 * load * (4 * load + main))
 
 
 def banner(name, text):
@@ -108,6 +121,10 @@ FILES = {"cells/gm_cell.spice": gm_cell, "cells/gm_array.spice": gm_array, "cell
 def main(argv):
     if argv not in ([], ["--check"]):
         sys.exit("usage: netlists.py [--check]")
+    loop_gain = common_mode_loop_gain(MAIN_UNITS, LOAD_UNITS)
+    if loop_gain > MAX_COMMON_MODE_LOOP_GAIN:
+        sys.exit(f"common-mode loop gain {loop_gain:.2f} is above {MAX_COMMON_MODE_LOOP_GAIN}; "
+                 "scale the load inverters with the main inverters")
     stale = []
     for name, make in FILES.items():
         text = "\n".join(make())

@@ -1,0 +1,40 @@
+# ---------------------------------------------------------------------------
+# test_netlists.py   generated filter netlists and their common-mode rule
+# ---------------------------------------------------------------------------
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import netlists  # noqa: E402
+
+
+def test_loop_gain_of_the_built_array():
+    assert netlists.common_mode_loop_gain(8, 2) == pytest.approx(0.5)
+
+
+def test_scaled_load_keeps_the_loop_gain():
+    assert netlists.common_mode_loop_gain(12, 3) == pytest.approx(0.5)
+
+
+def test_unscaled_load_nears_latching():
+    assert netlists.common_mode_loop_gain(12, 2) == pytest.approx(0.9)
+
+
+def test_load_count_is_not_swapped():
+    assert netlists.common_mode_loop_gain(2, 8) < netlists.common_mode_loop_gain(8, 2)
+
+
+def test_zero_units_are_refused():
+    with pytest.raises(ValueError):
+        netlists.common_mode_loop_gain(8, 0)
+
+
+def test_committed_netlists_match_the_script():
+    done = subprocess.run([sys.executable, str(ROOT / "scripts/netlists.py"), "--check"],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
