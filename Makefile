@@ -14,6 +14,8 @@ all: netlists cosim
 # ---------------------------------------------------------------------------
 netlists:
 	$(PYTHON) scripts/netlists.py --check
+	$(PYTHON) scripts/idac6.py --check
+	$(PYTHON) scripts/cal_netlists.py --check
 
 include mk/cosim.mk
 

@@ -100,7 +100,8 @@ cl_vcm  vcm  0 {VCM_LOAD}
 ccomp   comp 0 5f
 
 * reference current, drawn out of the pin
-iiptat iptat 0 {iptat_amps(temp):.6e}
+* The source fades below 0.1 V so that it never pulls the unpowered pin below ground.
+biptat iptat 0 i = {iptat_amps(temp):.6e} * (1 - exp(-max(v(iptat), 0) / 0.025))
 
 * input about vcm through the source resistance
 vsig sig 0 {signal}
@@ -132,19 +133,17 @@ def held_logic(vdd, code, supply="vdd"):
     return "\n".join(lines) + "\n"
 
 
-def run(deck_text, name, settings, minutes=5):
+def run(deck_text, name, settings):
     folder = settings["dir"]
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                              text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice ran over {minutes} minutes") from None
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                          text=True, env=dict(os.environ, ROOT=str(ROOT)))
     log.write_text(done.stdout + done.stderr)
     bad = [line for line in (done.stdout + done.stderr).splitlines()
-           if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted", line)]
+           if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted"
+                     r"|Cannot open shared library|d_cosim failed to load|Cannot read environmental variable", line)]
     if done.returncode != 0 or bad:
         reason = bad[0] if bad else f"exit code {done.returncode}"
         raise BenchError(f"{name}: ngspice failed: {reason.strip()[:160]}; see {log}")
@@ -160,9 +159,13 @@ def calibrate(settings, temp):
     vdd = settings["vdd"]
     stop_us = RAMP_US + CAL_SPAN_US
     outputs = " ".join(f"v(code{bit})" for bit in range(6))
+    # ngspice lowercases the library path of a .param, so the run gets a copy
+    # of the controller with the project's path written out.
+    controller = settings["dir"] / "controller.spice"
+    controller.write_text((ROOT / "benches/cosim/controller.spice").read_text().replace("$ROOT", str(ROOT)))
     deck = f"""* channel calibration from the supply ramp
 {header(settings, temp)}
-.include "{ROOT / 'benches/cosim/controller.spice'}"
+.include "{controller}"
 {supply_ramp(vdd)}
 {core(temp, 'vdd_core')}
 * power-good at {PG_VOLTS} V, a bench detector with a real edge
@@ -174,20 +177,24 @@ cpg pg 0 1p
 vclk clk_drive 0 pulse(0 {vdd:g} 0.5u {EDGE_NS}n {EDGE_NS}n {0.5e6 / CLOCK_HZ - EDGE_NS * 1e-3:g}u {1e6 / CLOCK_HZ:g}u)
 rclk clk_drive clk {SOURCE_OHMS:g}
 
+* end of the run, about 0.7 us after done, when the code has settled
+rdone done done_late 100k
+cdone done_late 0 10p
+
 * controller
 xctrl clk pg comp code5 code4 code3 code2 code1 code0 done cal_en phi_clk int_rst chop strobe vdd 0 controller
 
-.options method=gear
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(pg) v(done) {outputs} v(xdut.vddf) v(vcm)
-tran 10n {stop_us}u 0 20n
+stop when v(done_late) gt {vdd / 2:g}
+tran 10n {stop_us}u
 wrdata calibration.txt v(vdd) v(pg) v(done) {outputs} v(xdut.vddf) v(vcm)
 .endc
 .end
 """
-    run(deck, "calibration", settings, minutes=4)
+    run(deck, "calibration", settings)
     table = read_table(settings["dir"] / "calibration.txt")
     time = column(table, "time")
     half = vdd / 2
@@ -213,7 +220,9 @@ vsupply vdd 0 {vdd:g}
 vmeter vdd vdd_core 0
 {core(temp, 'vdd_core', signal, offset)}
 {held_logic(vdd, code)}
-.nodeset v(xdut.vddf)={rails['vddf']:.4f} v(vcm)={rails['vcm']:.4f}
+* The comparator's latch holds with strobe high, so the operating point
+* gets a hint away from its metastable point.
+.nodeset v(xdut.vddf)={rails['vddf']:.4f} v(vcm)={rails['vcm']:.4f} v(comp)=0
 .control
 set wr_singlescale
 set wr_vecnames

@@ -4,7 +4,7 @@ ctrl_cosim_smoke: sar_ctrl in d_cosim against a behavioural plant
 * ---------------------------------------------------------------------------
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../../benches/cosim/controller.spice
+.include "$ROOT/benches/cosim/controller.spice"
 .temp 27
 .param vdd = 1.8
 
@@ -66,8 +66,11 @@ cchop    chop    0 50f
 cstrobe  strobe  0 50f
 
 .control
-* ngspice leaves $ROOT alone in a netlist, so the library path is taken
-* from the environment and the circuit parsed again before any analysis.
+set num_threads=1
+
+* ngspice expands $ROOT in an include path but not in a parameter, so the
+* library path is taken from the environment and the circuit parsed again
+* before any analysis.
 setcs cosim_library = "$ROOT/build/cosim/sar_ctrl_cosim.so"
 alterparam cosim_library = "$cosim_library"
 reset

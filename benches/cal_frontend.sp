@@ -1,0 +1,115 @@
+* cal_frontend.sp   calibration front end either side of balance
+* ---------------------------------------------------------------------------
+* Filter replica, bias and the calibration front end
+* ---------------------------------------------------------------------------
+.include "$ROOT/cells/gm_cell.spice"
+.include "$ROOT/cells/gm_array.spice"
+.include "$ROOT/cells/biquad.spice"
+.include "$ROOT/cells/bias_reg.spice"
+.include "$ROOT/cells/cal_int.spice"
+
+.param code  = 32
+.param bit5  = {floor(code/32)}
+.param bit4  = {floor(code/16) - 2*floor(code/32)}
+.param bit3  = {floor(code/8)  - 2*floor(code/16)}
+.param bit2  = {floor(code/4)  - 2*floor(code/8)}
+.param bit1  = {floor(code/2)  - 2*floor(code/4)}
+.param bit0  = {code           - 2*floor(code/2)}
+
+* reference current, drawn out of the pin
+biptat iptat 0 i = {40n*(temper+273.15)/300.15} * (1 - exp(-max(v(iptat),0)/0.025))
+
+* code, held for the whole run
+vc5 c5 0 {vdd*bit5}
+vc4 c4 0 {vdd*bit4}
+vc3 c3 0 {vdd*bit3}
+vc2 c2 0 {vdd*bit2}
+vc1 c1 0 {vdd*bit1}
+vc0 c0 0 {vdd*bit0}
+rc5 c5 code5 1k
+rc4 c4 code4 1k
+rc3 c3 code3 1k
+rc2 c2 code2 1k
+rc1 c1 code1 1k
+rc0 c0 code0 1k
+
+* ---------------------------------------------------------------------------
+* Controller schedule for one decision
+* ---------------------------------------------------------------------------
+* cal_en is high from the operating point, which stands for the start-up
+* wait. Four reset cycles let the clocked nodes reach their cycle, then
+* integrate 4 us (chop high in the last 2) and strobe low for 1 us.
+.param start = 4u
+vclk   clk_s 0 pulse(0 {vdd} 0 2n 2n 498n 1u)
+vrst   rst_s 0 pwl(0 {vdd} {start+1u} {vdd} {start+1u+2n} 0)
+vchop  chp_s 0 pwl(0 0 {start+3u} 0 {start+3u+2n} {vdd})
+vstb   stb_s 0 pwl(0 {vdd} {start+5u} {vdd} {start+5u+2n} 0)
+ven    en_s  0 {vdd}
+rclk   clk_s phi_clk 1k
+rrst   rst_s int_rst 1k
+rchop  chp_s chop    1k
+rstb   stb_s strobe  1k
+ren    en_s  cal_en  1k
+
+* ---------------------------------------------------------------------------
+* Blocks
+* ---------------------------------------------------------------------------
+vdd vdd 0 {vdd}
+xdac    iptat code5 code4 code3 code2 code1 code0 idac itail vdd 0 idac6
+xreg    idac itail vcm vddf vddf vdd 0 bias_reg
+* The filter inputs sit at vcm, as the driving stage holds them.
+xfilter vcm vcm outp outm rep_inp rep_inm rep_outp rep_outm vddf 0 biquad
+xclock  phi_clk phi1 phi1b phi2 phi2b vdd 0 clkgen
+xsc     cal_en chop phi1 phi1b phi2 phi2b rep_inp rep_inm sum_p sum_m vddf vdd 0 cal_sc
+xint    sum_p sum_m intp intm int_rst chop cal_en vddf vdd 0 cal_int
+xcomp   intp intm strobe comp vdd 0 strongarm
+
+* replica outputs into the integrator, crossed for the comparator polarity
+rjoinp  rep_outm sum_p 0.1
+rjoinm  rep_outp sum_m 0.1
+
+* ---------------------------------------------------------------------------
+* Search, then the two codes either side of balance
+* ---------------------------------------------------------------------------
+* A decision keeps its bit when comp is high at the end of the run, 0.6 us
+* after the strobe fall, as the controller reads it at the next clock edge.
+.control
+set wr_vecnames
+set wr_singlescale
+option numdgt = 7
+
+save intp intm comp strobe vdd
+
+set code = 0
+set bit = 32
+repeat 6
+  let trial = $code + $bit
+  set trial = "$&trial"
+  alterparam code = $trial
+  reset
+  tran 5n 9.6u
+  let last = length(time) - 1
+  let decided = v(comp)[last] gt v(vdd)[last] / 2
+  if decided
+    set code = $trial
+  end
+  echo "search: code $trial comp $&decided"
+  let half = $bit / 2
+  set bit = "$&half"
+end
+
+let above = $code + 1
+set above = "$&above"
+alterparam code = $code
+reset
+tran 5n 9.6u
+let code_column = 0 * time + $code
+wrdata cal_frontend_below.txt v(intp) v(intm) v(comp) v(strobe) code_column
+
+alterparam code = $above
+reset
+tran 5n 9.6u
+let code_column = 0 * time + $above
+wrdata cal_frontend_above.txt v(intp) v(intm) v(comp) v(strobe) code_column
+.endc
+.end

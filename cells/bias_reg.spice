@@ -1,0 +1,48 @@
+* ---------------------------------------------------------------------------
+* bias_reg.spice   constant-gm regulator of the vddf rail
+* ---------------------------------------------------------------------------
+.subckt bias_reg iout itail vcm vddf vsense vdd vss
+
+* reference diode
+* iout and vcm are one net, joined by a short poly strap.
+xstrap iout vcm sky130_fd_pr__res_generic_po w=0.33 l=2
+* the unit nfet, so vcm is the trip point at the DAC current
+xref   vcm  vcm  vss  vss  sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* replica and its load
+* Both sit on the Kelvin sense of the rail, not on the pass device drain.
+xrep   vcm  rep  vsense vss inv_unit
+xload  rep  rep  vsense vss inv_unit
+
+* error amplifier
+* The pair bulk sits on vdd. Body effect lifts the tail at ff_hot, where the
+* pass gate must rise to about 1 V, and vanishes at ss_cold, where the tail
+* is already within 0.1 V of vdd. 20/2 keeps the gate load on rep light.
+xpa    mirror rep  itail vdd   sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpb    gate   vcm  itail vdd   sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* long mirror for gain, saturated above 0.1 V
+xna    mirror mirror vss vss  sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnb    gate   mirror vss vss  sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* pass device
+* 17 uA at 0.15 V dropout with the gate at 0.28 V at ss_cold, and narrow
+* enough that the gate stays under the amplifier's ceiling at ff_hot
+xpass  vddf gate vdd  vdd  sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* compensation and rail capacitors
+* Cc, 1.7 pF to vdd, dominant pole
+* The zero resistor, about 450 kohm, adds phase near crossover. Without it
+* the margin at code 0 with the calibration replica parked was 41 degrees,
+* and a larger Cc slowed the start-up past its limit.
+xcc    zero vdd  sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xrz    gate zero vss sky130_fd_pr__res_high_po w=0.35 l=500
+* Cvddf, 2 pF
+xcf    vddf vss  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* wire load estimate
+cw_rep    rep    vss 4f
+cw_mirror mirror vss 3f
+cw_gate   gate   vss 5f
+cw_zero   zero   vss 3f
+cw_itail  itail  vss 3f
+.ends bias_reg

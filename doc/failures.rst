@@ -1,0 +1,133 @@
+.. ---------------------------------------------------------------------------
+.. failures.rst   design failures met in the first cut
+.. ---------------------------------------------------------------------------
+
+======================================
+Design failures of the first cut
+======================================
+
+Each failure met while the first cut was built is noted below with its cause
+and its fix. The runs named are schematic runs at the typical corner unless a
+corner is given.
+
+1 Bias
+======
+
+1.1 Second loop through vcm
+   Cause: with the filter and replica inputs tied straight to vcm, 32 unit
+   gates sat on the 1 MΩ reference node, and vddf coupled into it. The return
+   ratio showed a second, positive loop with +90° of phase.
+   Fix: the benches drive the filter inputs from a buffer of vcm through
+   1 kΩ, as the driving stage does. The calibration replica is driven by
+   cal_sc and never by vcm.
+
+1.2 Loop gain collapse at ff_hot
+   Cause: with the error amplifier's pair bulk on its tail, the pass gate
+   had to rise to about 1 V, above the amplifier's output range, and the DC
+   loop gain fell to 3 at code 0.
+   Fix: the pair bulk sits on vdd.
+
+1.3 Start-up over 60 µs
+   Cause: the 40 nA reference had to slew the whole DAC gate line down from
+   vdd. The replica node also coupled above vcm, so the amplifier first
+   turned the pass device off.
+   Fix: a start-up kick in idac6. A MIM capacitor from vdd lifts a kick node
+   that pulls the gate line down, and a device gated by the DAC output
+   drains the node once current flows.
+
+1.4 Slow error-amplifier tail
+   Cause: a tail of 320 unit devices loaded the DAC gate line and put the
+   start-up at ss_cold at 19.7 µs.
+   Fix: one short device with m=59, which needs no matching.
+
+1.5 Phase margin of 41° at code 0
+   Cause: with the calibration replica parked while the filter runs, vddf
+   carries only the filter's load, and the loop crossed over too close to
+   its second pole. A larger Cc (4.5 pF) restored 62° but put the start-up
+   at 17.7 µs at tt and 45 µs at ss_cold.
+   Fix: a res_high_po zero resistor of about 450 kΩ in series with the
+   1.7 pF Cc. The worst margin is now above 70° at tt, ss_cold and ff_hot.
+
+1.6 Start-up timer never started at ss_cold
+   Cause: at ss_cold the supply is set to 1.62 V, and the 10 Ω source
+   resistance leaves vdd just below it.
+   Fix: the startup bench starts its timer on the source voltage ahead of
+   the resistance, at the lower of 1.62 V and its final value, less 0.1 mV.
+
+1.7 Start-up row not measured at the 100 µs ramp
+   Cause: both rails settle before vdd reaches 1.62 V, so every sample gave
+   0 µs, and the sign-off tool saw no mismatch acting on the figure.
+   Fix: the bench also prints the final values of vddf and vcm.
+
+2 Calibration front end
+=======================
+
+2.1 Replica gates saw the Cs packets
+   Cause: with the replica and Cs on one test-voltage node, each Cs packet
+   dipped the replica's gates by about 7% on average.
+   Fix: two equal resistor strings in series carry one current. The replica
+   takes its ΔV from the upper string and Cs from the lower.
+
+2.2 Gate load on vcm
+   Cause: a current copy with its gate at vcm put 1 to 3 pF on vcm and
+   slowed its settling after a code step to several µs.
+   Fix: a self-biased inverter of 56 units drives the strings, with its
+   gate at the centre of the upper string.
+
+2.3 Cs short of its charge at the end of φ1
+   Cause: with 40 string units and 2 µm switches, Cs settled only to 0.5%.
+   Fix: 56 units, 4 µm switches on the Cs path and 2.66 kΩ segments.
+
+2.4 Offset charge kept by the integrators' own capacitance
+   Cause: when the two Ci change sides at the chop edge, each inverter keeps
+   its own gate-drain capacitance (0.17 pF, 17% of Ci) and the offset
+   charge on it. A first cross capacitor of 0.88 pF took away the
+   integrator's feedback and left the virtual grounds 15 mV apart.
+   Fix: cross capacitors from each virtual ground to the other output, of
+   MIM 9 µm by 9 µm.
+
+2.5 Chop overlap
+   Cause: an overlap at the chop edge would short the two Ci together.
+   Fix: a clkgen instance on chop inside cal_int breaks before it makes.
+
+2.6 Integrators held in reset after done
+   Cause: int_rst stays high in HOLD, which would self-bias the integrators
+   at 3.4 µA.
+   Fix: the reset is gated with cal_en, and the integrator inputs are
+   pulled to vss while cal_en is low.
+
+2.7 No non-overlap from kit gates alone
+   Cause: the gates gave about 0.1 ns.
+   Fix: 51 kΩ of res_high_po into 0.4 pF of MIM in each feedback path.
+
+3 Comparator
+============
+
+3.1 Regeneration too slow at ss_cold
+   Cause: with its inputs at vcm every device sits near threshold at ss,
+   −40 °C and 1.62 V, and the first cut (inputs 48/2, latch 8/1) took
+   301 ns against 300 ns.
+   Fix: inputs of 96/1 (same area, so the same offset) and latch pairs of
+   16/0.5 and 8/0.5. It now takes 75 ns there.
+
+4 Benches
+=========
+
+4.1 Controller library not found
+   Cause: ngspice lowercases the string of a .param, so the library path
+   $ROOT/build/... became $root/build/... and d_cosim failed to load. ngspice
+   still exited with 0.
+   Fix: the channel bench writes a copy of the controller netlist with the
+   project's path written out, and treats "d_cosim failed to load" and
+   "Cannot open shared library" in the log as a failed run.
+
+4.2 Metastable latch in the operating point
+   Cause: with strobe high the comparator's SR latch holds, and the
+   operating point settled at its metastable point, which drew 14 µA.
+   Fix: benches that start from an operating point give comp a node-set
+   hint of 0 V.
+
+4.3 Comparison in the ngspice control language
+   Cause: > inside .control is taken as a redirection, so the first search
+   of the front-end bench went wrong.
+   Fix: the bench uses gt.

@@ -1,0 +1,194 @@
+# ---------------------------------------------------------------------------
+# test_ctrl_cosim.py   sar_ctrl in d_cosim against fixed targets
+# ---------------------------------------------------------------------------
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure.ngspice import MeasureError, column, read_table
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "tests" / "cases" / "ctrl_cosim_smoke.sp"
+LIBRARY = ROOT / "build" / "cosim" / "sar_ctrl_cosim.so"
+TABLE = "ctrl_cosim_smoke.txt"
+
+VDD = 1.8
+CYCLE = 1e-6
+EDGE = 50e-9
+DONE_LIMIT = 100e-6
+DONE_CYCLES = 81
+DECISIONS = 6
+
+PINS = ["clk", "pg", "comp", "code5", "code4", "code3", "code2", "code1", "code0",
+        "done", "cal_en", "phi_clk", "int_rst", "chop", "strobe"]
+
+# The plant holds comp high while code <= target and a bit is kept when comp
+# is high, so the search ends on the largest code not above the target.
+SEARCHES = [(1, 1), (31, 31), (32, 32), (33, 33), (62, 62), (99, 63), (-9, 0)]
+
+# ngspice goes on with a dead controller when the library does not load.
+LOG_FAULTS = re.compile(r"error|cannot open|failed to load|could not", re.IGNORECASE)
+
+
+# ---------------------------------------------------------------------------
+# One run of the smoke deck
+# ---------------------------------------------------------------------------
+class Waves:
+    def __init__(self, table):
+        self.time = column(table, "time")
+        self.level = {pin: column(table, pin) > VDD / 2 for pin in PINS}
+        self.code = sum(self.level[f"code{bit}"].astype(int) << bit for bit in range(6))
+
+    def rises(self, pin, start=0.0, stop=np.inf):
+        return self._edges(pin, 1, start, stop)
+
+    def falls(self, pin, start=0.0, stop=np.inf):
+        return self._edges(pin, -1, start, stop)
+
+    def _edges(self, pin, direction, start, stop):
+        steps = np.flatnonzero(np.diff(self.level[pin].astype(int)) == direction)
+        times = self.time[steps + 1]
+        return times[(times > start) & (times < stop)]
+
+    def window(self, start, stop):
+        return (self.time > start) & (self.time < stop)
+
+
+def build_library():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on the PATH")
+    result = subprocess.run(["make", "-s", "cosim"], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0 or not LIBRARY.is_file():
+        pytest.fail(f"make cosim failed:\n{result.stdout}\n{result.stderr}")
+
+
+@pytest.fixture(scope="module")
+def waves(tmp_path_factory):
+    build_library()
+    folder = tmp_path_factory.mktemp("ctrl_cosim")
+    environment = dict(os.environ, ROOT=str(ROOT))
+    result = subprocess.run(["ngspice", "-b", str(DECK)], cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(log)
+    faults = [line for line in log.splitlines() if LOG_FAULTS.search(line)]
+    if result.returncode != 0 or faults:
+        pytest.fail(f"ngspice run failed (exit {result.returncode}), log in {folder}:\n"
+                    + "\n".join(faults[:10]))
+    try:
+        return Waves(read_table(folder / TABLE))
+    except MeasureError as error:
+        pytest.fail(f"smoke table unreadable: {error}")
+
+
+@pytest.fixture(scope="module")
+def slots(waves):
+    rises, falls = waves.rises("pg"), waves.falls("pg")
+    assert len(rises) == len(SEARCHES) and len(falls) == len(SEARCHES), \
+        f"pg rises {len(rises)} and falls {len(falls)} times, expected {len(SEARCHES)}"
+    return list(zip(rises, falls))
+
+
+def done_time(waves, start, stop):
+    rises = waves.rises("done", start, stop)
+    assert len(rises) == 1, f"done rises {len(rises)} times in the search"
+    return rises[0]
+
+
+def pulses(waves, pin, start, stop):
+    """Low pulses for strobe, high pulses otherwise, as (start, end) pairs."""
+    if pin == "strobe":
+        begins, ends = waves.falls(pin, start, stop), waves.rises(pin, start, stop)
+    else:
+        begins, ends = waves.rises(pin, start, stop), waves.falls(pin, start, stop)
+    assert len(begins) == len(ends), f"{pin} left unfinished pulses in the search"
+    return list(zip(begins, ends))
+
+
+SEARCH_IDS = [f"target{target}" for target, _ in SEARCHES]
+
+
+# ---------------------------------------------------------------------------
+# Search result and timing
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("index", range(len(SEARCHES)), ids=SEARCH_IDS)
+def test_final_code(waves, slots, index):
+    start, stop = slots[index]
+    done = done_time(waves, start, stop)
+    held = waves.code[waves.window(done + EDGE, stop)]
+    assert set(held) == {SEARCHES[index][1]}, f"code after done: {sorted(set(held))}"
+
+
+@pytest.mark.parametrize("index", range(len(SEARCHES)), ids=SEARCH_IDS)
+def test_done_in_time(waves, slots, index):
+    start, stop = slots[index]
+    done = done_time(waves, start, stop)
+    assert done - start <= DONE_LIMIT
+    assert len(waves.rises("clk", start, done)) == DONE_CYCLES
+
+
+@pytest.mark.parametrize("index", range(len(SEARCHES)), ids=SEARCH_IDS)
+def test_front_end_idle_after_done(waves, slots, index):
+    start, stop = slots[index]
+    done = done_time(waves, start, stop)
+    after = waves.window(done + EDGE, stop)
+    for pin, level in [("done", True), ("cal_en", False), ("phi_clk", False), ("strobe", True)]:
+        assert np.all(waves.level[pin][after] == level), f"{pin} changes after done"
+
+
+def test_reset_while_pg_low(waves, slots):
+    # Verilator starts every flop at zero and sees no falling edge of pg
+    # while pg starts low, so the reset shows only from the first clock edge.
+    first_edge = waves.rises("clk")[0]
+    lows = [(first_edge, slots[0][0])]
+    lows += [(falling, rising) for (_, falling), (rising, _) in zip(slots, slots[1:])]
+    lows += [(slots[-1][1], waves.time[-1])]
+    for start, stop in lows:
+        inside = waves.window(start + EDGE, stop)
+        assert np.any(inside)
+        assert set(waves.code[inside]) == {32}, f"code {sorted(set(waves.code[inside]))} at {start:.3g} s"
+        for pin in ["done", "cal_en"]:
+            assert not np.any(waves.level[pin][inside]), f"{pin} high with pg low at {start:.3g} s"
+
+
+# ---------------------------------------------------------------------------
+# Decision cycles
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("index", range(len(SEARCHES)), ids=SEARCH_IDS)
+def test_one_strobe_per_decision(waves, slots, index):
+    start, stop = slots[index]
+    strobes = pulses(waves, "strobe", start, stop)
+    assert len(strobes) == DECISIONS
+    for low, high in strobes:
+        assert high - low == pytest.approx(CYCLE, abs=EDGE)
+        assert high < done_time(waves, start, stop) + EDGE
+
+
+@pytest.mark.parametrize("index", range(len(SEARCHES)), ids=SEARCH_IDS)
+def test_chop_in_second_half_and_decision(waves, slots, index):
+    start, stop = slots[index]
+    strobes = pulses(waves, "strobe", start, stop)
+    chops = pulses(waves, "chop", start, stop)
+    assert len(chops) == len(strobes)
+    for (low, high), (chop_on, chop_off) in zip(strobes, chops):
+        assert chop_on == pytest.approx(low - 2 * CYCLE, abs=EDGE)
+        assert chop_off == pytest.approx(high, abs=EDGE)
+
+
+@pytest.mark.parametrize("index", range(len(SEARCHES)), ids=SEARCH_IDS)
+def test_integrator_reset_cycle(waves, slots, index):
+    start, stop = slots[index]
+    strobes = pulses(waves, "strobe", start, stop)
+    releases = waves.falls("int_rst", start, stop)
+    restores = waves.rises("int_rst", start, stop)
+    assert len(releases) == len(restores) == len(strobes)
+    for (low, high), release, restore in zip(strobes, releases, restores):
+        assert release == pytest.approx(low - 4 * CYCLE, abs=EDGE)
+        assert restore == pytest.approx(high, abs=EDGE)
+        reset_cycle = waves.window(release - CYCLE + EDGE, release - EDGE)
+        assert np.any(reset_cycle) and np.all(waves.level["int_rst"][reset_cycle])
