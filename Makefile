@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/channel.toml
 CORNER  ?= tt
 
-.PHONY: all netlists channel bench test signoff clean
+.PHONY: all netlists channel bench frontend test signoff clean
 
 all: netlists cosim
 
@@ -27,6 +27,10 @@ channel: all
 
 bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# calibration front end either side of balance, a design bench
+frontend: all
+	signoff sim benches/design.toml cal_frontend --corner $(CORNER) --samples 0
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

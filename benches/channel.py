@@ -187,9 +187,9 @@ xctrl clk pg comp code5 code4 code3 code2 code1 code0 done cal_en phi_clk int_rs
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(pg) v(done) {outputs} v(xdut.vddf) v(vcm)
+save v(vdd) v(pg) v(done) v(done_late) {outputs} v(xdut.vddf) v(vcm)
 stop when v(done_late) gt {vdd / 2:g}
-tran 10n {stop_us}u
+tran 100n {stop_us}u
 wrdata calibration.txt v(vdd) v(pg) v(done) {outputs} v(xdut.vddf) v(vcm)
 .endc
 .end
@@ -262,7 +262,11 @@ wrdata {name}.txt v(outp) v(outm) i(vmeter)"""
     title = f"10 kHz tone and supply current at code {code}, input common mode vcm {offset * 1e3:+g} mV"
     signal = f"sin(0 {HD3_VPP / 2:g} {HD3_HZ:g})"
     deck = held_deck(settings, temp, code, rails, analysis, title, offset, signal)
-    run(deck.replace(".control", ".options reltol=1e-5 vntol=1e-8\n.control"), name, settings)
+    # The latch of the comparator holds the last decision after the search, so
+    # the run starts with comp low rather than at its metastable point, which
+    # would draw crowbar current in the logic cells.
+    held = ".ic v(comp)=0\n.options reltol=1e-5 vntol=1e-8\n.control"
+    run(deck.replace(".control", held), name, settings)
     table = read_table(settings["dir"] / f"{name}.txt")
     time = column(table, "time")
     output = column(table, "v(outp)") - column(table, "v(outm)")
@@ -274,13 +278,20 @@ wrdata {name}.txt v(outp) v(outm) i(vmeter)"""
 # ---------------------------------------------------------------------------
 # Benches
 # ---------------------------------------------------------------------------
+def cm_label(offset):
+    """Name of an input common-mode case: cm0mv, cmm3mv, cmp3mv."""
+    millivolts = round(offset * 1e3)
+    sign = "m" if millivolts < 0 else "p" if millivolts > 0 else ""
+    return f"cm{sign}{abs(millivolts)}mv"
+
+
 def channel(settings):
     temp = settings["temp"]
     result = calibrate(settings, temp)
     code, rails = result["code"], result["rails"]
     print(f"code = {code}")
-    print(f"vddf_v = {rails['vddf']:.4f}")
-    print(f"vcm_v = {rails['vcm']:.4f}")
+    print(f"vddf_end_v = {rails['vddf']:.4f}")
+    print(f"vcm_end_v = {rails['vcm']:.4f}")
     fc_uncal, _ = ac_response(settings, temp, RESET_CODE, rails, "ac_reset")
     print(f"fc_uncal_khz = {fc_uncal / 1e3:.3f}")
     if result["t_done"] is None:
@@ -293,7 +304,7 @@ def channel(settings):
     # filter rows at the input common-mode limits and at vcm, worst of the three
     cutoffs, gains, noises, distortions, currents = {}, {}, {}, {}, {}
     for offset in CM_OFFSETS:
-        label = f"cm{round(offset * 1e3):+d}mv".replace("+", "p").replace("-", "m")
+        label = cm_label(offset)
         cutoffs[label], gains[label] = ac_response(settings, temp, code, rails, f"ac_{label}", offset)
         noises[label] = input_noise(settings, temp, code, rails, f"noise_{label}", offset)
         distortions[label], currents[label] = distortion_and_current(settings, temp, code, rails, f"tone_{label}", offset)
@@ -307,7 +318,7 @@ def channel(settings):
     print(f"gain_1k_db = {gain:.4f}")
     print(f"noise_uvrms = {figures.largest(noises)[1] * 1e6:.3f}")
     print(f"hd3_dbc = {figures.largest(distortions)[1]:.2f}")
-    print(f"idd_ua = {currents['cm0mv'] * 1e6:.4f}")
+    print(f"idd_ua = {currents[cm_label(0.0)] * 1e6:.4f}")
     calibrated = 0 < code < 63 and abs(gain) <= 3 and 50e3 <= fc <= 200e3
     print(f"calibrated = {int(calibrated)}")
 

@@ -39,7 +39,7 @@ The findings of the first review are listed below.
        fixed phase after a φ2 transfer.
      - Bench cal_frontend, code at the two codes either side of balance. The
        comparator input must differ by at least 9 mV a LSB with the right
-       sign. STATUS_R1
+       sign. Run at tt without mismatch (make frontend): 4.8 mV a LSB (+3.2 mV and −1.6 mV at codes 32 and 33, balance at code 32.7, schematic). Open: below the 9 mV asked, because the integrators take only about 95% of each Cs packet within a phase and that share grows with the code (see S2). ss_cold and ff_hot not run.
    * - R2
      - The replica pair's offset (σ near 1.2 mV) is compared against the test
        voltage, which moves the calibrated Gm by about 6% at 1σ.
@@ -63,19 +63,21 @@ The findings of the first review are listed below.
        random term.
      - Channel bench, gain row at vcm − 3 mV, vcm and vcm + 3 mV (worst of
        the three reported). The mismatch run at ss_cold belongs to the
-       corners work. STATUS_R4
+       corners work. Channel bench at tt, ss_cold and ff_hot with four
+       mismatch samples each: the gain lies within −0.44 to 0.38 dB
+       (schematic).
    * - R5
      - The bias loop crosses over near 1 MHz with Cc = 0.5 pF, and the phase
        margin falls below 55°.
      - medium
      - Cc near 1.7 pF at the pass-device gate.
      - Bench bias_loop at codes 0, 32 and 63, with the filter load alone and
-       with the calibration load added. STATUS_R5
+       with the calibration load added. Run at tt, ss_cold and ff_hot with four mismatch samples each: the worst margin is 75.1°, 73.6° and 73.4°, at code 0 with the front end parked (schematic).
    * - R6
      - Flicker noise of single-unit inverters is three times its allowance.
      - medium
      - The R3 scaling cuts it by the root of 8.
-     - Noise row of the channel bench. STATUS_R6
+     - Noise row of the channel bench. Channel bench at the three corners with four mismatch samples each: at most 46.6 µVrms, at ff_hot (schematic, .noise estimate).
    * - R7
      - Two-cycle integrations at the first bits fall below the comparator
        offset, and an early wrong decision cannot be undone.
@@ -90,13 +92,13 @@ The findings of the first review are listed below.
      - medium
      - The bench asserts pg at 1.55 V, and the start-up wait is 26 cycles.
      - Channel bench, supply through 10 Ω with pg at 1.55 V, and the startup
-       bench with the 100 µs ramp. STATUS_R8
+       bench with the 100 µs ramp. Channel bench at ss_cold, supply through 10 Ω: done rises 80.9 µs after pg in every run. Startup bench at ff_hot with the 100 µs ramp: 0 µs, since the rails settle before vdd reaches 1.62 V (schematic, four mismatch samples).
    * - R9
      - At ΔV = 20 mV the calibration sets the large-signal gm, so fc sits
        1 to 2.3% low.
      - medium
      - ΔV = 12 mV, and Cs is centred on the measured residue.
-     - fc row without mismatch. STATUS_R9
+     - fc row without mismatch. Channel bench at tt without mismatch: 99.3 kHz at vcm, at code 32 (schematic). Cs is 10 MIM units, set from the balance codes of 9, 10 and 11 units (25.8, 32.6 and 39.5) in the front-end bench. Without mismatch the fc row gave 92.9 kHz at ss_cold and 96.3 kHz at ff_hot, the worst of the three common-mode cases.
    * - R10
      - The cutoff follows C1, not C2, so the plan's formula and budget line
        were wrong.
@@ -108,7 +110,8 @@ The findings of the first review are listed below.
      - HD3 is near −50 dBc, not −60 dBc.
      - low
      - The budget states −48 to −52 dBc. The −40 dBc limit still holds.
-     - hd3 row. STATUS_R11
+     - hd3 row. Channel bench at the three corners with four mismatch
+       samples each: at most −50.2 dBc, at ss_cold (schematic).
 
 3 Second review
 ===============
@@ -134,7 +137,7 @@ shortest run that shows it.
        reversed and the two feedback capacitors are exchanged between the
        integrator inverters, so the signal adds on each capacitor and both
        offsets cancel.
-     - STATUS_S1
+     - Held for the plan and fixed in cal_int. A hand run of the front end at tt with a 3 mV source in series with one integrator input moved the integrated difference at the strobe by 11.1 mV with chopping (of which 3 mV is the offset itself at the output), by 107.5 mV with chop held low, and by 23.0 mV without the cross capacitors of the exchange. The residue is about 2.5 LSB, so the case is still open for the budget. The channel-level run with a shifted device belongs to the corners work.
    * - S2
      - A 2-unit integrator empties Cs with a time constant near 4 µs against
        a 0.5 µs phase, so Cs reads as a conductance near 2 µS and the search
@@ -142,21 +145,23 @@ shortest run that shows it.
      - high
      - 42 units a side in cal_int. The pass device, dropout and bias loop are
        sized with that load on vddf, and bias_loop runs with it.
-     - STATUS_S2
+     - Held for the plan and fixed. With 42 units a side about 95% of the Cs charge transfers in a φ2 phase at tt, not the 99.5% the plan sought, because each side carries 3.7 pF of its own gate load. bias_loop runs with the front end enabled and its integrators in reset, and the margin there is at least 97.9° at the three corners, four mismatch samples each. The residue of the transfer is the open part of R1.
    * - S3
      - For common mode the Gm2 and Gm3 loop is positive feedback, so a 3 mV
        input common-mode error becomes 6 mV at Gm3's input and moves the
        cutoff by about 5%.
      - medium
      - The channel bench measures every filter row at vcm − 3 mV, vcm and
-       vcm + 3 mV and reports the worst.
-     - STATUS_S3
+       vcm + 3 mV and reports the worst. The load inverters grew from 2 to 3
+       units, which lowers the common-mode loop gain from 0.5 to 0.27.
+     - Held for the plan and fixed. The channel bench already reported the worst of the three common-mode cases for fc, gain, noise and HD3. With 2-unit loads the channel bench gave 110.7 kHz at tt and 112.3 kHz at ss_cold, each in one mismatch sample at vcm − 3 mV, so the loads grew to 3 units. At tt without mismatch the three cutoffs are now 100.8, 99.3 and 97.9 kHz (vcm − 3 mV, vcm, vcm + 3 mV), and the fc row is met at every corner and sample run (schematic).
    * - S4
      - Growing only the main inverters to 12 units raises the positive
        common-mode loop gain from 0.5 to 0.9.
      - medium
-     - The load inverters scale with the main inverters (a quarter of the
-       main count), and the netlist generator refuses any count whose
+     - The load inverters scale with the main inverters (at least a quarter
+       of the main count), and the netlist generator refuses any count whose
        common-mode loop gain exceeds 0.5.
-     - tests/test_netlists.py (8/2 and 12/3 give 0.5, 12/2 gives 0.9 and is
-       refused). Passes.
+     - Held for the plan and fixed. tests/test_netlists.py checks that 8/2
+       and 12/3 give 0.5 and 12/2 gives 0.9, and that the generator refuses
+       12/2 and accepts 12/3. Passes.

@@ -46,7 +46,8 @@ corner is given.
    its second pole. A larger Cc (4.5 pF) restored 62° but put the start-up
    at 17.7 µs at tt and 45 µs at ss_cold.
    Fix: a res_high_po zero resistor of about 450 kΩ in series with the
-   1.7 pF Cc. The worst margin is now above 70° at tt, ss_cold and ff_hot.
+   1.7 pF Cc. The worst margin is now 73.4° over tt, ss_cold and ff_hot
+   with four mismatch samples each.
 
 1.6 Start-up timer never started at ss_cold
    Cause: at ss_cold the supply is set to 1.62 V, and the 10 Ω source
@@ -110,7 +111,7 @@ corner is given.
    Fix: inputs of 96/1 (same area, so the same offset) and latch pairs of
    16/0.5 and 8/0.5. It now takes 75 ns there.
 
-4 Benches
+4 Channel and benches
 =========
 
 4.1 Controller library not found
@@ -127,7 +128,22 @@ corner is given.
    Fix: benches that start from an operating point give comp a node-set
    hint of 0 V.
 
-4.3 Comparison in the ngspice control language
+4.3 Cutoff moved by the input common mode
+   Cause: with 2-unit load inverters the positive common-mode loop through
+   Gm2 and Gm3 doubled a 3 mV input common-mode error at Gm3's input. The
+   channel bench gave 110.7 kHz at tt and 112.3 kHz at ss_cold, each in one
+   mismatch sample at vcm − 3 mV.
+   Fix: 3-unit load inverters, which lower the common-mode loop gain from
+   0.5 to 0.27. The same samples now stay within 91.5 to 102.9 kHz.
+
+4.4 Supply current of a metastable latch
+   Cause: the held-code transient started from an operating point in which
+   the comparator's latch sat at its metastable point, and at tt it stayed
+   there and drew about 14 µA, so idd read 18.4 µA.
+   Fix: the transient starts with comp held low by .ic, as the latch holds
+   a decision after the search. idd now reads 5.1 µA at tt.
+
+4.5 Comparison in the ngspice control language
    Cause: > inside .control is taken as a redirection, so the first search
    of the front-end bench went wrong.
    Fix: the bench uses gt.

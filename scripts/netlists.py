@@ -13,7 +13,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 MAIN_UNITS = 8
-LOAD_UNITS = MAIN_UNITS // 4
+# Three units a load inverter, above the quarter of the main count that the
+# common-mode limit needs, because the positive common-mode loop through Gm2
+# and Gm3 doubled a 3 mV input common-mode error and moved the cutoff by 5%.
+LOAD_UNITS = 3
 MAX_COMMON_MODE_LOOP_GAIN = 0.5
 DUMMY_UNITS = 4
 C1_UNITS = 20
@@ -60,7 +63,9 @@ def gm_cell():
     lines += units("mb", MAIN_UNITS, "inm", "outp")
     lines += ["", "* common-mode load",
               "* The diode and cross pairs cancel for the differential signal and",
-              "* hold the output common mode near the trip point."]
+              "* hold the output common mode near the trip point. Three units keep the",
+              "* common-mode loop gain near 0.27, so an input common-mode error reaches",
+              "* Gm3 at about 0.9 times its size."]
     lines += units("da", LOAD_UNITS, "outp", "outp")
     lines += units("db", LOAD_UNITS, "outm", "outm")
     lines += units("ca", LOAD_UNITS, "outp", "outm")

@@ -38,3 +38,24 @@ def test_committed_netlists_match_the_script():
     done = subprocess.run([sys.executable, str(ROOT / "scripts/netlists.py"), "--check"],
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
+
+
+def test_generator_refuses_an_unscaled_load(monkeypatch):
+    monkeypatch.setattr(netlists, "MAIN_UNITS", 12)
+    monkeypatch.setattr(netlists, "LOAD_UNITS", 2)
+    with pytest.raises(SystemExit, match="above 0.5"):
+        netlists.main(["--check"])
+
+
+def test_generator_takes_a_scaled_load(monkeypatch):
+    monkeypatch.setattr(netlists, "MAIN_UNITS", 12)
+    monkeypatch.setattr(netlists, "LOAD_UNITS", 3)
+    with pytest.raises(SystemExit, match="out of date"):
+        netlists.main(["--check"])
+
+
+def test_other_generators_match_their_netlists():
+    for script in ("scripts/idac6.py", "scripts/cal_netlists.py"):
+        done = subprocess.run([sys.executable, str(ROOT / script), "--check"],
+                              capture_output=True, text=True)
+        assert done.returncode == 0, f"{script}: {done.stderr}"

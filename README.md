@@ -36,7 +36,47 @@ controller is synthesisable SystemVerilog in rtl/sar_ctrl.sv.
 
 ## 2 Results
 
-RESULTS
+Every figure below comes from the schematic: every block as transistors
+with estimated wire loads, the controller cosimulated, and no layout yet. Each
+column was made by one run of the named bench at one corner, on this revision,
+with `signoff sim signoff/channel.toml BENCH --corner CORNER`. For the channel
+such a run holds the nominal circuit and four mismatch samples with fixed
+seeds, and the range over those five runs is given. For bias_loop and
+startup it holds the four mismatch samples, and for drift the nominal
+circuit alone. The filter figures are the worst of
+three input common-mode cases (vcm − 3 mV, vcm and vcm + 3 mV). The
+sign-off run in CI repeats them, and its table (build/signoff/channel/) is the
+record.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Calibrates and filters (channel) | 1 | 1 in 5 of 5 runs | 1 in 5 of 5 runs | 1 in 5 of 5 runs |
+| Cutoff after calibration, kHz (channel) | 90 to 110 | 95.7 to 102.4 | 91.5 to 102.9 | 96.3 to 98.3 |
+| Cutoff at the reset code, kHz (channel) | reported | 92.8 to 106.6 | 69.3 to 84.6 | 115.8 to 128.7 |
+| Code reached (channel) | | 27 to 35 | 41 to 56 | 16 to 21 |
+| Done after power-good, µs (channel) | at most 100 | 80.9 | 80.9 | 80.7 |
+| Supply current, code held, µA (channel) | at most 15 (stretch 8) | 5.04 to 5.15 | 4.7 to 4.9 | 5.0 to 5.1 |
+| Passband gain at 1 kHz, dB (channel) | −1 to 1 | −0.32 to 0.12 | −0.44 to 0.38 | −0.22 to −0.08 |
+| HD3 at 50 mVpp and 10 kHz, dBc (channel) | at most −40 | −59.7 to −57.2 | −53.0 to −50.2 | −60.4 to −59.1 |
+| Input noise, 1 to 100 kHz, µVrms (channel, .noise estimate) | at most 200 | 40.1 to 41.3 | 34.5 to 36.8 | 45.8 to 46.6 |
+| Cutoff drift after calibration at 27 C, % (drift, nominal only) | reported | | −11.3 | +6.2 |
+| Bias loop phase margin, degrees (bias_loop) | at least 55 | 75.1 to 78.7 | 73.6 to 78.1 | 73.4 to 76.6 |
+| Start-up after vdd reaches 1.62 V, µs, 1 µs ramp (startup) | at most 20 | 6.8 to 7.0 | 10.4 to 15.1 | 6.5 to 6.7 |
+| Start-up after vdd reaches 1.62 V, µs, 100 µs ramp (startup) | at most 20 | 0 | 1.4 to 2.1 | 0 |
+
+The supply current limit holds at the typical corner only, and the other
+columns are given for information. A start-up of 0 µs means that vddf and
+vcm had settled before vdd reached 1.62 V. The stretch row for the cutoff
+(95 to 105 kHz) is missed at ss_cold. The rows of the real-number model, the
+controller's own benches and the layout are not built yet, and stand in
+signoff/pending with their reasons. One channel run takes about 5.7
+CPU-minutes at tt, most of it in the 90 µs calibration transient, which is
+above the 5-minute aim.
+
+The calibration front end was run alone at tt with `make frontend` (the
+bench cal_frontend of benches/design.toml, nominal circuit). The balance
+lies at code 32.7, and one LSB integrates to 4.8 mV at the comparator,
+against the 9 mV that the design review asks (see doc/design_review.rst).
 
 ## 3 Use
 
