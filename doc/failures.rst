@@ -112,7 +112,7 @@ corner is given.
    16/0.5 and 8/0.5. It now takes 75 ns there.
 
 4 Channel and benches
-=========
+=====================
 
 4.1 Controller library not found
    Cause: ngspice lowercases the string of a .param, so the library path
