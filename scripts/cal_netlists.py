@@ -11,6 +11,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from generated import write_or_check  # noqa: E402
 
 # Cs trim, set so that the balance code sits near 32 at tt
 CS_UNITS = 10
@@ -183,19 +186,8 @@ FILES = {"cells/cal_sc.spice": cal_sc, "cells/cal_int.spice": cal_int}
 
 
 def main(argv):
-    if argv not in ([], ["--check"]):
-        sys.exit("usage: cal_netlists.py [--check]")
-    stale = []
-    for name, make in FILES.items():
-        text = "\n".join(make())
-        path = ROOT / name
-        if argv:
-            if not path.exists() or path.read_text() != text:
-                stale.append(name)
-        else:
-            path.write_text(text)
-    if stale:
-        sys.exit("out of date: " + " ".join(stale))
+    texts = {name: "\n".join(make()) for name, make in FILES.items()}
+    write_or_check(ROOT, texts, argv, "cal_netlists.py")
 
 
 if __name__ == "__main__":

@@ -11,7 +11,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-OUTPUT = ROOT / "cells" / "idac6.spice"
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from generated import write_or_check  # noqa: E402
 
 UNIT = "iptat vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58"
 
@@ -109,14 +111,7 @@ def expand(template):
 
 
 def main(argv):
-    if argv not in ([], ["--check"]):
-        sys.exit("usage: idac6.py [--check]")
-    text = expand(TEMPLATE)
-    if argv:
-        if not OUTPUT.is_file() or OUTPUT.read_text() != text:
-            sys.exit(f"{OUTPUT.relative_to(ROOT)} differs from scripts/idac6.py; run it and commit the result")
-        return
-    OUTPUT.write_text(text)
+    write_or_check(ROOT, {"cells/idac6.spice": expand(TEMPLATE)}, argv, "idac6.py")
 
 
 if __name__ == "__main__":

@@ -11,6 +11,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from generated import write_or_check  # noqa: E402
 
 MAIN_UNITS = 8
 # Three units a load inverter, above the quarter of the main count that the
@@ -124,23 +127,12 @@ FILES = {"cells/gm_cell.spice": gm_cell, "cells/gm_array.spice": gm_array, "cell
 
 
 def main(argv):
-    if argv not in ([], ["--check"]):
-        sys.exit("usage: netlists.py [--check]")
     loop_gain = common_mode_loop_gain(MAIN_UNITS, LOAD_UNITS)
     if loop_gain > MAX_COMMON_MODE_LOOP_GAIN:
         sys.exit(f"common-mode loop gain {loop_gain:.2f} is above {MAX_COMMON_MODE_LOOP_GAIN}; "
                  "scale the load inverters with the main inverters")
-    stale = []
-    for name, make in FILES.items():
-        text = "\n".join(make())
-        path = ROOT / name
-        if argv:
-            if not path.exists() or path.read_text() != text:
-                stale.append(name)
-        else:
-            path.write_text(text)
-    if stale:
-        sys.exit("out of date: " + " ".join(stale))
+    texts = {name: "\n".join(make()) for name, make in FILES.items()}
+    write_or_check(ROOT, texts, argv, "netlists.py")
 
 
 if __name__ == "__main__":
