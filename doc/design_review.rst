@@ -39,7 +39,11 @@ The findings of the first review are listed below.
        fixed phase after a φ2 transfer.
      - Bench cal_frontend, code at the two codes either side of balance. The
        comparator input must differ by at least 9 mV a LSB with the right
-       sign. Run at tt without mismatch (make frontend): 4.8 mV a LSB (+3.2 mV and −1.6 mV at codes 32 and 33, balance at code 32.7, schematic). Open: below the 9 mV asked, because the integrators take only about 95% of each Cs packet within a phase and that share grows with the code (see S2). ss_cold and ff_hot not run.
+       sign. Runs without mismatch (make frontend, schematic): 4.8 mV a LSB at
+       tt (balance at code 32.7), 4.2 mV at ss_cold (code 50.2) and 5.1 mV
+       at ff_hot (code 20.1), with the right sign at each. Open: below the
+       9 mV asked, because the integrators take only about 95% of each Cs
+       packet within a phase and that share grows with the code (see S2).
    * - R2
      - The replica pair's offset (σ near 1.2 mV) is compared against the test
        voltage, which moves the calibrated Gm by about 6% at 1σ.
@@ -77,7 +81,7 @@ The findings of the first review are listed below.
      - Flicker noise of single-unit inverters is three times its allowance.
      - medium
      - The R3 scaling cuts it by the root of 8.
-     - Noise row of the channel bench. Channel bench at the three corners with four mismatch samples each: at most 46.6 µVrms, at ff_hot (schematic, .noise estimate).
+     - Noise row of the channel bench. Channel bench at the three corners with four mismatch samples each: at most 46.5 µVrms, at ff_hot (schematic, .noise estimate).
    * - R7
      - Two-cycle integrations at the first bits fall below the comparator
        offset, and an early wrong decision cannot be undone.
@@ -98,7 +102,7 @@ The findings of the first review are listed below.
        1 to 2.3% low.
      - medium
      - ΔV = 12 mV, and Cs is centred on the measured residue.
-     - fc row without mismatch. Channel bench at tt without mismatch: 99.3 kHz at vcm, at code 32 (schematic). Cs is 10 MIM units, set from the balance codes of 9, 10 and 11 units (25.8, 32.6 and 39.5) in the front-end bench. Without mismatch the fc row gave 92.9 kHz at ss_cold and 96.3 kHz at ff_hot, the worst of the three common-mode cases.
+     - fc row without mismatch. Channel bench at tt without mismatch: 99.3 kHz at vcm, at code 32 (schematic). Cs is 10 MIM units, set from the balance codes of 9, 10 and 11 units (25.8, 32.6 and 39.5) in the front-end bench. Without mismatch the fc row gave 92.9 kHz at ss_cold and 96.4 kHz at ff_hot, the worst of the three common-mode cases.
    * - R10
      - The cutoff follows C1, not C2, so the plan's formula and budget line
        were wrong.

@@ -143,7 +143,18 @@ corner is given.
    Fix: the transient starts with comp held low by .ic, as the latch holds
    a decision after the search. idd now reads 5.1 µA at tt.
 
-4.5 Comparison in the ngspice control language
+4.5 Channel run over its CPU budget
+   Cause: the calibration transient took about 4.5 CPU-minutes of a
+   5.7-minute channel run at tt. The front end was clocked through the
+   26-cycle start-up wait, each clock edge cost about 170 time points, the
+   10 ns print step also capped the time step, and the run went on 20 µs
+   past done.
+   Fix: sar_ctrl opens the clock gate at the first reset and keeps cal_en
+   high through the wait, the run uses a 100 ns print step, and it stops
+   0.7 µs after done. A channel run now takes about 3.9 CPU-minutes at tt,
+   with the same code and figures.
+
+4.6 Comparison in the ngspice control language
    Cause: > inside .control is taken as a redirection, so the first search
    of the front-end bench went wrong.
    Fix: the bench uses gt.

@@ -140,21 +140,24 @@ module sar_ctrl (
     // -----------------------------------------------------------------------
     // cal_en is a copy of the second synchroniser stage, so the start-up
     // wait counts from the release and not one cycle later.
-    logic enable_next, enable_latched;
+    logic enable_next, clock_next, clock_latched;
 
     assign enable_next = sync_first && (phase_next != HOLD);
+    assign clock_next  = enable_next && (phase_next != WAIT);
 
     always_ff @(posedge clk or negedge pg) begin
         if (!pg) cal_en <= 1'b0;
         else     cal_en <= enable_next;
     end
 
-    // The gate latch takes the same next value as cal_en, so phi_clk
-    // pulses on exactly the edges at which cal_en is high.
+    // The front end is powered through the start-up wait, so the bias
+    // settles under its load, but it is clocked only from the first reset
+    // until done. The gate latch is transparent while clk is low, so
+    // phi_clk never carries a short pulse.
     always_latch begin
-        if (!clk) enable_latched = enable_next;
+        if (!clk) clock_latched = clock_next;
     end
 
-    assign phi_clk = clk & enable_latched;
+    assign phi_clk = clk & clock_latched;
 
 endmodule

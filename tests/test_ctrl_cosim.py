@@ -141,6 +141,16 @@ def test_front_end_idle_after_done(waves, slots, index):
         assert np.all(waves.level[pin][after] == level), f"{pin} changes after done"
 
 
+@pytest.mark.parametrize("index", range(len(SEARCHES)), ids=SEARCH_IDS)
+def test_front_end_clocked_from_first_reset(waves, slots, index):
+    start, stop = slots[index]
+    first_integration = waves.falls("int_rst", start, stop)[0]
+    reset_cycle = first_integration - CYCLE - EDGE
+    assert len(waves.rises("phi_clk", start, reset_cycle)) == 0, "phi_clk runs in the start-up wait"
+    assert len(waves.rises("phi_clk", reset_cycle, first_integration - EDGE)) == 1, "phi_clk misses the reset cycle"
+    assert np.all(waves.level["cal_en"][waves.window(start + 3 * CYCLE, reset_cycle)]), "cal_en low in the wait"
+
+
 def test_reset_while_pg_low(waves, slots):
     # Verilator starts every flop at zero and sees no falling edge of pg
     # while pg starts low, so the reset shows only from the first clock edge.

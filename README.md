@@ -30,9 +30,29 @@ shown below.
    clk, pg ►   done, cal_en, phi_clk, int_rst, chop, strobe ►
 ```
 
-Each analog block is one hand-written SPICE subcircuit under cells/, except
-gm_cell, gm_array and biquad, which scripts/netlists.py types out. The
-controller is synthesisable SystemVerilog in rtl/sar_ctrl.sv.
+Each analog block is one SPICE subcircuit under cells/. bias_reg, clkgen,
+strongarm, inv_unit and aaf_core are hand-written. The regular netlists are
+typed out by scripts and committed beside them: gm_cell, gm_array and biquad
+by scripts/netlists.py, idac6 by scripts/idac6.py, and cal_sc and cal_int by
+scripts/cal_netlists.py. The controller is synthesisable SystemVerilog in
+rtl/sar_ctrl.sv, and in ngspice it runs in d_cosim on a Verilator build.
+Design failures met so far are noted in doc/failures.rst, and the review of
+the plan in doc/design_review.rst.
+
+The pins of aaf_core are listed below.
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| inp, inm | in | Differential input, common mode within ±3 mV of vcm |
+| outp, outm | out | Filter output, at most 0.2 pF a side, no DC load |
+| vcm | out | Common mode for the driving stage, at most 0.5 pF and a gate |
+| iptat | in | PTAT reference, 40 nA at 27 C, drawn out of the pin |
+| code5 to code0 | in | DAC code from sar_ctrl, reset value 32 |
+| cal_en | in | Powers the calibration front end |
+| phi_clk | in | Gated 1 MHz calibration clock |
+| int_rst, chop, strobe | in | Integrator reset, chopper phase, comparator clock |
+| comp | out | Comparator decision, high when the replica's Gm is below 2·fclk·Cs |
 
 ## 2 Results
 
@@ -52,13 +72,13 @@ record.
 |---|---|---|---|---|
 | Calibrates and filters (channel) | 1 | 1 in 5 of 5 runs | 1 in 5 of 5 runs | 1 in 5 of 5 runs |
 | Cutoff after calibration, kHz (channel) | 90 to 110 | 95.7 to 102.4 | 91.5 to 102.9 | 96.3 to 98.3 |
-| Cutoff at the reset code, kHz (channel) | reported | 92.8 to 106.6 | 69.3 to 84.6 | 115.8 to 128.7 |
+| Cutoff at the reset code, kHz (channel) | reported | 92.8 to 106.6 | 69.3 to 84.6 | 115.8 to 128.5 |
 | Code reached (channel) | | 27 to 35 | 41 to 56 | 16 to 21 |
 | Done after power-good, µs (channel) | at most 100 | 80.9 | 80.9 | 80.7 |
 | Supply current, code held, µA (channel) | at most 15 (stretch 8) | 5.04 to 5.15 | 4.7 to 4.9 | 5.0 to 5.1 |
 | Passband gain at 1 kHz, dB (channel) | −1 to 1 | −0.32 to 0.12 | −0.44 to 0.38 | −0.22 to −0.08 |
 | HD3 at 50 mVpp and 10 kHz, dBc (channel) | at most −40 | −59.7 to −57.2 | −53.0 to −50.2 | −60.4 to −59.1 |
-| Input noise, 1 to 100 kHz, µVrms (channel, .noise estimate) | at most 200 | 40.1 to 41.3 | 34.5 to 36.8 | 45.8 to 46.6 |
+| Input noise, 1 to 100 kHz, µVrms (channel, .noise estimate) | at most 200 | 40.1 to 41.3 | 34.5 to 36.8 | 45.8 to 46.5 |
 | Cutoff drift after calibration at 27 C, % (drift, nominal only) | reported | | −11.3 | +6.2 |
 | Bias loop phase margin, degrees (bias_loop) | at least 55 | 75.1 to 78.7 | 73.6 to 78.1 | 73.4 to 76.6 |
 | Start-up after vdd reaches 1.62 V, µs, 1 µs ramp (startup) | at most 20 | 6.8 to 7.0 | 10.4 to 15.1 | 6.5 to 6.7 |
@@ -69,13 +89,13 @@ columns are given for information. A start-up of 0 µs means that vddf and
 vcm had settled before vdd reached 1.62 V. The stretch row for the cutoff
 (95 to 105 kHz) is missed at ss_cold. The rows of the real-number model, the
 controller's own benches and the layout are not built yet, and stand in
-signoff/pending with their reasons. One channel run takes about 5.7
-CPU-minutes at tt, most of it in the 90 µs calibration transient, which is
-above the 5-minute aim.
+signoff/pending with their reasons. One channel run takes about 3.9
+CPU-minutes at tt, most of it in the 90 µs calibration transient.
 
-The calibration front end was run alone at tt with `make frontend` (the
-bench cal_frontend of benches/design.toml, nominal circuit). The balance
-lies at code 32.7, and one LSB integrates to 4.8 mV at the comparator,
+The calibration front end was run alone with `make frontend` (the bench
+cal_frontend of benches/design.toml, nominal circuit) at each corner. The
+balance lies at code 32.7 at tt, 50.2 at ss_cold and 20.1 at ff_hot, and one
+LSB integrates to 4.8, 4.2 and 5.1 mV at the comparator, with the right sign,
 against the 9 mV that the design review asks (see doc/design_review.rst).
 
 ## 3 Use
