@@ -1,26 +1,24 @@
 # ---------------------------------------------------------------------------
 # bias_loop.py     phase margins of the bias regulator loop
 # ---------------------------------------------------------------------------
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.figures import phase_margin, smallest
-from measure.ngspice import MeasureError, column, read_table
+from measure.ngspice import column, read_table
+from measure.post import run, run_folder
 
 CASES = ["c0", "c32", "c63", "c0_cal", "c32_cal", "c63_cal"]
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasureError("SIGNOFF_DIR is not set, so there is no run folder to read")
+    folder = run_folder()
 
     margins = {}
     for case in CASES:
-        table = read_table(Path(folder) / f"loop_{case}.txt")
+        table = read_table(folder / f"loop_{case}.txt")
         margins[f"pm_{case}_deg"] = phase_margin(column(table, "frequency"), column(table, "rr"))
 
     for name, value in margins.items():
@@ -30,8 +28,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"bias_loop: {error}", file=sys.stderr)
-        sys.exit(1)
+    run("bias_loop", main)

@@ -70,9 +70,6 @@ xsc    cal_en chop phi1 phi1b phi2 phi2b rep_inp rep_inm sum_p sum_m vddf vdd 0 
 xint   sum_p sum_m intp intm int_rst chop cal_en vddf vdd 0 cal_int
 xcomp  intp intm strobe comp vdd 0 strongarm
 rstb   strobe vdd 1k
-* The comparator's latch holds its state with strobe high, so the operating
-* point needs a hint to avoid its metastable point.
-.nodeset v(comp)=0
 
 * ---------------------------------------------------------------------------
 * Operating point and return ratio at three codes
@@ -90,8 +87,7 @@ let tail_v = v(itail)
 let offset_mv = (v(xreg.rep) - v(vcm)) * 1e3
 let iu_na = i(viu) * 1e9
 let idd_reg_ua = i(vreg) * 1e6
-let idd_ua = -i(vsup) * 1e6
-print vcm_v vddf_v gate_v tail_v offset_mv iu_na idd_reg_ua idd_ua
+print vcm_v vddf_v gate_v tail_v offset_mv iu_na idd_reg_ua
 
 foreach load 0 1
   foreach code 0 32 63

@@ -1,7 +1,6 @@
 # ---------------------------------------------------------------------------
 # cal_frontend.py  integrated difference either side of balance
 # ---------------------------------------------------------------------------
-import os
 import sys
 from pathlib import Path
 
@@ -11,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.figures import first_rise
 from measure.ngspice import MeasureError, column, read_table
+from measure.post import run, run_folder
 
 FILES = {"below": "cal_frontend_below.txt", "above": "cal_frontend_above.txt"}
 
@@ -42,10 +42,8 @@ def decision(path):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasureError("SIGNOFF_DIR is not set, so there is no run folder to read")
-    below, above = (decision(Path(folder) / name) for name in FILES.values())
+    folder = run_folder()
+    below, above = (decision(folder / name) for name in FILES.values())
     if above["code"] != below["code"] + 1:
         raise MeasureError(f"codes {below['code']} and {above['code']} are not neighbours")
 
@@ -65,8 +63,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"cal_frontend: {error}", file=sys.stderr)
-        sys.exit(1)
+    run("cal_frontend", main)

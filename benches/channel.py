@@ -220,9 +220,7 @@ vsupply vdd 0 {vdd:g}
 vmeter vdd vdd_core 0
 {core(temp, 'vdd_core', signal, offset)}
 {held_logic(vdd, code)}
-* The comparator's latch holds with strobe high, so the operating point
-* gets a hint away from its metastable point.
-.nodeset v(xdut.vddf)={rails['vddf']:.4f} v(vcm)={rails['vcm']:.4f} v(comp)=0
+.nodeset v(xdut.vddf)={rails['vddf']:.4f} v(vcm)={rails['vcm']:.4f}
 .control
 set wr_singlescale
 set wr_vecnames

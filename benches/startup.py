@@ -1,14 +1,14 @@
 # ---------------------------------------------------------------------------
 # startup.py       bias settling time after the supply ramp
 # ---------------------------------------------------------------------------
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.figures import first_rise, last_outside
-from measure.ngspice import MeasureError, column, read_table
+from measure.ngspice import column, read_table
+from measure.post import run, run_folder
 
 SUPPLY_MIN = 1.62
 SUPPLY_SLACK = 1e-4
@@ -16,11 +16,9 @@ BAND = 0.01
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasureError("SIGNOFF_DIR is not set, so there is no run folder to read")
+    folder = run_folder()
 
-    table = read_table(Path(folder) / "startup.txt")
+    table = read_table(folder / "startup.txt")
     time = column(table, "time")
 
     # The clock starts on the source ahead of its resistance, because at a 1.62 V
@@ -47,8 +45,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"startup: {error}", file=sys.stderr)
-        sys.exit(1)
+    run("startup", main)

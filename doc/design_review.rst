@@ -42,8 +42,10 @@ The findings of the first review are listed below.
        sign. Runs without mismatch (make frontend, schematic): 4.8 mV a LSB at
        tt (balance at code 32.7), 4.2 mV at ss_cold (code 50.2) and 5.1 mV
        at ff_hot (code 20.1), with the right sign at each. Open: below the
-       9 mV asked, because the integrators take only about 95% of each Cs
-       packet within a phase and that share grows with the code (see S2).
+       9 mV asked. The cause is not settled. The integrators take only
+       about 95% of each Cs packet within a phase (see S2), and each
+       comparator input adds about 0.8 pF to an integrator output. Neither
+       has been shown to account for the factor of two.
    * - R2
      - The replica pair's offset (σ near 1.2 mV) is compared against the test
        voltage, which moves the calibrated Gm by about 6% at 1σ.
@@ -149,7 +151,7 @@ shortest run that shows it.
      - high
      - 42 units a side in cal_int. The pass device, dropout and bias loop are
        sized with that load on vddf, and bias_loop runs with it.
-     - Held for the plan and fixed. With 42 units a side about 95% of the Cs charge transfers in a φ2 phase at tt, not the 99.5% the plan sought, because each side carries 3.7 pF of its own gate load. bias_loop runs with the front end enabled and its integrators in reset, and the margin there is at least 97.9° at the three corners, four mismatch samples each. The residue of the transfer is the open part of R1.
+     - Held for the plan and fixed. With 42 units a side about 95% of the Cs charge transfers in a φ2 phase at tt, not the 99.5% the plan sought, because each side carries 3.7 pF of its own gate load. bias_loop runs with the front end enabled and its integrators in reset, and the margin there is at least 97.9° at the three corners, four mismatch samples each. The residue of the transfer is one suspect for the open part of R1.
    * - S3
      - For common mode the Gm2 and Gm3 loop is positive feedback, so a 3 mV
        input common-mode error becomes 6 mV at Gm3's input and moves the

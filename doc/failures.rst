@@ -101,6 +101,15 @@ corner is given.
    Cause: the gates gave about 0.1 ns.
    Fix: 51 kΩ of res_high_po into 0.4 pF of MIM in each feedback path.
 
+2.8 Calibrated cutoff below 90 kHz
+   Cause: Cs was first set at 9 MIM units from the plan's balance
+   Gm = 2·fclk·Cs, but the integrators take only about 95% of each Cs
+   packet within a phase. The balance sat near code 25, and the channel
+   calibrated to code 24 at tt with a cutoff of 89.5 kHz.
+   Fix: Cs of 10 units. The front-end bench put the balance at codes 25.8,
+   32.6 and 39.5 for 9, 10 and 11 units, and the channel now calibrates to
+   code 32 (99.3 kHz) at tt.
+
 3 Comparator
 ============
 
@@ -122,13 +131,7 @@ corner is given.
    project's path written out, and treats "d_cosim failed to load" and
    "Cannot open shared library" in the log as a failed run.
 
-4.2 Metastable latch in the operating point
-   Cause: with strobe high the comparator's SR latch holds, and the
-   operating point settled at its metastable point, which drew 14 µA.
-   Fix: benches that start from an operating point give comp a node-set
-   hint of 0 V.
-
-4.3 Cutoff moved by the input common mode
+4.2 Cutoff moved by the input common mode
    Cause: with 2-unit load inverters the positive common-mode loop through
    Gm2 and Gm3 doubled a 3 mV input common-mode error at Gm3's input. The
    channel bench gave 110.7 kHz at tt and 112.3 kHz at ss_cold, each in one
@@ -136,14 +139,18 @@ corner is given.
    Fix: 3-unit load inverters, which lower the common-mode loop gain from
    0.5 to 0.27. The same samples now stay within 91.5 to 102.9 kHz.
 
-4.4 Supply current of a metastable latch
-   Cause: the held-code transient started from an operating point in which
-   the comparator's latch sat at its metastable point, and at tt it stayed
-   there and drew about 14 µA, so idd read 18.4 µA.
-   Fix: the transient starts with comp held low by .ic, as the latch holds
-   a decision after the search. idd now reads 5.1 µA at tt.
+4.3 Supply current of a metastable latch
+   Cause: with strobe high the comparator's SR latch only holds, and an
+   operating point can settle at its metastable point, where the logic
+   cells draw about 14 µA. The held-code transient started from such a
+   point and stayed there at tt, so idd read 18.4 µA. A node-set hint of
+   comp at 0 V did not hold it off.
+   Fix: the held-code transient starts with comp held low by .ic, as the
+   latch holds a decision after the search. idd now reads 5.1 µA at tt.
+   The bias_loop deck, which runs from an operating point only, no longer
+   prints the total supply current, only the regulator's share.
 
-4.5 Channel run over its CPU budget
+4.4 Channel run over its CPU budget
    Cause: the calibration transient took about 4.5 CPU-minutes of a
    5.7-minute channel run at tt. The front end was clocked through the
    26-cycle start-up wait, each clock edge cost about 170 time points, the
@@ -154,7 +161,18 @@ corner is given.
    0.7 µs after done. A channel run now takes about 3.9 CPU-minutes at tt,
    with the same code and figures.
 
-4.6 Comparison in the ngspice control language
+4.5 Bench run ended by its time-out
+   Cause: with the corner runs and their mismatch samples all started at
+   once on 8 cores, each channel run took over the 10 minutes that the
+   configuration allowed, and every run was ended.
+   Fix: the channel and drift benches allow 25 minutes a run.
+
+4.6 Supply current read under a wrong name
+   Cause: the channel bench named the common-mode case at vcm cmp0mv but
+   read the supply current under cm0mv, and stopped with a KeyError.
+   Fix: one function names the three cases, and both places use it.
+
+4.7 Comparison in the ngspice control language
    Cause: > inside .control is taken as a redirection, so the first search
    of the front-end bench went wrong.
    Fix: the bench uses gt.

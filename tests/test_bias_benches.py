@@ -1,32 +1,20 @@
 # ---------------------------------------------------------------------------
 # test_bias_benches.py   known answers for the bias bench post scripts
 # ---------------------------------------------------------------------------
-import os
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 from measure.ngspice import read_values
+from postrun import run_post
 
-ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 LOOP_CASES = ["c0", "c32", "c63", "c0_cal", "c32_cal", "c63_cal"]
 
 # one pole at 1 kHz, gain 150, second pole at 1 MHz or 150 kHz
 WIDE_DEG = 81.95
 NARROW_DEG = 52.31
-
-
-def run_post(script, folder):
-    environment = dict(os.environ)
-    environment.pop("SIGNOFF_DIR", None)
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, str(ROOT / "benches" / script)], cwd=ROOT,
-                          env=environment, capture_output=True, text=True)
 
 
 def loop_folder(folder, files):

@@ -1,27 +1,15 @@
 # ---------------------------------------------------------------------------
 # test_cal_frontend.py   known answers for the front-end bench post script
 # ---------------------------------------------------------------------------
-import os
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 from measure.ngspice import read_values
+from postrun import run_post
 
-ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
-
-
-def run_post(folder):
-    environment = dict(os.environ)
-    environment.pop("SIGNOFF_DIR", None)
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, str(ROOT / "benches/cal_frontend.py")], cwd=ROOT,
-                          env=environment, capture_output=True, text=True)
 
 
 def decision_folder(folder, below, above):
@@ -31,7 +19,7 @@ def decision_folder(folder, below, above):
 
 
 def test_known_balance(tmp_path):
-    done = run_post(decision_folder(tmp_path, "cal_frontend_below.txt", "cal_frontend_above.txt"))
+    done = run_post("cal_frontend.py", decision_folder(tmp_path, "cal_frontend_below.txt", "cal_frontend_above.txt"))
     assert done.returncode == 0, done.stderr
     values = read_values(done.stdout)
     assert values["dv_below_mv"] == pytest.approx(6.0, abs=0.01)
@@ -43,7 +31,7 @@ def test_known_balance(tmp_path):
 
 
 def test_swapped_signs_are_reported_and_fail(tmp_path):
-    done = run_post(decision_folder(tmp_path, "cal_frontend_swapped_below.txt",
+    done = run_post("cal_frontend.py", decision_folder(tmp_path, "cal_frontend_swapped_below.txt",
                                     "cal_frontend_swapped_above.txt"))
     assert done.returncode != 0
     values = read_values(done.stdout)
@@ -57,7 +45,7 @@ def test_swapped_signs_are_reported_and_fail(tmp_path):
 
 
 def test_codes_that_are_not_neighbours_fail(tmp_path):
-    done = run_post(decision_folder(tmp_path, "cal_frontend_above.txt", "cal_frontend_below.txt"))
+    done = run_post("cal_frontend.py", decision_folder(tmp_path, "cal_frontend_above.txt", "cal_frontend_below.txt"))
     assert done.returncode != 0
     assert "not neighbours" in done.stderr
     assert done.stdout == ""
@@ -65,20 +53,20 @@ def test_codes_that_are_not_neighbours_fail(tmp_path):
 
 def test_missing_file_fails(tmp_path):
     shutil.copy(CASES / "cal_frontend_below.txt", tmp_path / "cal_frontend_below.txt")
-    done = run_post(tmp_path)
+    done = run_post("cal_frontend.py", tmp_path)
     assert done.returncode != 0
     assert "no such file" in done.stderr
     assert done.stdout == ""
 
 
 def test_garbled_file_fails(tmp_path):
-    done = run_post(decision_folder(tmp_path, "cal_frontend_garbled.txt", "cal_frontend_above.txt"))
+    done = run_post("cal_frontend.py", decision_folder(tmp_path, "cal_frontend_garbled.txt", "cal_frontend_above.txt"))
     assert done.returncode != 0
     assert "not a number" in done.stderr
     assert done.stdout == ""
 
 
 def test_missing_run_folder_fails():
-    done = run_post(None)
+    done = run_post("cal_frontend.py", None)
     assert done.returncode != 0
     assert "SIGNOFF_DIR" in done.stderr
