@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/channel.toml
 CORNER  ?= tt
 
-.PHONY: all netlists channel bench frontend test signoff clean
+.PHONY: all netlists channel bench frontend mismatch test signoff clean
 
 all: netlists cosim
 
@@ -31,6 +31,27 @@ bench: all
 # calibration front end either side of balance, a design bench
 frontend: all
 	signoff sim benches/design.toml cal_frontend --corner $(CORNER) --samples 0
+
+# ---------------------------------------------------------------------------
+# Mismatch run of the calibrated cutoff, recorded in doc/mismatch.rst
+# ---------------------------------------------------------------------------
+MISMATCH_CORNERS := tt,ss_cold,ff_hot
+MISMATCH_SAMPLES := 30
+MISMATCH_JOBS    := 8
+MISMATCH_OUT     := build/signoff/mismatch
+MISMATCH_RECORD  := doc/mismatch.rst
+REVISION = $(shell git rev-parse --short HEAD)$(shell git status --porcelain --untracked-files=no | grep -q . && echo ", with uncommitted changes")
+
+# The record is written even when some runs fail, since failed samples
+# belong in it, and the target then exits with the status of the runs.
+mismatch: all
+	signoff sim benches/design.toml cutoff --corner $(MISMATCH_CORNERS) \
+	    --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out $(MISMATCH_OUT); \
+	status=$$?; \
+	$(PYTHON) scripts/mismatch_record.py $(MISMATCH_OUT) --corners $(MISMATCH_CORNERS) \
+	    --samples $(MISMATCH_SAMPLES) --revision "$(REVISION)" --output $(MISMATCH_RECORD) \
+	    --command "make mismatch MISMATCH_CORNERS=$(MISMATCH_CORNERS) MISMATCH_SAMPLES=$(MISMATCH_SAMPLES) MISMATCH_JOBS=$(MISMATCH_JOBS)" \
+	    && exit $$status
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

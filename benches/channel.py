@@ -7,6 +7,7 @@
 Usage, from the project root:
     python3 benches/channel.py channel     the channel bench
     python3 benches/channel.py drift       calibration at 27 C, cutoff at the corner
+    python3 benches/channel.py cutoff      calibration and the calibrated cutoff alone
 
 The sign-off tool sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and
 SIGNOFF_TEMP. Run by hand, give them in the environment as well.
@@ -321,6 +322,32 @@ def channel(settings):
     print(f"calibrated = {int(calibrated)}")
 
 
+def cutoff(settings):
+    temp = settings["temp"]
+    result = calibrate(settings, temp)
+    code, rails = result["code"], result["rails"]
+    print(f"code = {code}")
+    if result["t_done"] is None:
+        print("done_rose = 0")
+        print("calibrated = 0")
+        return
+    print("done_rose = 1")
+    print(f"t_done_us = {(result['t_done'] - result['t_pg']) * 1e6:.3f}")
+
+    cutoffs, gains = {}, {}
+    for offset in CM_OFFSETS:
+        label = cm_label(offset)
+        cutoffs[label], gains[label] = ac_response(settings, temp, code, rails, f"ac_{label}", offset)
+        print(f"fc_{label}_khz = {cutoffs[label] / 1e3:.3f}")
+        print(f"gain_1k_{label}_db = {gains[label]:.4f}")
+    fc = figures.farthest(cutoffs, 100e3)[1]
+    gain = figures.farthest(gains, 0.0)[1]
+    print(f"fc_khz = {fc / 1e3:.3f}")
+    print(f"gain_1k_db = {gain:.4f}")
+    calibrated = 0 < code < 63 and abs(gain) <= 3 and 50e3 <= fc <= 200e3
+    print(f"calibrated = {int(calibrated)}")
+
+
 def drift(settings):
     result = calibrate(settings, 27.0)
     if result["t_done"] is None:
@@ -335,7 +362,7 @@ def drift(settings):
 
 
 def main(argv):
-    benches = {"channel": channel, "drift": drift}
+    benches = {"channel": channel, "drift": drift, "cutoff": cutoff}
     if len(argv) != 1 or argv[0] not in benches:
         sys.exit(f"usage: channel.py {'|'.join(benches)}")
     try:
