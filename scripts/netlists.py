@@ -16,13 +16,17 @@ sys.path.insert(0, str(ROOT / "scripts"))
 from generated import write_or_check  # noqa: E402
 
 MAIN_UNITS = 8
-# Three units a load inverter, above the quarter of the main count that the
-# common-mode limit needs, because the positive common-mode loop through Gm2
-# and Gm3 doubled a 3 mV input common-mode error and moved the cutoff by 5%.
-LOAD_UNITS = 3
+# Five units a load inverter, well above the quarter of the main count that
+# the common-mode limit needs. The positive common-mode loop through Gm2 and
+# Gm3 carries an input common-mode error to Gm3's input, whose gm then moves
+# because the NMOS and PMOS slope factors differ at -40 C. With three units
+# the cutoff moved by 0.9% a millivolt at ss_cold, with five by about 0.4%.
+LOAD_UNITS = 5
 MAX_COMMON_MODE_LOOP_GAIN = 0.5
 DUMMY_UNITS = 4
-C1_UNITS = 20
+# One unit under twice C2, because the gate load of the larger load inverters
+# adds to C1 and lowered the calibrated cutoff by 2.4%.
+C1_UNITS = 19
 C2_UNITS = 10
 CAP_SIDE_UM = 20
 
@@ -39,6 +43,11 @@ def common_mode_loop_gain(main, load):
     if main <= 0 or load <= 0:
         raise ValueError("unit counts must be positive")
     return main * main / (4 * load * (4 * load + main))
+
+
+def input_to_internal_gain(main, load):
+    """Common-mode gain from the filter input to Gm3's input, the internal node."""
+    return main / (4 * load) / (1 - common_mode_loop_gain(main, load))
 
 
 def banner(name, text):
@@ -66,9 +75,11 @@ def gm_cell():
     lines += units("mb", MAIN_UNITS, "inm", "outp")
     lines += ["", "* common-mode load",
               "* The diode and cross pairs cancel for the differential signal and",
-              "* hold the output common mode near the trip point. Three units keep the",
-              "* common-mode loop gain near 0.27, so an input common-mode error reaches",
-              "* Gm3 at about 0.9 times its size."]
+              "* hold the output common mode near the trip point. "
+              f"{LOAD_UNITS} units keep the",
+              f"* common-mode loop gain near {common_mode_loop_gain(MAIN_UNITS, LOAD_UNITS):.2f}, "
+              "so an input common-mode error reaches",
+              f"* Gm3 at about {input_to_internal_gain(MAIN_UNITS, LOAD_UNITS):.2f} times its size."]
     lines += units("da", LOAD_UNITS, "outp", "outp")
     lines += units("db", LOAD_UNITS, "outm", "outm")
     lines += units("ca", LOAD_UNITS, "outp", "outm")
@@ -111,8 +122,9 @@ def biquad():
     lines += [".subckt biquad inp inm outp outm rep_inp rep_inm rep_outp rep_outm vddf vss", "",
               "xarray inp inm xp xm outp outm rep_inp rep_inm rep_outp rep_outm vddf vss gm_array",
               "", "* C1, floating across the internal node",
-              f"* {C1_UNITS} units of {CAP_SIDE_UM} um square, twice C2 for Q = 0.707 and the",
-              "* unit shared with Cs so that the cutoff rests on a MIM ratio."]
+              f"* {C1_UNITS} units of {CAP_SIDE_UM} um square, with the gate loads near twice",
+              "* C2 for Q = 0.707, and the unit shared with Cs so that the cutoff rests",
+              "* on a MIM ratio."]
     lines += caps("c1_", C1_UNITS, "xp", "xm")
     lines += ["", "* C2, floating across the output"]
     lines += caps("c2_", C2_UNITS, "outp", "outm")

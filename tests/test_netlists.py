@@ -25,6 +25,11 @@ def test_unscaled_load_nears_latching():
     assert netlists.common_mode_loop_gain(12, 2) == pytest.approx(0.9)
 
 
+def test_input_error_reaching_the_internal_node():
+    assert netlists.input_to_internal_gain(8, 3) == pytest.approx(0.909, abs=1e-3)
+    assert netlists.input_to_internal_gain(8, 5) == pytest.approx(0.452, abs=1e-3)
+
+
 def test_load_count_is_not_swapped():
     assert netlists.common_mode_loop_gain(2, 8) < netlists.common_mode_loop_gain(8, 2)
 
