@@ -89,6 +89,22 @@ def test_startup_takes_slower_rail(tmp_path, name, vddf_us, vcm_us, start_us):
     assert values["t_start_us"] == pytest.approx(start_us, abs=0.1)
 
 
+# The 1.8 V supply passes the 1.55 V power-good level at 0.861 us, the supply
+# that ends on 1.62 V at 0.957 us, and the controller's wait ends 28 us later.
+@pytest.mark.parametrize("name, after_pg_us", [
+    ("startup_rail_slow.txt", 9.35),
+    ("startup_vcm_slow.txt", 9.35),
+    ("startup_supply_low.txt", 13.86),
+])
+def test_startup_margin_to_wait(tmp_path, name, after_pg_us):
+    shutil.copy(CASES / name, tmp_path / "startup.txt")
+    result = run_post("startup.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = read_values(result.stdout)
+    assert values["t_settled_after_pg_us"] == pytest.approx(after_pg_us, abs=0.1)
+    assert values["wait_margin_us"] == pytest.approx(28 - after_pg_us, abs=0.1)
+
+
 @pytest.mark.parametrize("broken", ["missing", "garbled"])
 def test_startup_refuses_bad_input(tmp_path, broken):
     if broken == "garbled":
