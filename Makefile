@@ -5,9 +5,9 @@ PYTHON  ?= python3
 CONFIG  := signoff/channel.toml
 CORNER  ?= tt
 
-.PHONY: all netlists channel bench frontend test signoff clean
+.PHONY: all netlists layout picture channel bench frontend test signoff clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 # ---------------------------------------------------------------------------
 # Generated netlists
@@ -18,6 +18,20 @@ netlists:
 	$(PYTHON) scripts/cal_netlists.py --check
 
 include mk/cosim.mk
+
+# ---------------------------------------------------------------------------
+# Drawn transconductor array
+# ---------------------------------------------------------------------------
+GDS := build/gds/gm_array.gds
+
+layout: $(GDS)
+
+$(GDS): scripts/gm_array_layout.py scripts/netlists.py
+	$(PYTHON) scripts/gm_array_layout.py --out $@
+
+# committed picture of the array, redrawn by hand after a layout change
+picture: $(GDS)
+	$(PYTHON) scripts/gm_array_picture.py $(GDS) doc/gm_array.png
 
 # ---------------------------------------------------------------------------
 # Main job: the whole channel at one corner

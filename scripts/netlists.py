@@ -73,10 +73,7 @@ def gm_cell():
     lines += units("db", LOAD_UNITS, "outm", "outm")
     lines += units("ca", LOAD_UNITS, "outp", "outm")
     lines += units("cb", LOAD_UNITS, "outm", "outp")
-    lines += ["", "* wire load estimate",
-              "cw_inp  inp  vss 6f", "cw_inm  inm  vss 6f",
-              "cw_outp outp vss 10f", "cw_outm outm vss 10f",
-              ".ends gm_cell", ""]
+    lines += [".ends gm_cell", ""]
     return lines
 
 
@@ -96,13 +93,7 @@ def gm_array():
     lines += ["", "* dummies at the array ends",
               "* Gates sit at vddf and drains at vss, so neither device conducts."]
     lines += units("dm", DUMMY_UNITS, "vddf", "vss")
-    lines += ["", "* wire load estimate",
-              "cw_xp   xp   vss 20f", "cw_xm   xm   vss 20f",
-              "cw_yp   yp   vss 20f", "cw_ym   ym   vss 20f",
-              "cw_rip  rep_inp  vss 15f", "cw_rim  rep_inm  vss 15f",
-              "cw_rop  rep_outp vss 15f", "cw_rom  rep_outm vss 15f",
-              "cw_vddf vddf vss 40f",
-              ".ends gm_array", ""]
+    lines += [".ends gm_array", ""]
     return lines
 
 
