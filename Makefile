@@ -51,6 +51,7 @@ frontend: all
 # ---------------------------------------------------------------------------
 test: all
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/gm_array.toml
 	signoff run $(CONFIG)
 
 clean:

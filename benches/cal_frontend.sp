@@ -2,8 +2,6 @@
 * ---------------------------------------------------------------------------
 * Filter replica, bias and the calibration front end
 * ---------------------------------------------------------------------------
-.include "$ROOT/cells/gm_cell.spice"
-.include "$ROOT/cells/gm_array.spice"
 .include "$ROOT/cells/biquad.spice"
 .include "$ROOT/cells/bias_reg.spice"
 .include "$ROOT/cells/cal_int.spice"

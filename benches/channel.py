@@ -45,8 +45,7 @@ NOISE_BAND = (1.0, 100e3)
 LOGIC = ["cal_en", "phi_clk", "int_rst", "chop", "strobe"]
 HELD = {"cal_en": 0, "phi_clk": 0, "int_rst": 1, "chop": 0, "strobe": 1}
 
-HIERARCHY = ["cells/gm_cell.spice", "cells/gm_array.spice", "cells/biquad.spice",
-             "cells/bias_reg.spice", "cells/cal_int.spice", "cells/aaf_core.spice"]
+HIERARCHY = ["cells/biquad.spice", "cells/bias_reg.spice", "cells/cal_int.spice", "cells/aaf_core.spice"]
 
 
 class BenchError(Exception):

@@ -3,8 +3,6 @@
 * Filter load, bias regulator and DAC
 * ---------------------------------------------------------------------------
 .include "$ROOT/cells/bias_reg.spice"
-.include "$ROOT/cells/gm_cell.spice"
-.include "$ROOT/cells/gm_array.spice"
 .include "$ROOT/cells/biquad.spice"
 .include "$ROOT/cells/cal_int.spice"
 
