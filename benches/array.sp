@@ -2,6 +2,9 @@
 * ---------------------------------------------------------------------------
 * Biquad, bias regulator and DAC
 * ---------------------------------------------------------------------------
+* Only the array is drawn. The bias blocks and C1 and C2 are schematics.
+.include "$ROOT/cells/inv_unit.spice"
+.include "$ROOT/cells/idac6.spice"
 .include "$ROOT/cells/bias_reg.spice"
 .include "$ROOT/cells/biquad.spice"
 
