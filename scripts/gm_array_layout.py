@@ -170,34 +170,49 @@ def spread(first, second):
     return [item for pair in zip(first, second) for item in pair]
 
 
+def split(units, count):
+    """One output's units of one kind as (left, right, leftover left, leftover right).
+
+    Main units come in one group. Load units come in a diode and a
+    cross-coupled group, and each group puts a unit in mirrored places. With
+    an odd count the last unit of each group is left over, and the two are
+    mirrored against each other.
+    """
+    if len(units) == count:
+        return units[:count // 2], units[count // 2:], [], []
+    diode, cross, pairs = units[:count], units[count:], count // 2
+    return (spread(diode[:pairs], cross[:pairs]), spread(diode[pairs:2 * pairs], cross[pairs:2 * pairs]),
+            diode[2 * pairs:], cross[2 * pairs:])
+
+
 def row_order():
     """Unit (gate, drain, name) tuples from left to right.
 
     The row is mirror symmetric. Every main group, and the outp and outm
     halves of every transconductor, put half their units each side of the
-    centre, so all share the centroid where the replica sits.
+    centre, so all share the centroid where the replica sits. Leftover load
+    units of an odd count sit next to the replica, where they pull their
+    groups' centroids least off the centre.
     """
     main, load, dummies = netlists.MAIN_UNITS, netlists.LOAD_UNITS, netlists.DUMMY_UNITS
     if main % 2 or dummies % 2:
         raise LayoutError(f"MAIN_UNITS ({main}) and DUMMY_UNITS ({dummies}) must be even, "
                           "so that each side of the centre takes half")
     cells, units = transconductors()
-    left, right = [], []
+    left, right, left_over, right_over = [], [], [], []
     for instance, ports in cells:
         halves = {}
         for group, gate, drain in units:
             kind = "main" if gate in ("inp", "inm") else "load"
             halves.setdefault((drain, kind), []).append((ports[gate], ports[drain], f"{instance}.{group}"))
-        for kind, count in (("main", main), ("load", 2 * load)):
-            sides = [spread(halves[drain, kind][:count // 2], halves[drain, kind][count // 2:])
-                     if kind == "load" else halves[drain, kind] for drain in ("outp", "outm")]
-            for plus, minus in zip(*[side[:count // 2] for side in sides]):
-                left += [plus, minus]
-            for plus, minus in zip(*[side[count // 2:] for side in sides]):
-                right += [plus, minus]
+        for kind, count in (("main", main), ("load", load)):
+            plus, minus = (split(halves[drain, kind], count) for drain in ("outp", "outm"))
+            for side, a, b in ((left, plus[0], minus[0]), (right, plus[1], minus[1]),
+                               (left_over, plus[2], minus[2]), (right_over, plus[3], minus[3])):
+                side += spread(a, b)
     replica = [("rep_inm", "rep_outp", "rep.rb"), ("rep_inp", "rep_outm", "rep.ra")]
-    left += replica * (main // 2)
-    right += replica * (main // 2)
+    left += left_over + replica * (main // 2)
+    right += right_over + replica * (main // 2)
     dummy = [("vddf", "vss", "dummy")] * (dummies // 2)
     return dummy + left + right[::-1] + dummy
 

@@ -78,3 +78,16 @@ def test_bad_output_name_is_refused(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode != 0 and "gds" in done.stderr
     assert not (tmp_path / "a.txt").exists()
+
+
+def test_even_load_groups_share_the_centroid(monkeypatch):
+    monkeypatch.setattr(netlists, "LOAD_UNITS", 4)
+    order = gm_array_layout.row_order()
+    for name, place in centroids(order, lambda unit: unit[2]).items():
+        assert place == pytest.approx(centre(order)), name
+
+
+def test_odd_load_groups_stay_near_the_centre():
+    order = gm_array_layout.row_order()
+    for name, place in centroids(order, lambda unit: unit[2]).items():
+        assert abs(place - centre(order)) < 6, name
