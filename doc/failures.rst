@@ -176,3 +176,40 @@ corner is given.
    Cause: > inside .control is taken as a redirection, so the first search
    of the front-end bench went wrong.
    Fix: the bench uses gt.
+
+5 Array layout
+==============
+
+5.1 Latch-up rule in Magic's full rules
+   Cause: a well tap on the vddf rail alone left the far end of each pfet
+   20.8 µm from a tap, past the 15 µm that rule LU.3 allows. Magic flagged
+   all 264 devices.
+   Fix: an L-shaped well tap beside each pfet, which widened the unit pitch
+   from 2.4 to 2.7 µm.
+
+5.2 Array bench at −114 dB
+   Cause: the array deck had no supply source, so every node sat at 0 V.
+   Fix: the deck drives vdd from {vdd}.
+
+5.3 Load groups off the centroid
+   Cause: with three load units, simple halving put a load group up to 17.8
+   unit pitches (48 µm) off the array's centroid.
+   Fix: the leftover diode and cross-coupled units are mirrored against each
+   other next to the replica, which brings every group within 5.2 pitches.
+   An even count centres every group.
+
+6 Calibrated cutoff over supply
+===============================
+
+6.1 Cutoff low at ss and 1.62 V (open)
+   Cause, as far as found: the integrators' virtual grounds settle each φ2
+   packet with a time constant of 166 ns at tt and 190 ns at ss, 1.62 V,
+   85 C, so about 4% and 7% of the Cs charge stays on Cs and returns to the
+   string at the next φ1. Cs then reads small and the search sets Gm low.
+   The 2 µm φ2 switches account for part of it at low gate drive. The test
+   voltage strings, the pass device and the exchange switches were ruled
+   out by the front-end bench (schematic, nominal).
+   Fix tried and not kept: integrators of 84 units a side, 8 µm φ2
+   switches and a retrimmed Cs lifted ss, 1.62 V, 85 C from 95.4 to
+   96.7 kHz but moved the ff corners about 2% low, so the spread did not
+   shrink.

@@ -56,10 +56,11 @@ The pins of aaf_core are listed below.
 
 ## 2 Results
 
-Every figure below comes from the schematic: every block as transistors
-with estimated wire loads, the controller cosimulated, and no layout yet. Each
-column was made by one run of the named bench at one corner, on this revision,
-with `signoff sim signoff/channel.toml BENCH --corner CORNER`. For the channel
+Every figure in the table below comes from the schematic: every block as
+transistors with estimated wire loads, the controller cosimulated, and the
+transconductor array not yet drawn. They were made on revision 2f313df, before
+the array was drawn. Each column was made by one run of the named bench at one
+corner with `signoff sim signoff/channel.toml BENCH --corner CORNER`. For the channel
 such a run holds the nominal circuit and four mismatch samples with fixed
 seeds, and the range over those five runs is given. For bias_loop and
 startup it holds the four mismatch samples, and for drift the nominal
@@ -88,8 +89,8 @@ The supply current limit holds at the typical corner only, and the other
 columns are given for information. A start-up of 0 µs means that vddf and
 vcm had settled before vdd reached 1.62 V. The stretch row for the cutoff
 (95 to 105 kHz) is missed at ss_cold. The rows of the real-number model, the
-controller's own benches and the layout are not built yet, and stand in
-signoff/pending with their reasons. One channel run takes about 3.9
+controller's own benches are not built yet, and stand in signoff/pending
+with their reasons. One channel run takes about 3.9
 CPU-minutes at tt, most of it in the 90 µs calibration transient.
 
 The calibration front end was run alone with `make frontend` (the bench
@@ -97,6 +98,25 @@ cal_frontend of benches/design.toml, nominal circuit) at each corner. The
 balance lies at code 32.7 at tt, 50.2 at ss_cold and 20.1 at ff_hot, and one
 LSB integrates to 4.8, 4.2 and 5.1 mV at the comparator, with the right sign,
 against the 9 mV that the design review asks (see doc/design_review.rst).
+
+The transconductor array is now drawn (doc/gm_array.rst), and the channel
+benches run on its extracted netlist, with the array's estimated wire loads
+removed. On the extracted array, one channel run at tt without mismatch
+(`signoff sim signoff/channel.toml channel --corner tt --samples 0` on revision
+8102325) calibrated to code 32, with a cutoff of 96.7 to 99.6 kHz over the
+three common-mode cases, done after 80.9 µs, a gain of −0.25 dB at worst,
+HD3 of −58.6 dBc, 40.6 µVrms of noise and 5.14 µA. The sign-off run of
+signoff/gm_array.toml on the same revision gave the array's passband gain at
+1 kHz (extracted array, schematic bias, four samples a corner) as −0.35 to
+−0.09 dB at tt, −0.37 to +0.03 dB at ss_cold and −0.33 to −0.13 dB at ff_hot.
+Every other corner of the channel on the extracted array is judged by the
+sign-off run in CI alone.
+
+Without mismatch, the bias loop and start-up benches were also run at the
+crossed corners of benches/crossings.toml (revision b8a2515, schematic). The
+worst phase margin there is 62.8° (ss, 1.62 V, −40 C, res and cap low). The
+longest settling of vddf and vcm after power-good is 10.6 µs (ss_cold, 1 µs
+ramp), which leaves 17.4 µs before the controller's start-up wait ends.
 
 ## 3 Use
 
