@@ -102,8 +102,8 @@ against the 9 mV that the design review asks (see doc/design_review.rst).
 The transconductor array is now drawn (doc/gm_array.rst), and the channel
 benches run on its extracted netlist, with the array's estimated wire loads
 removed. On the extracted array, one channel run at tt without mismatch
-(`signoff sim signoff/channel.toml channel --corner tt --samples 0` on revision
-8102325) calibrated to code 32, with a cutoff of 96.7 to 99.6 kHz over the
+(`signoff sim signoff/channel.toml channel --corner tt --samples 0`, made
+while the array was drawn, on a revision between 2f3242e and 8102325) calibrated to code 32, with a cutoff of 96.7 to 99.6 kHz over the
 three common-mode cases, done after 80.9 µs, a gain of −0.25 dB at worst,
 HD3 of −58.6 dBc, 40.6 µVrms of noise and 5.14 µA. The sign-off run of
 signoff/gm_array.toml on the same revision gave the array's passband gain at
