@@ -171,3 +171,56 @@ shortest run that shows it.
      - Held for the plan and fixed. tests/test_netlists.py checks that 8/2
        and 12/3 give 0.5 and 12/2 gives 0.9, and that the generator refuses
        12/2 and accepts 12/3. Passes.
+
+4 Review of the first channel
+=============================
+
+The first channel was run with the channel bench at the locked corners and
+at crossed corners, and four cases were found. They are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - V1
+     - The calibrated cutoff at vcm is systematically low, most at ss and
+       1.62 V: 95.4 kHz at ss, 1.62 V, 85 C against 99.3 kHz at tt
+       (schematic, nominal, revision 2f313df).
+     - medium
+     - Open. The front-end bench (benches/crossings.toml, corner
+       ss_hot_1v62, nominal) shows about 7% of each Cs packet left on Cs at
+       the end of φ2 there, against 4% at tt. Larger integrators and φ2
+       switches were tried and not kept, because they moved the ff corners
+       about 2% low.
+     - Channel bench without mismatch at every corner and crossing. On
+       signoff/pending as "V1 cutoff offset".
+   * - V2
+     - The input common mode moves the calibrated cutoff by about 0.9% a
+       millivolt at ss_cold.
+     - medium
+     - Open on this revision. Five-unit load inverters with C1 of 19 units
+       halved it to 0.42% a millivolt in design runs that are not merged.
+     - Channel bench at ss_cold, three common-mode cases. On
+       signoff/pending as "V2 common-mode sensitivity".
+   * - V3
+     - Four mismatch samples are not a yield.
+     - high
+     - Open on this revision. A 30-sample mismatch target and the R2, R3
+       and R4 runs are not merged.
+     - On signoff/pending as "mismatch runs".
+   * - V4
+     - At ss_cold vddf stays near 0.07 V for about 10 µs after vdd reaches
+       1.62 V, and the start-up row read 15.1 µs against 20 µs.
+     - low
+     - The startup bench prints the margin between settled rails and the
+       end of the controller's 28 µs wait after power-good.
+     - Startup bench without mismatch at the three corners and six crossings
+       of benches/crossings.toml (revision b8a2515, schematic). The longest
+       settling after power-good is 10.6 µs, at ss_cold with the 1 µs
+       ramp, a margin of 17.4 µs. With the 100 µs ramp it is 5.5 µs at
+       most.
