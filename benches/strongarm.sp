@@ -1,12 +1,7 @@
-strongarm: decisions at 1 mV and regeneration time, run by hand
+strongarm: decisions at 1 mV, regeneration time and idle current
 * ---------------------------------------------------------------------------
 * strongarm.sp   comparator decisions, regeneration and idle current
 * ---------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../cells/strongarm.spice
-.temp 27
-.param vdd    = 1.8
 .param vcm    = 0.55
 .param dv     = 0.5m
 .param cycles = 10
