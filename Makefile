@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/channel.toml
 CORNER  ?= tt
 
-.PHONY: all netlists layout picture channel bench frontend mismatch test signoff clean
+.PHONY: all netlists layout picture channel bench frontend mismatch crossings test signoff clean
 
 all: netlists cosim layout
 
@@ -66,6 +66,23 @@ mismatch: all
 	    --samples $(MISMATCH_SAMPLES) --revision "$(REVISION)" --output $(MISMATCH_RECORD) \
 	    --command "make mismatch MISMATCH_CORNERS=$(MISMATCH_CORNERS) MISMATCH_SAMPLES=$(MISMATCH_SAMPLES) MISMATCH_JOBS=$(MISMATCH_JOBS)" \
 	    && exit $$status
+
+# ---------------------------------------------------------------------------
+# Every block's short bench at the crossed corners, recorded in doc/crossings.rst
+# ---------------------------------------------------------------------------
+CROSSINGS         := ss_cold_1v98,ss_hot_1v62,ff_hot_1v62,ff_cold_1v98,ss_cold_rc_low,ff_hot_rc_high
+CROSSINGS_BENCHES := channel cal_frontend bias_loop startup strongarm
+CROSSINGS_JOBS    := 6
+
+# Each bench keeps its own run folder. A failing bench stops the target
+# after the others have run.
+crossings: all
+	status=0; \
+	for bench in $(CROSSINGS_BENCHES); do \
+	    signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
+	        -j $(CROSSINGS_JOBS) --out build/signoff/crossings_$$bench || status=1; \
+	done; \
+	exit $$status
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

@@ -203,10 +203,16 @@ at crossed corners, and four cases were found. They are listed below.
      - The input common mode moves the calibrated cutoff by about 0.9% a
        millivolt at ss_cold.
      - medium
-     - Open on this revision. Five-unit load inverters with C1 of 19 units
-       halved it to 0.42% a millivolt in design runs that are not merged.
-     - Channel bench at ss_cold, three common-mode cases. On
-       signoff/pending as "V2 common-mode sensitivity".
+     - Load inverters of 5 units lower the common-mode loop gain from 0.27
+       to 0.11 and the gain from the input to Gm3's input from 0.91 to
+       0.45. C1 drops from 20 to 19 units for the added gate load. The
+       mechanism and the remaining term are in the common-mode note of the
+       project (Cutoff against the input common mode).
+     - Fixed. ``signoff sim signoff/channel.toml channel --corner ss_cold
+       --samples 0`` on revision 4bd523e, extracted array: 96.86, 95.66
+       and 94.52 kHz at vcm − 3 mV, vcm and vcm + 3 mV, so 0.41% a
+       millivolt (0.87% before). The same at tt gives 99.43, 98.69 and
+       98.02 kHz (0.24% a millivolt) and 6.49 µA.
    * - V3
      - Four mismatch samples are not a yield.
      - high

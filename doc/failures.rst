@@ -177,6 +177,15 @@ corner is given.
    of the front-end bench went wrong.
    Fix: the bench uses gt.
 
+4.8 Cutoff still moved by the input common mode at ss_cold
+   Cause: with 3-unit load inverters a common-mode error still reached
+   Gm3's input at 0.91 times its size, and at −40 C the gm of an inverter
+   moves off vcm because the NMOS and PMOS slope factors differ. The
+   calibrated cutoff moved 0.87% a millivolt at ss_cold.
+   Fix: 5-unit load inverters (gain to Gm3's input 0.45) and C1 one unit
+   smaller for their gate load. The cutoff now moves 0.41% a millivolt at
+   ss_cold (channel bench, nominal, extracted array, revision 4bd523e).
+
 5 Array layout
 ==============
 
