@@ -230,3 +230,87 @@ at crossed corners, and four cases were found. They are listed below.
        settling after power-good is 10.6 µs, at ss_cold with the 1 µs
        ramp, a margin of 17.4 µs. With the 100 µs ramp it is 5.5 µs at
        most.
+
+5 Review of the load resizing
+=============================
+
+The change to 5-unit load inverters and a C1 of 19 units was read by a
+fresh reviewer, given the specification, the plan and the change with its
+measured figures. The review was made by arithmetic on the plan's figures,
+the kit's model files and seven operating points of one unit inverter. It
+did not read the netlists and ran no mismatch, AC, noise or loop
+simulation. Its cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - L1
+     - σ(fc) of the biquad at ss_cold is 2.34% over 30 samples (2.67% with
+       3-unit loads), above the 2.0% at which the plan grows the main
+       inverters to 12 units. At 3σ the random line reaches ±7.0% against
+       the ±5.9% budgeted.
+     - medium
+     - Main inverters of 12 units, with C1, C2 and Cs scaled by 1.5 and
+       the load inverters grown to keep the common-mode gain near 0.45.
+     - STATUS_L1
+   * - L2
+     - One C1 unit is about 4.7% of C1, so a one-unit trim for a 2.4% shift
+       should leave the cutoff about 2% high.
+     - medium
+     - A finer step (half-size units, or a small Cs trim element), set on
+       the extracted array.
+     - Not adopted. The channel bench on the extracted array (revision
+       4bd523e, tt, nominal) gives 98.69 kHz at vcm with C1 of 19 units,
+       so the trim does not overshoot. The remaining offset belongs to V1.
+   * - L3
+     - The cutoff budget has no line for the input common mode, ±1.26% at
+       ss_cold with 0.42% a millivolt.
+     - medium
+     - A budget line for it.
+     - Done in the common-mode note (Cutoff against the input common mode,
+       section 3), where it stands beside the other terms at ss_cold.
+   * - L4
+     - At ss_cold, 1.62 V, near code 63 during calibration, the pass device
+       carries about 9.2 µA, and its dropout may eat the 0.05 V margin.
+     - medium
+     - Check the dropout at ss_cold and resize the pass device if needed.
+     - STATUS_L4
+   * - L5
+     - The load residue grows with the load size, to about ±0.46 dB of
+       gain at 3σ against the ±0.3 dB budgeted.
+     - low
+     - Check the gain rows at ss_cold and ff_hot.
+     - STATUS_L5
+   * - L6
+     - The replica-shift run (R2) moved the balance by 1.3% against 1%.
+       The change does not cause it, because the replica has no load
+       inverters.
+     - medium
+     - Compare the shift with the replica's own gm change in that sample.
+     - Not done. On signoff/pending under "mismatch runs" with R2.
+   * - L7
+     - The output node gains gate load too (about 3.6% of C2), so Q rises
+       about 2.5%.
+     - low
+     - None needed; the peaking is about 0.01 dB.
+     - Not run separately. The gain and cutoff rows of the channel bench
+       include it.
+   * - L8
+     - The row grows from 132 to 164 units, so its ends see larger
+       gradients.
+     - low
+     - Two rows if the main inverters grow to 12 units.
+     - Not done. The array is one row of 164 units, with the replica at
+       the centre.
+   * - L9
+     - The simulated 6.5 µA at tt is 0.4 µA above the budget's 6.1 µA.
+     - low
+     - Itemise the difference.
+     - Not done. Both are well under the 15 µA limit and the 8 µA stretch
+       goal.

@@ -91,3 +91,22 @@ def test_odd_load_groups_stay_near_the_centre():
     order = gm_array_layout.row_order()
     for name, place in centroids(order, lambda unit: unit[2]).items():
         assert abs(place - centre(order)) < 6, name
+
+
+# ---------------------------------------------------------------------------
+# Configurations
+# ---------------------------------------------------------------------------
+def channel_benches():
+    import tomllib
+    for path in ["signoff/channel.toml", "benches/design.toml", "benches/crossings.toml"]:
+        config = tomllib.loads((ROOT / path).read_text())
+        for bench in config.get("bench", []):
+            if "benches/channel.py" in bench.get("command", ""):
+                yield path, bench
+
+
+def test_channel_benches_take_the_drawn_array():
+    benches = list(channel_benches())
+    assert len(benches) >= 3
+    for path, bench in benches:
+        assert "gm_array" in bench["cell"], f"{path}: bench {bench['name']} leaves out gm_array"
