@@ -20,9 +20,13 @@ xload  rep  rep  vsense vss inv_unit
 * is already within 0.1 V of vdd. 20/2 keeps the gate load on rep light.
 xpa    mirror rep  itail vdd   sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xpb    gate   vcm  itail vdd   sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* long mirror for gain, saturated above 0.1 V
-xna    mirror mirror vss vss  sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnb    gate   mirror vss vss  sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* long mirror for gain
+* 1/16 instead of 4/4 at the same area. The pass gate sits 0.4 V above the
+* mirror at ss and 0.9 V at ff, and the mirror's drain conductance turned
+* that into a loop offset of -1.3 to +3.2 mV, which moves the cells' trip
+* point against vcm and the calibrated cutoff by about 1.4% a millivolt.
+xna    mirror mirror vss vss  sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnb    gate   mirror vss vss  sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pass device
 * 17 uA at 0.15 V dropout with the gate at 0.28 V at ss_cold, and narrow
