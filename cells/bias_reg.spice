@@ -21,10 +21,11 @@ xload  rep  rep  vsense vss inv_unit
 xpa    mirror rep  itail vdd   sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xpb    gate   vcm  itail vdd   sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * long mirror for gain
-* 1/16 instead of 4/4 at the same area. The pass gate sits 0.4 V above the
-* mirror at ss and 0.9 V at ff, and the mirror's drain conductance turned
-* that into a loop offset of -1.3 to +3.2 mV, which moves the cells' trip
-* point against vcm and the calibrated cutoff by about 1.4% a millivolt.
+* 1/16 instead of 4/4, at the same area. The pass gate moves from 0.40 V at
+* ss_cold to 0.93 V at ff_hot, and through the 4/4 mirror's drain
+* conductance that gave a loop offset of -1.3 to +3.2 mV. Half of it lies
+* between vcm and the cells' trip point, which moves the calibrated cutoff
+* by about 1.4% a millivolt of offset at ss_cold.
 xna    mirror mirror vss vss  sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnb    gate   mirror vss vss  sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
