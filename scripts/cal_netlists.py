@@ -15,8 +15,10 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 from generated import write_or_check  # noqa: E402
 
-# Cs trim, set so that the balance code sits near 32 at tt
+# Cs trim, ten C1 units and one small square, set so that the calibrated
+# cutoff at vcm sits near 100 kHz over the corners and crossings
 CS_UNITS = 10
+CS_TRIM_SIDE_UM = 11.5
 
 CAP_SIDE_UM = 20
 INTEGRATOR_UNITS = 42
@@ -59,10 +61,11 @@ def inverter(name, node_in, node_out):
 def cs_units():
     """Cs units, alternating so that the bottom-plate load falls on both plates alike."""
     lines = []
-    for index in range(1, CS_UNITS + 1):
+    sides = [CAP_SIDE_UM] * CS_UNITS + [CS_TRIM_SIDE_UM]
+    for index, side in enumerate(sides, start=1):
         top, bottom = ("csx", "csy") if index % 2 else ("csy", "csx")
         lines.append(f"xcs{index:<3} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 "
-                     f"w={CAP_SIDE_UM} l={CAP_SIDE_UM}")
+                     f"w={side} l={side}")
     return lines
 
 
@@ -112,7 +115,7 @@ def cal_sc():
     lines += gate("y1", "sm", "csy", "phi1", "phi1b", 4)
     lines += gate("x2", "csx", "sum_p", "phi2", "phi2b")
     lines += gate("y2", "csy", "sum_m", "phi2", "phi2b")
-    lines += ["", "* Cs", f"* {CS_UNITS} units of the C1 unit, so the cutoff rests on a MIM ratio"]
+    lines += ["", "* Cs", f"* {CS_UNITS} units of the C1 unit and one trim square, so the cutoff rests on a MIM ratio"]
     lines += cs_units()
     lines += ["", "* wire load estimate",
               "cw_top   top   vss 5f", "cw_mid   mid   vss 5f", "cw_low   low   vss 5f",
