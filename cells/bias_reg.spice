@@ -30,9 +30,11 @@ xna    mirror mirror vss vss  sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0
 xnb    gate   mirror vss vss  sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pass device
-* 17 uA at 0.15 V dropout with the gate at 0.28 V at ss_cold, and narrow
-* enough that the gate stays under the amplifier's ceiling at ff_hot
-xpass  vddf gate vdd  vdd  sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 20/1 holds the gate near 0.44 V at ss_cold, where the long mirror still
+* pulls it in every mismatch sample (10/1 needed 0.40 V and lost
+* regulation in one sample at code 63), and near 1.0 V at ff_hot, under
+* the amplifier's ceiling of about 1.2 V.
+xpass  vddf gate vdd  vdd  sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * compensation and rail capacitors
 * Cc, 1.7 pF to vdd, dominant pole
