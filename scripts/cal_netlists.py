@@ -18,7 +18,7 @@ from generated import write_or_check  # noqa: E402
 # Cs trim, ten C1 units and one small square, set so that the calibrated
 # cutoff at vcm sits near 100 kHz over the corners and crossings
 CS_UNITS = 10
-CS_TRIM_SIDE_UM = 11.5
+CS_TRIM_SIDE_UM = 9.3
 
 CAP_SIDE_UM = 20
 INTEGRATOR_UNITS = 42
