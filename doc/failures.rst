@@ -210,15 +210,37 @@ corner is given.
 6 Calibrated cutoff over supply
 ===============================
 
-6.1 Cutoff low at ss and 1.62 V (open)
-   Cause, as far as found: the integrators' virtual grounds settle each φ2
-   packet with a time constant of 166 ns at tt and 190 ns at ss, 1.62 V,
-   85 C, so about 4% and 7% of the Cs charge stays on Cs and returns to the
-   string at the next φ1. Cs then reads small and the search sets Gm low.
-   The 2 µm φ2 switches account for part of it at low gate drive. The test
-   voltage strings, the pass device and the exchange switches were ruled
-   out by the front-end bench (schematic, nominal).
-   Fix tried and not kept: integrators of 84 units a side, 8 µm φ2
-   switches and a retrimmed Cs lifted ss, 1.62 V, 85 C from 95.4 to
-   96.7 kHz but moved the ff corners about 2% low, so the spread did not
-   shrink.
+6.1 Cs packet left on Cs at the end of φ2
+   Cause: the 42-unit integrators settle each φ2 packet of Cs with a time
+   constant of 166 ns at tt and 190 ns at ss, 1.62 V, 85 C. Only 92.9% of
+   the packet reached the integrator there, against about 96% at tt, so Cs
+   read small and the search set Gm about 3% low (front-end bench, nominal).
+   Fixes tried and not kept: integrators of 84 units a side with 8 µm φ2
+   switches and Cs retrimmed. The transfer rose to 98.7 to 99.1% and five of
+   nine corners came within 1% of 100 kHz, but the parked integrator units
+   on vddf lowered the bias loop's phase margin to 51.8° at ss, 1.62 V,
+   −40 C with res and cap low, below the 55° limit, and raised the supply
+   current during calibration at tt from 14.9 to 18.7 µA. Longer test-voltage
+   strings (ΔV up by half) raised the step a LSB but moved ss, 1.62 V, 85 C
+   a further 1% low.
+
+6.2 Systematic offset of the bias loop
+   Cause: the pass gate moves from 0.40 V at ss_cold to 0.93 V at ff_hot,
+   and the error amplifier's 4/4 mirror turned that drain swing into a loop
+   offset (replica output against vcm) of −1.3 mV at ss_cold, +1.2 mV at tt
+   and +3.2 mV at ff_hot. Half of it lies between vcm, at which the
+   calibration replica is judged, and the filter cells' trip point. A 3 mV
+   offset placed at the amplifier's input moved the calibrated cutoff at
+   ss_cold from 95.66 to 99.62 kHz, so about 1.4% a millivolt.
+   Fix: a 1/16 mirror at the same area (offset −1.1, +0.1 and +1.1 mV).
+
+6.3 Pass gate out of range with the long mirror
+   Cause: the 1/16 mirror needs more gate voltage, so it could not pull the
+   pass gate down to the 0.40 V that the 10/1 pass device needs at ss_cold.
+   In one of 30 mismatch samples at ss_cold (sample 15) the regulator left
+   regulation at code 63 with the calibration running, and the bias loop
+   bench read a phase margin of −180°.
+   Fix: a 20/1 pass device, whose gate sits near 0.44 V at ss_cold and
+   1.0 V at ff_hot. 15 samples at ss_cold and at ff_hot keep at least 72.5°
+   and 68.7°.
+
