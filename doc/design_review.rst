@@ -52,15 +52,24 @@ The findings of the first review are listed below.
      - high
      - Chopping inside each decision. ΔV is reversed at mid-window. See S1 for
        the change to how the integrator's offset is cancelled.
-     - Channel bench with a 3 mV threshold shift on one replica device, a
-       patch on a copy outside CI. Belongs to the corners work, not run yet.
+     - Front-end bench at tt without mismatch, with a 3 mV gate offset on
+       side a of the array's replica (a patch on a copy outside CI, schematic,
+       revision 7c641db): the balance moved from code 32.74 to 33.62,
+       0.87 LSB or about 1.3%, against the 1% asked. Open, on
+       signoff/pending under "mismatch runs".
    * - R3
      - With single-unit inverters σ(fc) is 5 to 7% at ss_cold.
      - high
-     - Main inverters of 8 units and load inverters of 2 units, with current
-       and capacitors scaled by the unit count.
-     - 30-sample mismatch run of the biquad at ss_cold. Belongs to the corners
-       work, not run yet.
+     - Main inverters of 8 units and load inverters of 5 units (3 in the
+       first cut), with current and capacitors scaled by the unit count.
+     - ``signoff sim benches/design.toml biquad_ac --corner ss_cold
+       --samples 30`` on revision 4bd523e: σ(fc/Gm of the replica) 2.35%
+       with the array from the schematic (``--schematic``) and 1.74% from the
+       extracted array. Printing the operating point showed that the bias
+       regulator's offset from vcm explains most of it (correlation 0.84),
+       and without that term 1.42% remains. Main inverters of 12 units with
+       7-unit loads gave 2.13% (L1 in section 5). The calibrated-cutoff
+       record (Calibrated cutoff with mismatch) decides the yield.
    * - R4
      - The passband gain misses ±1 dB at ss_cold with the input common mode
        10 mV off vcm.
