@@ -92,37 +92,7 @@ cutoff by 2.4% at 5 units, so C1 is 19 units. The 30-sample spread of the
 sensitivity at 5 units is small (σ of 0.014 %/mV), so the term is nearly
 systematic.
 
-3 Budget at ss_cold
-===================
-
-The common-mode term and the terms measured beside it at ss_cold are given
-below, as a share of the cutoff. The random terms are 3σ.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 15 45
-
-   * - Term
-     - Share
-     - Run
-   * - Input common mode ±3 mV
-     - ±1.3%
-     - biquad_ac, 30 samples, 0.42 %/mV
-   * - Calibrated cutoff without mismatch, at vcm
-     - −2.9%
-     - channel, nominal, 97.08 kHz at code 49
-   * - Filter cells against the replica, fc/Gm of the replica
-     - ±7.0%
-     - biquad_ac, 30 samples, σ of 2.34%
-   * - Comparator offset, σ of 1.0 mV, at 4.2 mV a LSB
-     - ±0.9%
-     - strongarm_offset, 30 samples, and the front-end bench
-   * - DAC quantisation, half a LSB at code 49
-     - ±0.6%
-     - arithmetic
-
-The random filter term is above the 2.0% σ at which the plan grows the main
-inverters to 12 units (Architecture of the self-tuning anti-alias channel,
-section 4 Budgets), at both 3 and 5 load units (2.67% and 2.34% over 30
-samples), and the sum of the terms reaches the lower limit of the cutoff at
-3σ. The 30-sample runs of the calibrated cutoff decide it.
+On the extracted array (revision 4bd523e, channel bench, nominal) the three
+cutoffs at ss_cold are 96.86, 95.66 and 94.52 kHz, so 0.41% a millivolt, and
+at tt 99.43, 98.69 and 98.02 kHz, so 0.24% a millivolt. The term stands in
+the cutoff budget at ss_cold (Cutoff budget) beside the other terms.

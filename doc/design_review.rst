@@ -201,13 +201,22 @@ at crossed corners, and four cases were found. They are listed below.
        1.62 V: 95.4 kHz at ss, 1.62 V, 85 C against 99.3 kHz at tt
        (schematic, nominal, revision 2f313df).
      - medium
-     - Open. The front-end bench (benches/crossings.toml, corner
-       ss_hot_1v62, nominal) shows about 7% of each Cs packet left on Cs at
-       the end of φ2 there, against 4% at tt. Larger integrators and φ2
-       switches were tried and not kept, because they moved the ff corners
-       about 2% low.
-     - Channel bench without mismatch at every corner and crossing. On
-       signoff/pending as "V1 cutoff offset".
+     - Two causes were found. The bias loop's systematic offset (−1.3 to
+       +3.2 mV over the corners, about 1.4% of cutoff a millivolt) is cut
+       by a 1/16 mirror in the error amplifier, with a 20/1 pass device to
+       keep the gate in range, and Cs is retrimmed with one small square.
+       The incomplete transfer of Cs within φ2 (92.9% at ss, 1.62 V, 85 C)
+       is open, because the larger integrators that fix it cost the bias
+       loop its phase margin at a crossing. Each attempt is noted in the
+       failure notes (Calibrated cutoff over supply).
+     - Partly fixed, on signoff/pending as "V1 cutoff offset". Without
+       mismatch on revision 23a4e2e, the cutoff bench gives 100.34 kHz at vcm
+       at tt, and the channel bench at the crossings gives 100.54
+       (ss_cold_1v98), 97.47 (ss_hot_1v62), 98.16 (ff_hot_1v62), 100.49
+       (ff_cold_1v98), 95.59 (ss_cold_rc_low) and 101.96 kHz
+       (ff_hot_rc_high), as recorded in Crossed corners. The cutoff bench
+       gives 98.55 kHz at ss_cold and 99.01 kHz at ff_hot. The goal is met
+       at four of nine corners.
    * - V2
      - The input common mode moves the calibrated cutoff by about 0.9% a
        millivolt at ss_cold.
@@ -238,7 +247,9 @@ at crossed corners, and four cases were found. They are listed below.
        of benches/crossings.toml (revision b8a2515, schematic). The longest
        settling after power-good is 10.6 µs, at ss_cold with the 1 µs
        ramp, a margin of 17.4 µs. With the 100 µs ramp it is 5.5 µs at
-       most.
+       most. After the bias loop change (revision 23a4e2e, nominal, 1 µs
+       ramp) the settling after power-good is 9.4 µs at ss_cold and at most
+       8.0 µs at the crossings, a margin of at least 18.6 µs.
 
 5 Review of the load resizing
 =============================

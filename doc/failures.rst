@@ -244,3 +244,12 @@ corner is given.
    1.0 V at ff_hot. 15 samples at ss_cold and at ff_hot keep at least 72.5°
    and 68.7°.
 
+6.4 Phase margin lost with a larger error amplifier
+   Cause: to cut the bias loop's random offset (σ 2.5 mV at ss_cold), the
+   error amplifier's pair grew to 40/4 and its mirror to 2/20, with the
+   replica and its load at four units each. The phase margin fell to 50.6°
+   at ss, 1.62 V, −40 C with res and cap low and 51.6° at ff, 1.98 V,
+   −40 C, against 55°. Whether the higher amplifier gain or the larger
+   gate load cost the margin was not separated.
+   Fix: not kept. The random offset stays the largest term of the cutoff
+   budget.

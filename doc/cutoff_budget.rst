@@ -1,0 +1,85 @@
+.. ---------------------------------------------------------------------------
+.. cutoff_budget.rst   terms of the calibrated cutoff at ss_cold
+.. ---------------------------------------------------------------------------
+
+==============================
+Cutoff budget
+==============================
+
+1 Design
+========
+
+The calibration sets the replica's Gm to k·fclk·Cs, so the cutoff rests on
+Cs over C1 and the clock. What moves it after calibration is any difference
+between the replica, as the front end judges it, and the four filter
+cells, and any error of the search itself. ss_cold is the worst corner for
+most terms, because the unit inverters run at the lowest current and
+temperature there. The terms below were each measured by a short run, and
+the calibrated cutoff with every term at once is recorded over 30 mismatch
+samples a corner in Calibrated cutoff with mismatch.
+
+2 Terms at ss_cold
+==================
+
+The terms are given below as a share of the cutoff. A random term is given
+as 1σ. Terms that overlap are said to.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Term
+     - Share
+     - Run
+   * - Bias loop offset (replica output against vcm)
+     - about 3.5% (σ)
+     - The offset has σ = 2.5 mV over 15 samples (``signoff sim
+       signoff/channel.toml bias_loop --corner ss_cold --samples 15``,
+       revision 50ed54e, the bias regulator of the design). A 3 mV source at
+       the error amplifier's vcm input moved the calibrated cutoff from
+       95.66 to 99.62 kHz (cutoff bench, nominal, revision 98b0b45), so
+       1.4% a millivolt. The share is the product of the two.
+   * - Filter cells against the replica, fc/Gm of the replica
+     - 2.35% (σ), schematic; 1.74%, extracted array
+     - ``signoff sim benches/design.toml biquad_ac --corner ss_cold
+       --samples 30``, revision 4bd523e. The bias regulator is in this run,
+       and its offset explains most of the spread (correlation 0.84).
+       Without it, 1.42% remains.
+   * - Input common mode, ±3 mV
+     - ±1.2%
+     - Channel bench, nominal, revision 4bd523e, 0.41% a millivolt (see
+       Cutoff against the input common mode).
+   * - Comparator offset
+     - about 0.5% (σ)
+     - σ = 1.0 mV over 30 samples (``signoff sim benches/design.toml
+       strongarm_offset --corner ss_cold --samples 30``, revision 5b57c7c),
+       at 4.2 mV a LSB and 2.0% a code at code 49.
+   * - Replica pair offset, 3 mV on one side
+     - 1.3%
+     - Front-end bench at tt, 0.87 LSB (design review, item R2).
+   * - Integrator offset, 3 mV on one input
+     - about 2.5 LSB
+     - Front-end bench at tt by hand, before the corners work (design
+       review, item S1). The integrators' own offset spread was not run
+       separately.
+   * - DAC quantisation
+     - 0 to −2.0%
+     - The search keeps the last code below balance, and one code is 2.0%
+       at code 49.
+   * - DAC steps at the codes reached (41 to 56)
+     - not run
+     - No short run was made. The 30-sample record holds the term.
+
+The bias loop's offset is the largest term. Half of it lies between vcm, at
+which the front end judges the replica, and the trip point at which the
+filter cells sit, and the replica and the cells do not move alike with it.
+Larger devices in the error amplifier with a four-unit replica and load,
+which would cut the random offset, lowered the loop's phase margin to 50.6°
+at ss, 1.62 V, −40 C with res and cap low, so they were not kept (failure
+notes, section 6). Main inverters of 12 units lowered the filter term but left the bias
+term (design review, item L1).
+
+3 Record
+========
+
+RECORD_SUMMARY
