@@ -70,7 +70,12 @@ as 1σ. Terms that overlap are said to.
      - not run
      - No short run was made. The 30-sample record holds the term.
 
-The bias loop's offset is the largest term. Half of it lies between vcm, at
+The bias loop's offset is the largest term measured alone, but the product
+of its spread and its sensitivity overstates it, because the record of the
+calibrated cutoff at ss_cold, with every term at once, has a smaller σ
+(section 3). The 3 mV source moves only the amplifier, while the sampled
+offset also holds the mismatch of bias_reg's replica and load, and the two
+were not separated. Half of the offset lies between vcm, at
 which the front end judges the replica, and the trip point at which the
 filter cells sit, and the replica and the cells do not move alike with it.
 Larger devices in the error amplifier with a four-unit replica and load,
@@ -82,4 +87,40 @@ term (design review, item L1).
 3 Record
 ========
 
-RECORD_SUMMARY
+The record was made with ``make mismatch`` on revision 774ba65, the
+transconductor array from its extracted layout. Its summary is given
+below in kHz, and every sample is listed in Calibrated cutoff with mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 24 24
+
+   * - Corner
+     - Mean
+     - σ
+     - Worst sample
+     - Mean ± 3σ
+     - Within 90 to 110 kHz at 3σ
+   * - tt
+     - 100.07
+     - 2.05
+     - 103.24
+     - 93.91 to 106.22
+     - yes
+   * - ss_cold
+     - 97.05
+     - 2.40
+     - 93.61
+     - 89.85 to 104.25
+     - no, by 0.15 kHz
+   * - ff_hot
+     - 99.21
+     - 1.92
+     - 96.47
+     - 93.44 to 104.98
+     - yes
+
+Every sample calibrated and met the cutoff row. The spread at ss_cold, σ of
+2.47%, is smaller than the bias term alone would give, and its mean sits
+2.9% low, which is the systematic part of the design review's item V1. With
+the mean at 100 kHz the 3σ range at ss_cold would hold the limit.

@@ -234,9 +234,18 @@ at crossed corners, and four cases were found. They are listed below.
    * - V3
      - Four mismatch samples are not a yield.
      - high
-     - Open on this revision. A 30-sample mismatch target and the R2, R3
-       and R4 runs are not merged.
-     - On signoff/pending as "mismatch runs".
+     - ``make mismatch`` runs the calibration and the cutoff at three
+       common-mode cases for 30 fixed-seed samples at tt, ss_cold and
+       ff_hot. The terms were measured by short runs (Cutoff budget).
+       Attempts at the spread: 5-unit loads (V2), main inverters of 12
+       units (L1, not merged) and a larger error amplifier (failure notes,
+       6.4, not kept).
+     - Partly met, on signoff/pending as "mismatch runs". The record
+       (Calibrated cutoff with mismatch, revision 774ba65, extracted array)
+       gives mean ± 3σ of 93.9 to 106.2 kHz at tt, 89.85 to 104.25 kHz at
+       ss_cold and 93.4 to 105.0 kHz at ff_hot. Every one of the 90 samples
+       calibrates and lies within 93.6 to 103.5 kHz. The goal of 90 to
+       110 kHz at 3σ is missed at ss_cold by 0.15 kHz.
    * - V4
      - At ss_cold vddf stays near 0.07 V for about 10 µs after vdd reaches
        1.62 V, and the start-up row read 15.1 µs against 20 µs.
@@ -278,7 +287,15 @@ simulation. Its cases are listed below.
      - medium
      - Main inverters of 12 units, with C1, C2 and Cs scaled by 1.5 and
        the load inverters grown to keep the common-mode gain near 0.45.
-     - STATUS_L1
+     - Built on a separate line of work and not merged. With 12-unit main
+       inverters, 7-unit loads, C1 of 28, C2 of 15 and Cs of 18 units, the
+       biquad_ac run at ss_cold (30 samples, extracted array) gave 2.13%,
+       against 1.74% for the 8-unit design on the same bench and 2.35% with
+       the array from the schematic. The bias regulator's offset, which does
+       not shrink with the array, explains most of the spread in both. The
+       12-unit design drew 9.2 µA at tt, doubled the CPU time of a channel
+       run and calibrated to 92.6 kHz at ss_cold, so the 8-unit design was
+       kept and the random term is recorded in Cutoff budget.
    * - L2
      - One C1 unit is about 4.7% of C1, so a one-unit trim for a 2.4% shift
        should leave the cutoff about 2% high.
@@ -293,20 +310,25 @@ simulation. Its cases are listed below.
        ss_cold with 0.42% a millivolt.
      - medium
      - A budget line for it.
-     - Done in the common-mode note (Cutoff against the input common mode,
-       section 3), where it stands beside the other terms at ss_cold.
+     - Done. It stands beside the other terms at ss_cold in Cutoff budget.
    * - L4
      - At ss_cold, 1.62 V, near code 63 during calibration, the pass device
        carries about 9.2 µA, and its dropout may eat the 0.05 V margin.
      - medium
      - Check the dropout at ss_cold and resize the pass device if needed.
-     - STATUS_L4
+     - Checked by hand on the 12-unit variant, which loads the pass device
+       most: 16.8 µA at code 63 with the front end on, and vddf held within
+       1.3 mV down to vdd = 1.565 V. The merged design carries a pass device
+       twice as wide (failure notes, 6.3).
    * - L5
      - The load residue grows with the load size, to about ±0.46 dB of
        gain at 3σ against the ±0.3 dB budgeted.
      - low
      - Check the gain rows at ss_cold and ff_hot.
-     - STATUS_L5
+     - Done. Over the 30 samples a corner of the mismatch record (revision
+       774ba65, extracted array) the worst of the three common-mode cases
+       of the gain lies within −0.50 to −0.14 dB at tt, −0.54 to +0.39 dB at
+       ss_cold and −0.47 to −0.12 dB at ff_hot, against ±1 dB.
    * - L6
      - The replica-shift run (R2) moved the balance by 1.3% against 1%.
        The change does not cause it, because the replica has no load

@@ -56,67 +56,65 @@ The pins of aaf_core are listed below.
 
 ## 2 Results
 
-Every figure in the table below comes from the schematic: every block as
-transistors with estimated wire loads, the controller cosimulated, and the
-transconductor array not yet drawn. They were made on revision 2f313df, before
-the array was drawn. Each column was made by one run of the named bench at one
-corner with `signoff sim signoff/channel.toml BENCH --corner CORNER`. For the channel
-such a run holds the nominal circuit and four mismatch samples with fixed
-seeds, and the range over those five runs is given. For bias_loop and
-startup it holds the four mismatch samples, and for drift the nominal
-circuit alone. The filter figures are the worst of
-three input common-mode cases (vcm − 3 mV, vcm and vcm + 3 mV). The
-sign-off run in CI repeats them, and its table (build/signoff/channel/) is the
-record.
+The table below comes from one sign-off run, `signoff run signoff/channel.toml
+-j 4` on revision 524c2c8. The transconductor array (gm_array, with the four
+gm_cells and the replica) is simulated from its extracted layout, and every
+other block from its schematic with estimated wire loads, with the
+controller cosimulated. The run's own table labels these rows "on the
+schematic", although its gm_array netlist is the extraction made by Magic
+(build/signoff/channel/netlists/gm_array.spice), and this stands on
+signoff/pending as a tool row. For the channel each corner holds four
+mismatch samples with fixed seeds, and the range over them is given. For
+bias_loop and startup it holds the same four samples, and for drift the
+nominal circuit alone. The filter figures are the worst of three input
+common-mode cases (vcm − 3 mV, vcm and vcm + 3 mV). The sign-off run in CI
+repeats them, and its table (build/signoff/channel/) is the record. In the
+Source column, "extracted array" means gm_array from its extracted layout
+and every other block from the schematic.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Calibrates and filters (channel) | 1 | 1 in 5 of 5 runs | 1 in 5 of 5 runs | 1 in 5 of 5 runs |
-| Cutoff after calibration, kHz (channel) | 90 to 110 | 95.7 to 102.4 | 91.5 to 102.9 | 96.3 to 98.3 |
-| Cutoff at the reset code, kHz (channel) | reported | 92.8 to 106.6 | 69.3 to 84.6 | 115.8 to 128.5 |
-| Code reached (channel) | | 27 to 35 | 41 to 56 | 16 to 21 |
-| Done after power-good, µs (channel) | at most 100 | 80.9 | 80.9 | 80.7 |
-| Supply current, code held, µA (channel) | at most 15 (stretch 8) | 5.04 to 5.15 | 4.7 to 4.9 | 5.0 to 5.1 |
-| Passband gain at 1 kHz, dB (channel) | −1 to 1 | −0.32 to 0.12 | −0.44 to 0.38 | −0.22 to −0.08 |
-| HD3 at 50 mVpp and 10 kHz, dBc (channel) | at most −40 | −59.7 to −57.2 | −53.0 to −50.2 | −60.4 to −59.1 |
-| Input noise, 1 to 100 kHz, µVrms (channel, .noise estimate) | at most 200 | 40.1 to 41.3 | 34.5 to 36.8 | 45.8 to 46.5 |
-| Cutoff drift after calibration at 27 C, % (drift, nominal only) | reported | | −11.3 | +6.2 |
-| Bias loop phase margin, degrees (bias_loop) | at least 55 | 75.1 to 78.7 | 73.6 to 78.1 | 73.4 to 76.6 |
-| Start-up after vdd reaches 1.62 V, µs, 1 µs ramp (startup) | at most 20 | 6.8 to 7.0 | 10.4 to 15.1 | 6.5 to 6.7 |
-| Start-up after vdd reaches 1.62 V, µs, 100 µs ramp (startup) | at most 20 | 0 | 1.4 to 2.1 | 0 |
+| Row | Limit | Source | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Calibrates and filters (channel) | 1 | extracted array | 1 in 4 of 4 samples | 1 in 4 of 4 samples | 1 in 4 of 4 samples |
+| Cutoff after calibration, kHz (channel) | 90 to 110 | extracted array | 96.8 to 102.6 | 94.7 to 101.6 | 96.5 to 101.9 |
+| Cutoff at the reset code, kHz (channel) | reported | extracted array | 95.2 to 101.8 | 74.3 to 82.4 | 115.8 to 121.6 |
+| Code reached (channel) | | extracted array | 29 to 37 | 43 to 56 | 18 to 24 |
+| Done after power-good, µs (channel) | at most 100 | extracted array | 80.9 | 80.9 | 80.7 |
+| Supply current, code held, µA (channel) | at most 15 (stretch 8) | extracted array | 6.45 to 6.66 | | |
+| Passband gain at 1 kHz, dB (channel) | −1 to 1 | extracted array | −0.32 to −0.19 | −0.44 to 0.36 | −0.29 to −0.17 |
+| HD3 at 50 mVpp and 10 kHz, dBc (channel) | at most −40 | extracted array | −57.5 to −56.8 | −51.2 to −50.0 | −59.6 to −59.2 |
+| Input noise, 1 to 100 kHz, µVrms (channel, .noise estimate) | at most 200 | extracted array | 44.3 to 46.4 | 38.4 to 40.9 | 50.2 to 52.1 |
+| Cutoff drift after calibration at 27 C, % (drift, nominal only) | reported | extracted array | | −10.2 | +6.3 |
+| Bias loop phase margin, degrees (bias_loop) | at least 55 | extracted array | 76.0 to 78.7 | 75.8 to 79.0 | 72.9 to 75.4 |
+| Start-up after vdd reaches 1.62 V, µs, 1 µs and 100 µs ramps (startup) | at most 20 | extracted array | 0 to 6.7 | 0.2 to 13.8 | 0 to 6.6 |
 
-The supply current limit holds at the typical corner only, and the other
-columns are given for information. A start-up of 0 µs means that vddf and
-vcm had settled before vdd reached 1.62 V. The stretch row for the cutoff
-(95 to 105 kHz) is missed at ss_cold. The rows of the real-number model, the
-controller's own benches are not built yet, and stand in signoff/pending
-with their reasons. One channel run takes about 3.9
-CPU-minutes at tt, most of it in the 90 µs calibration transient.
+The supply current limit holds at the typical corner only. A start-up of 0 µs
+means that vddf and vcm had settled before vdd reached 1.62 V. The stretch row for the cutoff (95 to 105 kHz) is missed at ss_cold, and the supply current meets its 8 µA stretch. The
+rows of the real-number model and the controller's own benches are not
+built yet, and stand in signoff/pending with their reasons. One channel run
+takes about 4 to 6 CPU-minutes, most of it in the 90 µs calibration
+transient.
 
-The calibration front end was run alone with `make frontend` (the bench
-cal_frontend of benches/design.toml, nominal circuit) at each corner. The
-balance lies at code 32.7 at tt, 50.2 at ss_cold and 20.1 at ff_hot, and one
-LSB integrates to 4.8, 4.2 and 5.1 mV at the comparator, with the right sign,
-against the 9 mV that the design review asks (see doc/design_review.rst).
+The other records of the design are listed below. Each names the runs that
+made its figures.
 
-The transconductor array is now drawn (doc/gm_array.rst), and the channel
-benches run on its extracted netlist, with the array's estimated wire loads
-removed. On the extracted array, one channel run at tt without mismatch
-(`signoff sim signoff/channel.toml channel --corner tt --samples 0`, made
-while the array was drawn, on a revision between 2f3242e and 8102325) calibrated to code 32, with a cutoff of 96.7 to 99.6 kHz over the
-three common-mode cases, done after 80.9 µs, a gain of −0.25 dB at worst,
-HD3 of −58.6 dBc, 40.6 µVrms of noise and 5.14 µA. The sign-off run of
-signoff/gm_array.toml on the same revision gave the array's passband gain at
-1 kHz (extracted array, schematic bias, four samples a corner) as −0.35 to
-−0.09 dB at tt, −0.37 to +0.03 dB at ss_cold and −0.33 to −0.13 dB at ff_hot.
-Every other corner of the channel on the extracted array is judged by the
-sign-off run in CI alone.
+| Record | Contents |
+|---|---|
+| doc/gm_array.rst | Layout of the transconductor array, its DRC, LVS and passband gain on the extracted array |
+| doc/crossings.rst | Every block's short bench at the six crossed corners, nominal |
+| doc/mismatch.rst | The calibrated cutoff over 30 mismatch samples at tt, ss_cold and ff_hot (`make mismatch`) |
+| doc/cutoff_budget.rst | The terms of the calibrated cutoff at ss_cold, each from a short run |
+| doc/common_mode.rst | The cutoff against the input common mode, and the load sizing |
+| doc/design_review.rst | Review findings with their fixes and status |
+| doc/failures.rst | Design failures met, with cause and fix |
 
-Without mismatch, the bias loop and start-up benches were also run at the
-crossed corners of benches/crossings.toml (revision b8a2515, schematic). The
-worst phase margin there is 62.8° (ss, 1.62 V, −40 C, res and cap low). The
-longest settling of vddf and vcm after power-good is 10.6 µs (ss_cold, 1 µs
-ramp), which leaves 17.4 µs before the controller's start-up wait ends.
+Over 30 mismatch samples a corner (doc/mismatch.rst, revision 774ba65,
+extracted array) every sample calibrates and meets the cutoff row. Mean ± 3σ
+of the cutoff is 93.9 to 106.2 kHz at tt, 89.85 to 104.25 kHz at ss_cold and
+93.4 to 105.0 kHz at ff_hot, so the goal of 90 to 110 kHz at 3σ is missed at
+ss_cold by 0.15 kHz, because the nominal cutoff there sits 1.5% low. That
+goal and the nominal cutoff's spread over the corners stand on
+signoff/pending. The planted bias-loop fault (bias_cc_on_gate) is caught by
+the bias_pm row, and the planted layout fault of the array by LVS.
 
 ## 3 Use
 
@@ -128,7 +126,8 @@ not by this project.
 | `signoff` | The project's sign-off. It runs every bench at the corners of signoff/channel.toml and judges each figure against the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list, signoff/pending. |
 | ngspice 45 | Circuit simulation, with d_cosim |
 | Verilator | The controller's cosimulation library, built through ngspice's vlnggen |
-| Python 3 with NumPy and pytest | Bench scripts, measurements and tests |
+| Magic, Netgen and KLayout | Extraction, LVS and DRC of the drawn array, run by `signoff` |
+| Python 3 with NumPy, pytest and the klayout module | Bench scripts, measurements, the array's layout script and tests |
 
 The main job runs the whole channel at the typical corner:
 
@@ -137,8 +136,12 @@ make channel
 ```
 
 `make channel CORNER=ss_cold` runs another corner, and
-`make bench BENCH=bias_loop` runs one bench. The tests and the whole
-sign-off run with:
+`make bench BENCH=bias_loop` runs one bench. `make layout` draws the array
+into build/gds, and `make picture` redraws its committed picture. The long
+design runs are `make mismatch` (30 samples of the calibration at three
+corners, written to doc/mismatch.rst, about 100 minutes on 8 cores) and
+`make crossings` (every block's short bench at the crossed corners). The
+tests and the whole sign-off run with:
 
 ```
 make test
