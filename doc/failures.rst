@@ -186,6 +186,13 @@ corner is given.
    smaller for their gate load. The cutoff now moves 0.41% a millivolt at
    ss_cold (channel bench, nominal, extracted array, revision 4bd523e).
 
+4.9 Cutoff bench without the array
+   Cause: the cutoff bench of the design configuration was written before
+   the array was drawn, and its cell list left out gm_array, so ngspice
+   stopped with an unknown subcircuit gm_array.
+   Fix: gm_array in the cell list, and a test that every bench running the
+   channel script lists it.
+
 5 Array layout
 ==============
 
@@ -253,3 +260,19 @@ corner is given.
    gate load cost the margin was not separated.
    Fix: not kept. The random offset stays the largest term of the cutoff
    budget.
+
+
+6.5 Cutoff at 82 kHz with 12-unit main inverters
+   Cause: with the main inverters at 12 units and Cs scaled to 15 units,
+   the 42-unit integrators took a smaller share of the larger Cs packet, so
+   the balance moved to code 21 to 22 at tt and the cutoff to 82.1 kHz. At
+   ss_cold the nominal cutoff fell to 92.6 kHz.
+   Fix: on that variant, Cs of 18 units and C1 of 28 units (100.5 kHz at
+   tt). The variant was not merged (design review, item L1).
+
+6.6 Front-end bench without a balance
+   Cause: the cal_frontend bench measures the code its own search ends on
+   and the code above. At tt and at ss, 1.62 V, −40 C with res and cap low
+   (revision 23a4e2e) the search ended one code above the balance, with
+   −0.07 and −1.74 mV at the code reached, so the bench found no sign change.
+   Fix: none yet. It stands on signoff/pending as "front-end bench".

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import subprocess
 import sys
+import tomllib
 from collections import defaultdict
 from pathlib import Path
 
@@ -97,7 +98,6 @@ def test_odd_load_groups_stay_near_the_centre():
 # Configurations
 # ---------------------------------------------------------------------------
 def channel_benches():
-    import tomllib
     for path in ["signoff/channel.toml", "benches/design.toml", "benches/crossings.toml"]:
         config = tomllib.loads((ROOT / path).read_text())
         for bench in config.get("bench", []):

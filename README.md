@@ -90,9 +90,8 @@ and every other block from the schematic.
 The supply current limit holds at the typical corner only. A start-up of 0 µs
 means that vddf and vcm had settled before vdd reached 1.62 V. The stretch row for the cutoff (95 to 105 kHz) is missed at ss_cold, and the supply current meets its 8 µA stretch. The
 rows of the real-number model and the controller's own benches are not
-built yet, and stand in signoff/pending with their reasons. One channel run
-takes about 4 to 6 CPU-minutes, most of it in the 90 µs calibration
-transient.
+built yet, and stand in signoff/pending with their reasons. The spec stage of the channel's sign-off run took 14 minutes in CI on
+revision 84e90e0, most of it in the 90 µs calibration transients.
 
 The other records of the design are listed below. Each names the runs that
 made its figures.
