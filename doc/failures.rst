@@ -261,7 +261,6 @@ corner is given.
    Fix: not kept. The random offset stays the largest term of the cutoff
    budget.
 
-
 6.5 Cutoff at 82 kHz with 12-unit main inverters
    Cause: with the main inverters at 12 units and Cs scaled to 15 units,
    the 42-unit integrators took a smaller share of the larger Cs packet, so
