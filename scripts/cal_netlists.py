@@ -22,6 +22,7 @@ CS_TRIM_SIDE_UM = 9.3
 
 CAP_SIDE_UM = 20
 INTEGRATOR_UNITS = 42
+INTEGRATOR_CAP_SIDE_UM = 22
 STRING_UNITS = 56
 
 RULE = "* " + "-" * 75
@@ -139,8 +140,8 @@ def cal_int():
     lines += units("p", "sum_p", "intp")
     lines += units("m", "sum_m", "intm")
     lines += ["", "* feedback capacitors, about 1 pF",
-              "xci1    c1in  c1out sky130_fd_pr__cap_mim_m3_1 w=22 l=22",
-              "xci2    c2in  c2out sky130_fd_pr__cap_mim_m3_1 w=22 l=22",
+              f"xci1    c1in  c1out sky130_fd_pr__cap_mim_m3_1 w={INTEGRATOR_CAP_SIDE_UM} l={INTEGRATOR_CAP_SIDE_UM}",
+              f"xci2    c2in  c2out sky130_fd_pr__cap_mim_m3_1 w={INTEGRATOR_CAP_SIDE_UM} l={INTEGRATOR_CAP_SIDE_UM}",
               "",
               "* Miller neutralisation",
               f"* The {INTEGRATOR_UNITS} units hold 0.17 pF of gate charge per volt at the drain",

@@ -1,0 +1,489 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# model.py   real-number model against the transistors
+# ---------------------------------------------------------------------------
+"""Takes the model's parameters from block runs, calibrates the model with
+sar_ctrl in Icarus, and compares its cutoff with the transistor biquad.
+
+Usage, from the project root:
+    python3 benches/model.py model              the sign-off bench
+    python3 benches/model.py params FILE        block runs and parameters alone
+    python3 benches/model.py records FOLDER     the long records, on the model
+
+The sign-off tool sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD
+and SIGNOFF_TEMP. Run by hand, give them in the environment as well.
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import cal_netlists  # noqa: E402
+import netlists  # noqa: E402
+from channel import SOURCE_OHMS, OUTPUT_LOAD, VCM_LOAD, BenchError, environment, iptat_amps, run  # noqa: E402
+from measure import figures  # noqa: E402
+from measure.modelfit import fit_slope_and_specific_current, fit_temperature_coefficient, parse_values  # noqa: E402
+from measure.ngspice import MeasureError, column, read_table  # noqa: E402
+
+# ---------------------------------------------------------------------------
+# Bench settings
+# ---------------------------------------------------------------------------
+FIT_CODES = (0, 16, 32, 48, 63)
+PAIR_CODE = 32                  # code of the array's two-port run
+PAIR_HZ = 100e3                 # near the cutoff, where C1 and C2 act
+REPLICA_HZ = 1e3
+TEMPS = (-40.0, 27.0, 85.0)
+VDDS = (1.62, 1.98)
+COMPARE_CODES = (0, 63)         # transistor comparison besides the reached code
+CLOCK_HZ = 1e6
+MODEL_SOURCES = ["model/aaf_core_model.sv", "model/tb_model_cal.sv", "rtl/sar_ctrl.sv"]
+POINT_SOURCES = ["model/aaf_core_model.sv", "model/tb_model_point.sv"]
+RECORD_SOURCES = ["model/aaf_core_model.sv", "model/tb_model_records.sv", "rtl/sar_ctrl.sv"]
+
+BIAS = ["cells/bias_reg.spice", "cells/biquad.spice"]
+
+
+def header(settings, temp=None):
+    text = Path(settings["header"]).read_text()
+    if temp is not None:
+        text, count = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp:g}", text)
+        if count != 1:
+            raise BenchError("the corner header holds no single .temp line")
+    includes = [f'.include "{settings["netlist"]}"'] + [f'.include "{ROOT / name}"' for name in BIAS]
+    return text + "\n".join(includes) + "\n"
+
+
+def code_sources():
+    lines = ["* code, held by the bench"]
+    for bit in range(5, -1, -1):
+        level = f"floor(code/{2 ** bit}) - 2*floor(code/{2 ** (bit + 1)})"
+        lines.append(f"vc{bit} d{bit} 0 {{vdd*({level})}}")
+        lines.append(f"rc{bit} d{bit} code{bit} {SOURCE_OHMS:g}")
+    return "\n".join(lines) + "\n"
+
+
+def bias_block():
+    return f"""
+* supply, reference and bias
+vsup   vdd 0 {{vdd}}
+biptat iptat 0 i = {{40n*(temper+273.15)/300.15}} * (1 - exp(-max(v(iptat),0)/0.025))
+{code_sources()}
+xdac   iptat code5 code4 code3 code2 code1 code0 idac_out itail vdd 0 idac6
+vidac  idac_out idac 0
+xreg   idac itail vcm vddf vddf vdd 0 bias_reg
+cvcm   vcm 0 {VCM_LOAD}
+edrv   drv 0 vcm 0 1
+"""
+
+
+# ---------------------------------------------------------------------------
+# Block runs
+# ---------------------------------------------------------------------------
+def replica_deck(settings, temp, points):
+    """DAC current and replica gm at (code, vdd) points, and the filter nodes' levels."""
+    loop = []
+    for index, (code, vdd) in enumerate(points):
+        loop.append(f"""alterparam code = {code}
+alterparam vdd = {vdd:g}
+reset
+op
+let idac_a = i(vidac)
+echo point{index}_code = {code}
+echo point{index}_vdd = {vdd:g}
+echo point{index}_idac_a = $&idac_a
+""")
+        for node in ("xp", "xm", "yp", "ym"):
+            loop.append(f"let level = v({node})\necho point{index}_{node}_v = $&level\n")
+        loop.append(f"""ac lin 1 {REPLICA_HZ:g} {REPLICA_HZ:g}
+let gm = abs(real(i(vrop))) + abs(real(i(vrom)))
+echo point{index}_gm_s = $&gm
+""")
+    return f"""* model block: DAC current and replica gm at {temp:g} C
+{header(settings, temp)}
+.param code = 32
+{bias_block()}
+* array with its inputs at vcm and the filter nodes at their own levels
+xarr   drv drv xp xm yp ym rep_inp rep_inm rep_outp rep_outm vddf 0 gm_array
+
+* replica gates driven about vcm, outputs held at vcm as the integrator holds them
+vrip   rip_s drv dc 0 ac 0.5
+vrim   rim_s drv dc 0 ac 0.5 180
+rrip   rip_s rep_inp {SOURCE_OHMS:g}
+rrim   rim_s rep_inm {SOURCE_OHMS:g}
+vrop   rep_outp drv 0
+vrom   rep_outm drv 0
+
+.control
+set num_threads=1
+echo points = {len(points)}
+{''.join(loop)}
+.endc
+.end
+"""
+
+
+def pair_deck(settings, levels):
+    """The array's admittances at the filter nodes, driven one port at a time.
+
+    The nodes are held at the levels that they take when free, so the
+    sources carry no DC current."""
+    runs = []
+    for port in ("in", "x", "y"):
+        drives = {name: int(name == port) for name in ("in", "x", "y")}
+        runs.append(f"""alterparam drive_in = {drives['in']}
+alterparam drive_x = {drives['x']}
+alterparam drive_y = {drives['y']}
+reset
+ac lin 1 {PAIR_HZ:g} {PAIR_HZ:g}
+let ix = (i(vxp) - i(vxm)) / 2
+let iy = (i(vyp) - i(vym)) / 2
+let ix_re = real(ix)
+let ix_im = imag(ix)
+let iy_re = real(iy)
+let iy_im = imag(iy)
+echo {port}_ix_re = $&ix_re
+echo {port}_ix_im = $&ix_im
+echo {port}_iy_re = $&iy_re
+echo {port}_iy_im = $&iy_im
+""")
+    return f"""* model block: array two-port at the filter nodes
+{header(settings)}
+.param code = {PAIR_CODE}
+.param drive_in = 0
+.param drive_x = 0
+.param drive_y = 0
+{bias_block()}
+xarr   inp inm xp xm yp ym rep_inp rep_inm rep_outp rep_outm vddf 0 gm_array
+
+* ports held at vcm, one driven differentially with 1 V
+vinp   inp drv dc 0 ac {{0.5*drive_in}}
+vinm   inm drv dc 0 ac {{0.5*drive_in}} 180
+vxp    xp  0 dc {levels['xp']:.6f} ac {{0.5*drive_x}}
+vxm    xm  0 dc {levels['xm']:.6f} ac {{0.5*drive_x}} 180
+vyp    yp  0 dc {levels['yp']:.6f} ac {{0.5*drive_y}}
+vym    ym  0 dc {levels['ym']:.6f} ac {{0.5*drive_y}} 180
+
+* replica parked as the front end parks it
+vrip   rep_inp vddf 0
+vrim   rep_inm vddf 0
+rrop   rep_outp 0 1meg
+rrom   rep_outm 0 1meg
+
+.control
+set num_threads=1
+{''.join(runs)}
+.endc
+.end
+"""
+
+
+def capacitor_deck(settings):
+    """The MIM squares of C1, C2 and Cs, the trim square of Cs and the integrator's."""
+    sides = {"unit": netlists.CAP_SIDE_UM, "trim": cal_netlists.CS_TRIM_SIDE_UM,
+             "integrator": cal_netlists.INTEGRATOR_CAP_SIDE_UM}
+    lines = []
+    for name, side in sides.items():
+        lines.append(f"v{name} {name} 0 dc 0 ac 1")
+        lines.append(f"x{name} {name} 0 sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}")
+    prints = "\n".join(f"let c_{name} = imag(-i(v{name})) / (2*pi*{PAIR_HZ:g})\necho c_{name}_f = $&c_{name}"
+                       for name in sides)
+    return f"""* model block: MIM squares
+{Path(settings['header']).read_text()}
+{chr(10).join(lines)}
+.control
+set num_threads=1
+ac lin 1 {PAIR_HZ:g} {PAIR_HZ:g}
+{prints}
+.endc
+.end
+"""
+
+
+def front_end_deck(settings):
+    """Test voltages of the strings, with the front end enabled and its clock stopped."""
+    return f"""* model block: test voltages
+{header(settings)}
+.include "{ROOT / 'cells/cal_int.spice'}"
+.param code = {PAIR_CODE}
+{bias_block()}
+xarr   drv drv xp xm yp ym rep_inp rep_inm rep_outp rep_outm vddf 0 gm_array
+xsc    cal_en chop phi1 phi1b phi2 phi2b rep_inp rep_inm sum_p sum_m vddf vdd 0 cal_sc
+
+* controls held, Cs parked between phases
+vcal   cal_en 0 {{vdd}}
+vchop  chop   0 0
+vphi1  phi1   0 0
+vphi1b phi1b  0 {{vdd}}
+vphi2  phi2   0 0
+vphi2b phi2b  0 {{vdd}}
+
+* integrator virtual grounds and replica outputs at vcm
+vsump  sum_p    drv 0
+vsumm  sum_m    drv 0
+vrop   rep_outp drv 0
+vrom   rep_outm drv 0
+
+.control
+set num_threads=1
+op
+let dv_replica = v(xsc.top) - v(xsc.low)
+let dv_cs = v(xsc.low) - v(xsc.bot)
+let vcm_level = v(vcm)
+echo dv_replica_v = $&dv_replica
+echo dv_cs_v = $&dv_cs
+echo vcm_v = $&vcm_level
+.endc
+.end
+"""
+
+
+def biquad_deck(settings, codes):
+    """The transistor biquad's response at held codes."""
+    runs = []
+    for code in codes:
+        runs.append(f"""alterparam code = {code}
+reset
+ac dec 40 100 2meg
+let response = v(outp) - v(outm)
+wrdata biquad_code{code}.txt response
+""")
+    return f"""* model comparison: transistor biquad at held codes
+{header(settings)}
+.param code = {PAIR_CODE}
+{bias_block()}
+xbq    inp inm outp outm rep_inp rep_inm rep_outp rep_outm vddf 0 biquad
+coutp  outp 0 {OUTPUT_LOAD}
+coutm  outm 0 {OUTPUT_LOAD}
+
+* input about vcm through the source resistance
+vinp   inp_s drv dc 0 ac 0.5
+vinm   inm_s drv dc 0 ac 0.5 180
+rinp   inp_s inp {SOURCE_OHMS:g}
+rinm   inm_s inm {SOURCE_OHMS:g}
+
+* replica parked as the front end parks it after done
+vrip   rep_inp vddf 0
+vrim   rep_inm vddf 0
+rrop   rep_outp 0 1meg
+rrom   rep_outm 0 1meg
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{''.join(runs)}
+.endc
+.end
+"""
+
+
+# ---------------------------------------------------------------------------
+# Parameters
+# ---------------------------------------------------------------------------
+def spice_farads(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
+    match = re.fullmatch(r"([0-9.]+)([fpn])", text)
+    if not match:
+        raise BenchError(f"load {text}: not a capacitance")
+    return float(match[1]) * scale[match[2]]
+
+
+def block_parameters(settings):
+    """Runs the blocks at the corner and returns the model's parameters."""
+    corner_points = [(code, settings["vdd"]) for code in FIT_CODES]
+    corner_points += [(PAIR_CODE, vdd) for vdd in VDDS if vdd != settings["vdd"]]
+    table = []
+    for temp in [settings["temp"]] + [temp for temp in TEMPS if temp != settings["temp"]]:
+        points = corner_points if temp == settings["temp"] else [(PAIR_CODE, settings["vdd"])]
+        label = f"block_replica_{temp:+g}c".replace("+", "p").replace("-", "m")
+        values = parse_values(run(replica_deck(settings, temp, points), label, settings), label)
+        if int(values["points"]) != len(points):
+            raise BenchError(f"{label}: {int(values['points'])} points printed, {len(points)} asked")
+        for index in range(len(points)):
+            row = {key: values[f"point{index}_{key}"] for key in ("code", "vdd", "idac_a", "gm_s")}
+            row["temp"] = temp
+            if temp == settings["temp"] and row["code"] == PAIR_CODE and row["vdd"] == settings["vdd"]:
+                levels = {node: values[f"point{index}_{node}_v"] for node in ("xp", "xm", "yp", "ym")}
+            table.append(row)
+
+    values = {}
+    for name, deck in (("pair", lambda s: pair_deck(s, levels)), ("capacitors", capacitor_deck),
+                       ("front_end", front_end_deck)):
+        values.update(parse_values(run(deck(settings), f"block_{name}", settings), name))
+
+    corner = [row for row in table if row["temp"] == settings["temp"] and row["vdd"] == settings["vdd"]]
+    reference = next(row for row in corner if row["code"] == PAIR_CODE)
+
+    # unit current from the DAC
+    iptat = iptat_amps(settings["temp"])
+    ideal = np.array([iptat * (32 + row["code"]) / 64 for row in corner])
+    measured = np.array([abs(row["idac_a"]) for row in corner])
+    dac_gain = float(np.sum(measured * ideal) / np.sum(ideal * ideal))
+
+    # slope factor and specific current over codes
+    units = netlists.MAIN_UNITS
+    currents = dac_gain * ideal
+    gms = np.array([row["gm_s"] for row in corner])
+    slope, specific, residue = fit_slope_and_specific_current(currents, gms, units, settings["temp"])
+
+    # temperature and supply, at the pair code
+    others = [row for row in table if row["code"] == PAIR_CODE and row["temp"] != settings["temp"]]
+    tc_slope = fit_temperature_coefficient(
+        [(row["temp"], dac_gain * iptat_amps(row["temp"]) * (32 + PAIR_CODE) / 64, row["gm_s"]) for row in others],
+        units, slope, specific, settings["temp"])
+    supplies = [row for row in table if row["code"] == PAIR_CODE and row["vdd"] != settings["vdd"]]
+    supply_coeff = float(np.mean([(row["gm_s"] / reference["gm_s"] - 1) / (row["vdd"] - settings["vdd"])
+                                  for row in supplies]))
+
+    # two-port of the array, differential, relative to the replica
+    omega = 2 * math.pi * PAIR_HZ
+    gm = reference["gm_s"]
+    gm1 = values["in_ix_re"]
+    gm2 = values["y_ix_re"]
+    gm3 = values["x_iy_re"]
+    g1 = -values["x_ix_re"]
+    g4 = -values["y_iy_re"]
+    c_node1 = -values["x_ix_im"] / omega
+    c_node2 = -values["y_iy_im"] / omega
+
+    parameters = {
+        "main_units": units,
+        "c1_units": netlists.C1_UNITS,
+        "c2_units": netlists.C2_UNITS,
+        "cs_units": cal_netlists.CS_UNITS,
+        "k_topology": 2,
+        "c_unit": values["c_unit_f"],
+        "c_trim": values["c_trim_f"],
+        "c_integrator": values["c_integrator_f"],
+        "c_load": spice_farads(OUTPUT_LOAD),
+        "dac_gain": dac_gain,
+        "slope_n": slope,
+        "ispec": specific,
+        "fit_temp_c": settings["temp"],
+        "tc_slope": tc_slope,
+        "fit_vdd": settings["vdd"],
+        "supply_coeff": supply_coeff,
+        "gm1_ratio": gm1 / gm,
+        "gm2_ratio": gm2 / gm,
+        "gm3_ratio": gm3 / gm,
+        "g1_ratio": g1 / gm,
+        "g4_ratio": g4 / gm,
+        "c_node1": c_node1,
+        "c_node2": c_node2,
+        "dv_replica": values["dv_replica_v"],
+        "dv_cs": values["dv_cs_v"],
+        "vcm_level": values["vcm_v"],
+    }
+    return parameters, residue
+
+
+def write_parameters(parameters, path, note):
+    lines = [f"# {line}" for line in note] + [f"{name:<14} {value:.6e}" for name, value in parameters.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# ---------------------------------------------------------------------------
+# Model runs in Icarus
+# ---------------------------------------------------------------------------
+def icarus(settings, sources, top, plusargs, name):
+    folder = settings["dir"]
+    binary = folder / f"{name}.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(binary)]
+                              + [str(ROOT / source) for source in sources],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise BenchError(f"{name}: iverilog failed: {(compiled.stdout + compiled.stderr).strip()[:300]}")
+    done = subprocess.run(["vvp", "-n", str(binary)] + [f"+{key}={value}" for key, value in plusargs.items()],
+                          cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"FATAL|ERROR|Error", done.stdout + done.stderr):
+        raise BenchError(f"{name}: vvp failed; see {folder / (name + '.log')}")
+    return done.stdout
+
+
+def model_calibration(settings, params_path):
+    text = icarus(settings, MODEL_SOURCES, "tb_model_cal",
+                  {"model_params": params_path, "vdd": settings["vdd"], "temp": settings["temp"],
+                   "iptat": f"{iptat_amps(settings['temp']):.6e}"}, "model_calibration")
+    return parse_values(text, "model_calibration")
+
+
+def model_cutoff_at(settings, params_path, code):
+    text = icarus(settings, POINT_SOURCES, "tb_model_point",
+                  {"model_params": params_path, "vdd": settings["vdd"], "temp": settings["temp"],
+                   "iptat": f"{iptat_amps(settings['temp']):.6e}", "code": code}, f"model_code{code}")
+    return parse_values(text, "model_point")["fc_khz"] * 1e3
+
+
+# ---------------------------------------------------------------------------
+# Benches
+# ---------------------------------------------------------------------------
+def model(settings):
+    parameters, residue = block_parameters(settings)
+    params_path = settings["dir"] / "model_params.txt"
+    write_parameters(parameters, params_path, [f"model parameters at corner {os.environ.get('SIGNOFF_CORNER', '?')}"])
+    print(f"fit_residue_pct = {residue * 100:.3f}")
+    for name in ("slope_n", "ispec", "dac_gain", "tc_slope", "supply_coeff", "gm2_ratio", "g1_ratio", "g4_ratio"):
+        print(f"param_{name} = {parameters[name]:.5g}")
+
+    result = model_calibration(settings, params_path)
+    code = int(result["code"])
+    print(f"model_code = {code}")
+    print(f"model_balance_code = {result['balance_code']:.3f}")
+    print(f"model_t_done_us = {result['t_done_us']:.3f}")
+    print(f"model_fc_khz = {result['fc_khz']:.4f}")
+    print(f"model_gain_db = {result['gain_db']:.4f}")
+
+    codes = [code] + [other for other in COMPARE_CODES if other != code]
+    run(biquad_deck(settings, codes), "biquad", settings)
+    errors = {}
+    for other in codes:
+        table = read_table(settings["dir"] / f"biquad_code{other}.txt")
+        freq = column(table, "frequency").real
+        gain = figures.magnitude_db(column(table, "response"))
+        fc = figures.cutoff(freq, gain, 1e3)
+        print(f"transistor_fc_code{other}_khz = {fc / 1e3:.4f}")
+        print(f"transistor_gain_code{other}_db = {figures.gain_at(freq, gain, 1e3):.4f}")
+        if other == code:
+            errors["reached"] = (result["fc_khz"] * 1e3 / fc - 1) * 100
+        else:
+            model_fc = model_cutoff_at(settings, params_path, other)
+            errors[f"code{other}"] = (model_fc / fc - 1) * 100
+            print(f"model_fc_code{other}_khz = {model_fc / 1e3:.4f}")
+            print(f"fc_error_code{other}_pct = {abs(errors[f'code{other}']):.3f}")
+    print(f"fc_error_signed_pct = {errors['reached']:.3f}")
+    print(f"fc_error_pct = {abs(errors['reached']):.3f}")
+
+
+def params(settings, path):
+    parameters, residue = block_parameters(settings)
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    write_parameters(parameters, path, [
+        f"Generated by benches/model.py params from the block runs at corner {corner}; do not edit.",
+        f"Largest error of the gm fit over codes {', '.join(map(str, FIT_CODES))}: {residue * 100:.2f}%."])
+    print(f"fit_residue_pct = {residue * 100:.3f}")
+
+
+def main(argv):
+    benches = {"model": (model, 0), "params": (params, 1)}
+    if not argv or argv[0] not in benches or len(argv) != 1 + benches[argv[0]][1]:
+        sys.exit("usage: model.py model | params FILE")
+    bench, _ = benches[argv[0]]
+    try:
+        settings = environment()
+        bench(settings, *[Path(arg).resolve() for arg in argv[1:]])
+    except (BenchError, MeasureError, KeyError, StopIteration) as error:
+        sys.exit(f"{argv[0]}: {error!r}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,59 @@
+// ---------------------------------------------------------------------------
+// tb_model_cal.sv   power-up calibration of the model with sar_ctrl
+// ---------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module tb_model_cal;
+
+    localparam real CLOCK_NS   = 1000.0;
+    localparam real PG_NS      = 2000.0;
+    localparam real TIMEOUT_NS = 200000.0;
+
+    real vdd, temp_c, iptat;
+    real inp = 0.0, inm = 0.0;
+    real outp, outm, vcm;
+    logic clk = 1'b0, pg = 1'b0;
+    logic comp, done, cal_en, phi_clk, int_rst, chop, strobe;
+    logic [5:0] code;
+
+    aaf_core_model channel (
+        .vdd(vdd), .temp_c(temp_c), .iptat(iptat), .inp(inp), .inm(inm),
+        .outp(outp), .outm(outm), .vcm(vcm), .code(code), .cal_en(cal_en),
+        .phi_clk(phi_clk), .int_rst(int_rst), .chop(chop), .strobe(strobe), .comp(comp)
+    );
+
+    sar_ctrl controller (
+        .clk(clk), .pg(pg), .comp(comp), .code(code), .done(done), .cal_en(cal_en),
+        .phi_clk(phi_clk), .int_rst(int_rst), .chop(chop), .strobe(strobe)
+    );
+
+    always #(CLOCK_NS / 2.0) clk = ~clk;
+
+    // code trajectory, one line a change
+    always @(code)
+        if (pg) $display("trajectory %0.3f %0d", ($realtime - PG_NS) / 1000.0, code);
+
+    initial begin
+        if (!$value$plusargs("vdd=%f", vdd))       $fatal(1, "tb_model_cal: no +vdd=");
+        if (!$value$plusargs("temp=%f", temp_c))   $fatal(1, "tb_model_cal: no +temp=");
+        if (!$value$plusargs("iptat=%f", iptat))   $fatal(1, "tb_model_cal: no +iptat=");
+        wait (channel.loaded);
+        $display("balance_code = %0.4f", channel.balance_code());
+        $display("fc_reset_khz = %0.4f", channel.cutoff_hz() / 1000.0);
+
+        #(PG_NS) pg = 1'b1;
+        fork
+            wait (done === 1'b1);
+            #(TIMEOUT_NS);
+        join_any
+        if (done !== 1'b1) $fatal(1, "tb_model_cal: done never rose");
+        $display("t_done_us = %0.3f", ($realtime - PG_NS) / 1000.0);
+
+        #(5 * CLOCK_NS);
+        $display("code = %0d", code);
+        $display("fc_khz = %0.4f", channel.cutoff_hz() / 1000.0);
+        $display("gain_db = %0.4f", channel.gain_db());
+        $finish;
+    end
+
+endmodule
