@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/channel.toml
 CORNER  ?= tt
 
-.PHONY: all netlists layout picture channel bench frontend mismatch crossings test signoff clean
+.PHONY: all netlists layout picture channel bench frontend mismatch crossings model-params model-records test signoff clean
 
 all: netlists cosim layout
 
@@ -83,6 +83,26 @@ crossings: all
 	        -j $(CROSSINGS_JOBS) --out build/signoff/crossings_$$bench || status=1; \
 	done; \
 	exit $$status
+
+# ---------------------------------------------------------------------------
+# Real-number model
+# ---------------------------------------------------------------------------
+# model/params_tt.txt, the parameters of the controller's logic bench, from
+# the block runs at the typical corner
+model-params: all
+	signoff sim benches/design.toml model_params --corner tt --samples 0 -j 1 \
+	    --out build/signoff/model_params
+
+# Long records on the model, recorded in doc/model_records.rst
+MODEL_CORNERS := tt,ss_cold,ff_hot
+MODEL_OUT     := build/signoff/model_records
+
+model-records: all
+	signoff sim benches/design.toml model_records --corner $(MODEL_CORNERS) --samples 0 -j 3 \
+	    --out $(MODEL_OUT)
+	$(PYTHON) scripts/model_record.py $(MODEL_OUT) --corners $(MODEL_CORNERS) \
+	    --revision "$(REVISION)" --output doc/model_records.rst \
+	    --command "make model-records MODEL_CORNERS=$(MODEL_CORNERS)"
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

@@ -8,7 +8,7 @@ sar_ctrl in Icarus, and compares its cutoff with the transistor biquad.
 Usage, from the project root:
     python3 benches/model.py model              the sign-off bench
     python3 benches/model.py params FILE        block runs and parameters alone
-    python3 benches/model.py records FOLDER     the long records, on the model
+    python3 benches/model.py records            the long records, on the model
 
 The sign-off tool sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD
 and SIGNOFF_TEMP. Run by hand, give them in the environment as well.
@@ -473,10 +473,27 @@ def params(settings, path):
     print(f"fit_residue_pct = {residue * 100:.3f}")
 
 
+def records(settings):
+    parameters, residue = block_parameters(settings)
+    params_path = settings["dir"] / "model_params.txt"
+    write_parameters(parameters, params_path, [f"model parameters at corner {os.environ.get('SIGNOFF_CORNER', '?')}"])
+    print(f"fit_residue_pct = {residue * 100:.3f}")
+    text = icarus(settings, RECORD_SOURCES, "tb_model_records", {"model_params": params_path}, "model_records")
+    lines = [line for line in text.splitlines() if line.startswith(("drift ", "spread "))]
+    if "records = 1" not in text or not lines:
+        raise BenchError("model_records: the record run did not finish")
+    (settings["dir"] / "records.txt").write_text("\n".join(lines) + "\n")
+    drift = [line.split() for line in lines if line.startswith("drift ")]
+    room = {row[1]: float(row[4]) for row in drift if row[2] == "27"}
+    changes = [(float(row[4]) / room[row[1]] - 1) * 100 for row in drift]
+    print(f"drift_low_pct = {min(changes):.3f}")
+    print(f"drift_high_pct = {max(changes):.3f}")
+
+
 def main(argv):
-    benches = {"model": (model, 0), "params": (params, 1)}
+    benches = {"model": (model, 0), "params": (params, 1), "records": (records, 0)}
     if not argv or argv[0] not in benches or len(argv) != 1 + benches[argv[0]][1]:
-        sys.exit("usage: model.py model | params FILE")
+        sys.exit("usage: model.py model | params FILE | records")
     bench, _ = benches[argv[0]]
     try:
         settings = environment()

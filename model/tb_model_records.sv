@@ -57,8 +57,10 @@ module tb_model_records;
             temp_c = ROOM_C;
             iptat  = ptat(1.0, temp_c);
             calibrate();
-            for (int celsius = -40; celsius <= 85; celsius += 5) begin
-                temp_c = celsius;
+            for (int point = -1; point <= 25; point++) begin
+                int celsius;
+                celsius = point < 0 ? 27 : -40 + 5 * point;
+                temp_c  = celsius;
                 iptat  = ptat(1.0, temp_c);
                 #1;
                 $display("drift %0.2f %0d %0d %0.4f %0.4f", vdd, celsius, code,
