@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/channel.toml
 CORNER  ?= tt
 
-.PHONY: all netlists layout picture channel bench frontend mismatch crossings test signoff clean
+.PHONY: all netlists layout picture channel bench frontend mismatch crossings flow test signoff clean
 
 all: netlists cosim layout
 
@@ -83,6 +83,14 @@ crossings: all
 	        -j $(CROSSINGS_JOBS) --out build/signoff/crossings_$$bench || status=1; \
 	done; \
 	exit $$status
+
+# ---------------------------------------------------------------------------
+# Controller through the OpenROAD flow, by hand
+# ---------------------------------------------------------------------------
+FLOW_OUT := build/flow
+
+flow:
+	SIGNOFF_DIR=$(FLOW_OUT) $(PYTHON) benches/ctrl_flow.py
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
