@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/channel.toml
 CORNER  ?= tt
 
-.PHONY: all netlists layout picture channel bench frontend mismatch crossings model-params model-records test signoff clean
+.PHONY: all netlists layout picture channel bench frontend mismatch crossings model-params model-records flow test signoff clean
 
 all: netlists cosim layout
 
@@ -103,6 +103,14 @@ model-records: all
 	$(PYTHON) scripts/model_record.py $(MODEL_OUT) --corners $(MODEL_CORNERS) \
 	    --revision "$(REVISION)" --output doc/model_records.rst \
 	    --command "make model-records MODEL_CORNERS=$(MODEL_CORNERS)"
+
+# ---------------------------------------------------------------------------
+# Controller through the OpenROAD flow, by hand
+# ---------------------------------------------------------------------------
+FLOW_OUT := build/flow
+
+flow:
+	SIGNOFF_DIR=$(FLOW_OUT) $(PYTHON) benches/ctrl_flow.py
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
