@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/channel.toml
 CORNER  ?= tt
 
-.PHONY: all netlists layout picture channel bench frontend mismatch crossings model-params model-records flow test signoff clean
+.PHONY: all netlists layout picture channel bench frontend mismatch crossings model-params model-records flow plots test signoff clean
 
 all: netlists cosim layout
 
@@ -111,6 +111,14 @@ FLOW_OUT := build/flow
 
 flow:
 	SIGNOFF_DIR=$(FLOW_OUT) $(PYTHON) benches/ctrl_flow.py
+
+# ---------------------------------------------------------------------------
+# Datasheet curves from a sign-off run of signoff/channel.toml
+# ---------------------------------------------------------------------------
+RUN ?= build/signoff/channel
+
+plots:
+	$(PYTHON) scripts/datasheet_plots.py $(RUN) doc
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

@@ -275,3 +275,41 @@ corner is given.
    (revision 23a4e2e) the search ended one code above the balance, with
    −0.07 and −1.74 mV at the code reached, so the bench found no sign change.
    Fix: none yet. It stands on signoff/pending as "front-end bench".
+
+7 Model and controller flow
+===========================
+
+7.1 Replica gm compressed by the array bench
+   Cause: the first block run of the model held every node of the array at
+   vcm, so the 164 unit inverters, each with its input and output on vcm,
+   pinned vcm against the reference diode. vcm moved 17 mV instead of about
+   37 mV from code 0 to 63, and the replica's gm followed the current as
+   its 0.37th power, which no inversion level explains.
+   Fix: the array's inputs are driven from a buffer of vcm and its filter
+   nodes are left at their own levels. The two-port run holds them at the
+   levels read from that run, so its sources carry no DC current.
+
+7.2 Temperature not changed inside one deck
+   Cause: ``option temp`` in the control section, followed by reset, left
+   the replica runs at the header's temperature, so the three temperature
+   points were equal.
+   Fix: one deck a temperature, with the header's .temp line replaced.
+
+7.3 No clock-gating check inferred at the latch gate
+   Cause: OpenSTA infers a gating check only where the gated clock reaches
+   a register, and phi_clk leaves the block first, so none was found.
+   A data check written on its default edge then gave −500.6 ns.
+   Fix: explicit data checks on the AND gate, traced back from the phi_clk
+   port, with a multicycle path of 1 for setup and −1 for hold written
+   through the gate pin.
+
+7.4 Synthesis aimed at 1 ns
+   Cause: the flow reads a bare SDC period as picoseconds when it sets the
+   synthesis target.
+   Fix: ABC_CLOCK_PERIOD_IN_PS is set in flow/sar_ctrl/config.mk.
+
+7.5 Scratch files in the flow's installation
+   Cause: ``make -C $FLOW_HOME`` runs OpenROAD from the installation's
+   folder, where the final report writes a scratch file.
+   Fix: the bench runs ``make -f $FLOW_HOME/Makefile`` from its own run
+   folder.

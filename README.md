@@ -126,7 +126,10 @@ not by this project.
 | ngspice 45 | Circuit simulation, with d_cosim |
 | Verilator | The controller's cosimulation library, built through ngspice's vlnggen |
 | Magic, Netgen and KLayout | Extraction, LVS and DRC of the drawn array, run by `signoff` |
+| Icarus Verilog 13 | The real-number model with sar_ctrl, and the controller's own benches |
+| OpenROAD-flow-scripts under $FLOW_HOME, with OpenROAD and Yosys | The controller through the sky130_fd_sc_hd flow (ctrl_flow) |
 | Python 3 with NumPy, pytest and the klayout module | Bench scripts, measurements, the array's layout script and tests |
+| matplotlib | The datasheet's curves (`make plots`), outside CI |
 
 The main job runs the whole channel at the typical corner:
 
