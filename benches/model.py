@@ -28,10 +28,12 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import cal_netlists  # noqa: E402
+from cal_frontend import decision  # noqa: E402
 import netlists  # noqa: E402
 from channel import SOURCE_OHMS, OUTPUT_LOAD, VCM_LOAD, BenchError, environment, iptat_amps, run  # noqa: E402
 from measure import figures  # noqa: E402
-from measure.modelfit import fit_slope_and_specific_current, fit_temperature_coefficient, parse_values  # noqa: E402
+from measure.modelfit import (fit_slope_and_specific_current, fit_temperature_coefficient, inversion_factor,  # noqa: E402
+                              parse_values, thermal_voltage)
 from measure.ngspice import MeasureError, column, read_table  # noqa: E402
 
 # ---------------------------------------------------------------------------
@@ -44,6 +46,8 @@ REPLICA_HZ = 1e3
 TEMPS = (-40.0, 27.0, 85.0)
 VDDS = (1.62, 1.98)
 COMPARE_CODES = (0, 63)         # transistor comparison besides the reached code
+TRANSFER_STEPS = (1, -5, -11)   # front-end codes about the ideal balance
+INTEGRATE_CYCLES = 4
 CLOCK_HZ = 1e6
 MODEL_SOURCES = ["model/aaf_core_model.sv", "model/tb_model_cal.sv", "rtl/sar_ctrl.sv"]
 POINT_SOURCES = ["model/aaf_core_model.sv", "model/tb_model_point.sv"]
@@ -246,6 +250,60 @@ echo vcm_v = $&vcm_level
 """
 
 
+def transfer_deck(settings, codes):
+    """One chopped decision of the transistor front end at each code, on the
+    controller's schedule: reset, 2 + 2 chopped cycles, strobe."""
+    runs = []
+    for code in codes:
+        runs.append(f"""alterparam code = {code}
+reset
+tran 5n 9.6u
+let code_column = 0 * time + {code}
+wrdata transfer_code{code}.txt v(intp) v(intm) v(comp) v(strobe) code_column
+""")
+    return f"""* model block: front end at held codes
+{header(settings)}
+.include "{ROOT / 'cells/cal_int.spice'}"
+.include "{ROOT / 'cells/aaf_core.spice'}"
+.param code = {PAIR_CODE}
+.param start = 4u
+{bias_block()}
+* The filter inputs sit at vcm, as the driving stage holds them.
+xfilter drv drv outp outm rep_inp rep_inm rep_outp rep_outm vddf 0 biquad
+xclock  phi_clk phi1 phi1b phi2 phi2b vdd 0 clkgen
+xsc     cal_en chop phi1 phi1b phi2 phi2b rep_inp rep_inm sum_p sum_m vddf vdd 0 cal_sc
+xint    sum_p sum_m intp intm int_rst chop cal_en vddf vdd 0 cal_int
+xcomp   intp intm strobe comp vdd 0 strongarm
+* replica outputs into the integrator, crossed as in aaf_core
+rjoinp  rep_outm sum_p 0.1
+rjoinm  rep_outp sum_m 0.1
+coutp   outp 0 {OUTPUT_LOAD}
+coutm   outm 0 {OUTPUT_LOAD}
+
+* schedule of one decision after four reset cycles
+vclk   clk_s 0 pulse(0 {{vdd}} 0 2n 2n 498n 1u)
+vrst   rst_s 0 pwl(0 {{vdd}} {{start+1u}} {{vdd}} {{start+1u+2n}} 0)
+vchop  chp_s 0 pwl(0 0 {{start+3u}} 0 {{start+3u+2n}} {{vdd}})
+vstb   stb_s 0 pwl(0 {{vdd}} {{start+5u}} {{vdd}} {{start+5u+2n}} 0)
+ven    en_s  0 {{vdd}}
+rclk   clk_s phi_clk {SOURCE_OHMS:g}
+rrst   rst_s int_rst {SOURCE_OHMS:g}
+rchop  chp_s chop    {SOURCE_OHMS:g}
+rstb   stb_s strobe  {SOURCE_OHMS:g}
+ren    en_s  cal_en  {SOURCE_OHMS:g}
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+option numdgt = 7
+save intp intm comp strobe
+{''.join(runs)}
+.endc
+.end
+"""
+
+
 def biquad_deck(settings, codes):
     """The transistor biquad's response at held codes."""
     runs = []
@@ -383,7 +441,50 @@ def block_parameters(settings):
         "dv_cs": values["dv_cs_v"],
         "vcm_level": values["vcm_v"],
     }
+    transfer, c_effective = front_end_transfer(settings, parameters)
+    parameters["packet_transfer"] = transfer
+    parameters["c_integrator"] = c_effective
     return parameters, residue
+
+
+def replica_gm(parameters, code, temp):
+    """The model's replica gm at the fit's temperature and supply."""
+    current = parameters["dac_gain"] * iptat_amps(temp) * (32 + code) / 64
+    return (parameters["main_units"] * current / (parameters["slope_n"] * thermal_voltage(temp))
+            * float(inversion_factor(current, parameters["ispec"])))
+
+
+def front_end_transfer(settings, parameters):
+    """Share of the Cs packets that the transistor front end integrates, and its
+    integrating capacitance, from one decision at three codes.
+
+    The ideal balance k Cs dVcs = gm dVrep T is moved by the packet share, and
+    the slope of the integrated difference over codes gives the capacitance."""
+    temp, period = settings["temp"], 1 / CLOCK_HZ
+    cs = parameters["cs_units"] * parameters["c_unit"] + parameters["c_trim"]
+    target = parameters["k_topology"] * cs * parameters["dv_cs"] / (parameters["dv_replica"] * period)
+    ideal = next((code for code in range(64) if replica_gm(parameters, code, temp) >= target), 63)
+    codes = sorted({min(63, max(0, ideal + step)) for step in TRANSFER_STEPS})
+    run(transfer_deck(settings, codes), "block_transfer", settings)
+    points = [decision(settings["dir"] / f"transfer_code{code}.txt") for code in codes]
+    for point in points:
+        print(f"transfer_code{point['code']}_dv_mv = {point['dv_mv']:.3f}")
+    for low, high in zip(points, points[1:]):
+        if low["dv_mv"] > 0 >= high["dv_mv"]:
+            break
+    else:
+        raise BenchError(f"front end: no balance between codes {codes[0]} and {codes[-1]}")
+    fraction = low["dv_mv"] / (low["dv_mv"] - high["dv_mv"])
+    balance = low["code"] + fraction * (high["code"] - low["code"])
+    print(f"transfer_balance_code = {balance:.3f}")
+    gm_balance = replica_gm(parameters, balance, temp)
+    transfer = gm_balance * parameters["dv_replica"] * period / (parameters["k_topology"] * cs * parameters["dv_cs"])
+
+    # four cycles integrate the gm step between the two codes
+    gm_step = replica_gm(parameters, high["code"], temp) - replica_gm(parameters, low["code"], temp)
+    volts_step = (low["dv_mv"] - high["dv_mv"]) * 1e-3
+    c_effective = INTEGRATE_CYCLES * gm_step * parameters["dv_replica"] * period / volts_step
+    return transfer, c_effective
 
 
 def write_parameters(parameters, path, note):
@@ -432,7 +533,8 @@ def model(settings):
     params_path = settings["dir"] / "model_params.txt"
     write_parameters(parameters, params_path, [f"model parameters at corner {os.environ.get('SIGNOFF_CORNER', '?')}"])
     print(f"fit_residue_pct = {residue * 100:.3f}")
-    for name in ("slope_n", "ispec", "dac_gain", "tc_slope", "supply_coeff", "gm2_ratio", "g1_ratio", "g4_ratio"):
+    for name in ("slope_n", "ispec", "dac_gain", "tc_slope", "supply_coeff", "gm2_ratio", "g1_ratio", "g4_ratio",
+                 "packet_transfer", "c_integrator"):
         print(f"param_{name} = {parameters[name]:.5g}")
 
     result = model_calibration(settings, params_path)

@@ -36,11 +36,12 @@ module aaf_core_model (
     real c2_units;          // MIM squares of C2, floating across the output
     real cs_units;          // MIM squares of Cs, besides its trim square
     real k_topology;        // packets of Cs a clock cycle, fixed by the switches
+    real packet_transfer;   // share of each Cs packet that the integrators take
 
     // Capacitors, from single squares of the kit's MIM
     real c_unit;            // one square of C1, C2 and Cs, F
     real c_trim;            // trim square of Cs, F
-    real c_integrator;      // integrator feedback capacitor, F
+    real c_integrator;      // integrating capacitance seen by the difference, F
     real c_load;            // output load, each side, F
 
     // Unit current and gm, from the DAC and the replica over codes
@@ -72,13 +73,13 @@ module aaf_core_model (
     // -----------------------------------------------------------------------
     // Parameter file
     // -----------------------------------------------------------------------
-    localparam int PARAMETERS = 26;
+    localparam int PARAMETERS = 27;
     string NAMES [PARAMETERS] = '{
         "main_units", "c1_units", "c2_units", "cs_units", "k_topology",
         "c_unit", "c_trim", "c_integrator", "c_load",
         "dac_gain", "slope_n", "ispec", "fit_temp_c", "tc_slope", "fit_vdd", "supply_coeff",
         "gm1_ratio", "gm2_ratio", "gm3_ratio", "g1_ratio", "g4_ratio", "c_node1", "c_node2",
-        "dv_replica", "dv_cs", "vcm_level"
+        "dv_replica", "dv_cs", "vcm_level", "packet_transfer"
     };
     bit loaded = 0;
 
@@ -110,6 +111,7 @@ module aaf_core_model (
             23: dv_replica   = value;
             24: dv_cs        = value;
             25: vcm_level    = value;
+            26: packet_transfer = value;
         endcase
     endtask
 
@@ -214,7 +216,7 @@ module aaf_core_model (
     endfunction
 
     function automatic real imbalance(input real code_value, input real period);
-        return k_topology * cs_total() * dv_cs - replica_gm(code_value) * dv_replica * period;
+        return k_topology * packet_transfer * cs_total() * dv_cs - replica_gm(code_value) * dv_replica * period;
     endfunction
 
     // Fractional code at which the replica balances Cs, by bisection over
@@ -233,7 +235,8 @@ module aaf_core_model (
 
     // Cs moved so that the balance falls on code_value, for the logic bench
     task automatic place_balance(input real code_value);
-        c_trim = replica_gm(code_value) * dv_replica * 1.0e-6 / (k_topology * dv_cs) - cs_units * c_unit;
+        c_trim = replica_gm(code_value) * dv_replica * 1.0e-6 / (k_topology * packet_transfer * dv_cs)
+                 - cs_units * c_unit;
     endtask
 
     // -----------------------------------------------------------------------
