@@ -29,7 +29,7 @@ The run is identified below.
    * - Command
      - ``make model-records MODEL_CORNERS=tt,ss_cold,ff_hot``
    * - Revision
-     - d292d2f
+     - 1814730, with uncommitted changes
    * - Corners
      - tt, ss_cold, ff_hot
 
@@ -54,75 +54,75 @@ given below in kHz, with its change from the value at 27 C over the sweep.
      - Change over -40 to 85 C, %
    * - tt
      - 1.62
-     - 39
-     - 97.0
-     - 102.1
-     - 106.0
-     - 115.5
-     - -8.5 to +9.0
-   * - tt
-     - 1.80
-     - 38
-     - 96.9
-     - 102.0
-     - 105.9
-     - 115.4
-     - -8.5 to +9.0
-   * - tt
-     - 1.98
-     - 37
+     - 35
+     - 91.9
      - 96.8
-     - 101.9
-     - 105.8
-     - 115.3
+     - 100.4
+     - 109.5
+     - -8.5 to +9.0
+   * - tt
+     - 1.80
+     - 34
+     - 91.7
+     - 96.6
+     - 100.3
+     - 109.3
+     - -8.5 to +9.0
+   * - tt
+     - 1.98
+     - 34
+     - 92.9
+     - 97.8
+     - 101.5
+     - 110.7
      - -8.5 to +9.0
    * - ss_cold
      - 1.62
-     - 49
-     - 96.3
-     - 101.4
-     - 105.3
-     - 114.9
+     - 43
+     - 89.5
+     - 94.3
+     - 98.0
+     - 106.9
      - -8.6 to +9.1
    * - ss_cold
      - 1.80
-     - 48
-     - 96.7
-     - 101.9
-     - 105.8
-     - 115.4
+     - 42
+     - 89.8
+     - 94.7
+     - 98.3
+     - 107.3
      - -8.6 to +9.1
    * - ss_cold
      - 1.98
-     - 47
-     - 97.1
-     - 102.3
-     - 106.2
-     - 115.9
+     - 41
+     - 90.1
+     - 95.0
+     - 98.6
+     - 107.6
      - -8.6 to +9.1
    * - ff_hot
      - 1.62
-     - 30
-     - 94.9
-     - 99.6
-     - 103.2
-     - 111.8
-     - -8.0 to +8.3
+     - 28
+     - 92.0
+     - 96.6
+     - 100.0
+     - 108.4
+     - -8.0 to +8.4
    * - ff_hot
      - 1.80
-     - 29
-     - 94.5
-     - 99.3
-     - 102.8
-     - 111.3
+     - 27
+     - 91.6
+     - 96.2
+     - 99.6
+     - 107.9
      - -8.0 to +8.4
    * - ff_hot
      - 1.98
-     - 29
-     - 95.6
-     - 100.4
-     - 103.9
-     - 112.6
+     - 27
+     - 92.6
+     - 97.3
+     - 100.7
+     - 109.1
      - -8.0 to +8.4
 
 3 Code against the reference current
@@ -149,89 +149,89 @@ search ran out of range.
      - 101.0
      - 63
      - 88.9
-     - 56
-     - 103.7
+     - 53
+     - 100.4
    * - 0.75
-     - 61
-     - 105.6
+     - 57
+     - 101.3
      - 63
      - 94.9
-     - 50
-     - 103.6
+     - 47
+     - 100.0
    * - 0.80
-     - 55
-     - 105.3
-     - 63
+     - 51
      - 100.8
-     - 45
-     - 103.7
+     - 60
+     - 97.8
+     - 42
+     - 99.9
    * - 0.85
-     - 50
-     - 105.5
-     - 62
-     - 105.7
-     - 40
-     - 103.1
+     - 46
+     - 100.7
+     - 55
+     - 98.3
+     - 38
+     - 100.4
    * - 0.90
-     - 45
-     - 104.9
-     - 57
-     - 105.9
-     - 36
-     - 103.1
-   * - 0.95
-     - 41
-     - 105.0
-     - 52
-     - 105.5
-     - 33
-     - 104.0
-   * - 1.00
-     - 38
-     - 105.9
-     - 48
-     - 105.8
-     - 29
-     - 102.8
-   * - 1.05
+     - 42
+     - 101.1
+     - 50
+     - 98.1
      - 34
-     - 104.9
-     - 44
-     - 105.5
-     - 27
-     - 104.3
-   * - 1.10
-     - 31
-     - 104.9
-     - 41
-     - 106.2
-     - 24
-     - 103.7
-   * - 1.15
-     - 28
-     - 104.5
+     - 100.2
+   * - 0.95
      - 38
-     - 106.4
-     - 21
-     - 102.7
-   * - 1.20
-     - 26
-     - 105.3
+     - 101.0
+     - 46
+     - 98.4
+     - 31
+     - 100.9
+   * - 1.00
+     - 34
+     - 100.3
+     - 42
+     - 98.3
+     - 27
+     - 99.6
+   * - 1.05
+     - 31
+     - 100.5
+     - 38
+     - 97.7
+     - 25
+     - 100.9
+   * - 1.10
+     - 28
+     - 100.3
      - 35
-     - 106.3
-     - 19
-     - 103.1
-   * - 1.25
-     - 24
-     - 105.9
+     - 97.9
+     - 22
+     - 100.2
+   * - 1.15
+     - 26
+     - 101.3
      - 32
-     - 105.8
-     - 17
-     - 103.2
-   * - 1.30
-     - 21
-     - 104.4
+     - 97.8
+     - 20
+     - 100.9
+   * - 1.20
+     - 23
+     - 100.3
      - 29
-     - 104.9
+     - 97.3
+     - 17
+     - 99.3
+   * - 1.25
+     - 21
+     - 100.6
+     - 27
+     - 98.0
      - 15
-     - 102.9
+     - 99.2
+   * - 1.30
+     - 19
+     - 100.7
+     - 25
+     - 98.4
+     - 14
+     - 100.9
