@@ -60,6 +60,7 @@ def main(argv):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    import matplotlib.ticker
 
     try:
         responses, trajectories = {}, {}
@@ -86,6 +87,9 @@ def main(argv):
         axes.set_xlabel("Frequency, Hz")
         axes.set_ylabel("Gain, dB")
         axes.grid(True, which="both", linewidth=0.3)
+    ticks = [3e4, 5e4, 1e5, 2e5, 3e5]
+    detail.set_xticks(ticks, [f"{tick / 1e3:g}k" for tick in ticks])
+    detail.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     whole.legend(loc="lower left")
     figure.tight_layout()
     figure.savefig(output / "datasheet_response.png", dpi=DPI)

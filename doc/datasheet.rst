@@ -1,0 +1,699 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst   self-tuning 100 kHz anti-alias channel for SKY130
+.. ---------------------------------------------------------------------------
+
+==================================================
+chukar-tune self-tuning anti-alias channel
+==================================================
+
+1 Description
+=============
+
+The channel is a fully differential second-order Butterworth gm-C low-pass
+filter with a cutoff of 100 kHz, for SKY130. Its four transconductors are
+Nauta cells of unit inverters in weak to moderate inversion, supplied from a
+regulated rail (vddf). A constant-gm loop sets that rail so that every unit
+inverter with its input at vcm carries the unit current of a 6-bit DAC,
+which scales a PTAT reference. At power-up a successive-approximation
+controller searches the DAC code until a replica transconductor's current
+balances a switched capacitor Cs clocked at 1 MHz, so the calibrated cutoff
+rests on the ratio of Cs to C1 and on the clock. The comparison is made in
+two chopped integrators of unit inverters and judged by a StrongARM
+comparator. After the search the code is held, done is asserted, and the
+calibration clock and front end are switched off.
+
+The channel consists of the analog core aaf_core (SPICE subcircuits under
+cells/) and the controller sar_ctrl (synthesisable SystemVerilog,
+rtl/sar_ctrl.sv). Its blocks are shown below.
+
+::
+
+   iptat ─► idac6 ──Iu──► bias_reg ──vddf──► biquad (gm_array, C1, C2) ─► outp, outm
+              ▲             │  vcm ──────────►   ▲  inp, inm                  vcm ─►
+              │ code[5:0]   │                    │ replica pair
+              │             │            cal_sc (ΔV, Cs, chopper) ◄── φ1, φ2 ◄── clkgen ◄── phi_clk
+        ┌─────┴────┐  comp  ┌───────────┐  ┌────┴────┐
+        │ sar_ctrl │ ◄──────┤ strongarm │◄─┤ cal_int │
+        └──────────┘        └───────────┘  └─────────┘
+     clk, pg ►   done, cal_en, phi_clk, int_rst, chop, strobe ►
+
+Every figure in this datasheet is marked with its source: the schematic,
+the extracted layout or the real-number model. In the channel's runs the
+transconductor array (gm_array) is simulated from its extracted layout and
+every other block from its schematic with estimated wire loads, with the
+controller cosimulated in ngspice (d_cosim). Such figures are marked
+"extracted array". Each table names the run that made it.
+
+2 Pins
+======
+
+The pins of the analog core aaf_core are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - inp, inm
+     - in
+     - Differential input, common mode within ±3 mV of vcm
+   * - outp, outm
+     - out
+     - Filter output, at most 0.2 pF a side, no DC load
+   * - vcm
+     - out
+     - Common mode for the driving stage, at most 0.5 pF and a gate
+   * - iptat
+     - in
+     - PTAT reference, 40 nA at 27 C, drawn out of the pin
+   * - code5 to code0
+     - in
+     - DAC code from sar_ctrl, reset value 32
+   * - cal_en
+     - in
+     - Powers the calibration front end
+   * - phi_clk
+     - in
+     - Gated 1 MHz calibration clock
+   * - int_rst, chop, strobe
+     - in
+     - Integrator reset, chopper phase and comparator clock
+   * - comp
+     - out
+     - Comparator decision, high when the replica's Gm is below 2·fclk·Cs
+
+The pins of the controller sar_ctrl are listed below. Every output is
+registered on the rising edge of clk, except phi_clk, which is clk gated by
+a latch that is transparent while clk is low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Description
+   * - clk
+     - in
+     - 1 MHz reference clock
+   * - pg
+     - in
+     - Power-good, active high, asynchronous; released through a two-stage synchroniser
+   * - comp
+     - in
+     - Comparator decision, read at the end of each decision cycle
+   * - code[5:0]
+     - out
+     - DAC code, 32 while pg is low
+   * - done
+     - out
+     - High once the code is held
+   * - cal_en
+     - out
+     - High from the release of pg until done
+   * - phi_clk
+     - out
+     - clk during the search, low otherwise
+   * - int_rst, chop, strobe
+     - out
+     - Integrator reset (high while idle), chopper phase, comparator clock (low in a decision cycle)
+
+3 Operating conditions
+======================
+
+The channel is specified over the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Range
+     - Note
+   * - Supply vdd
+     - 1.62 to 1.98 V
+     -
+   * - Temperature
+     - −40 to 85 C
+     -
+   * - Reference iptat
+     - 40 nA at 27 C, PTAT
+     - Supplied by the system
+   * - Clock clk
+     - 1 MHz
+     - Sets the calibrated cutoff
+   * - Power-good threshold
+     - 1.55 V on the rising supply
+     - A detector with margin below 1.62 V
+   * - Input common mode
+     - vcm ± 3 mV
+     - The driving stage takes vcm as its reference
+   * - Output load
+     - at most 0.2 pF a side
+     - No DC load
+
+The corners of the specification pair the slow process with −40 C, 1.62 V
+and high resistors and capacitors (ss_cold), and the fast process with
+85 C, 1.98 V and low resistors and capacitors (ff_hot). The typical corner
+(tt) is 27 C and 1.8 V. Six crossed corners are recorded in section 7.
+
+4 Electrical characteristics
+============================
+
+The figures below come from one sign-off run, ``signoff run
+signoff/channel.toml -j 4``, on revision d292d2f, with the array from its
+extracted layout (source: extracted array). For the channel, bias_loop and
+startup benches each corner holds four mismatch samples with fixed seeds,
+and the range over them is given. The drift row is taken on the nominal
+circuit. The filter figures are the worst of three input common-mode cases
+(vcm − 3 mV, vcm and vcm + 3 mV). Noise is an estimate from .noise with the
+clock stopped, because ngspice has no periodic noise analysis.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 13 13 13 13
+
+   * - Parameter
+     - Limit
+     - Source
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Cutoff after calibration, kHz
+     - 90 to 110
+     - extracted array
+     - 96.8 to 102.6
+     - 94.7 to 101.6
+     - 96.5 to 101.9
+   * - Cutoff at the reset code 32, kHz
+     - reported
+     - extracted array
+     - 95.2 to 101.8
+     - 74.3 to 82.4
+     - 115.8 to 121.6
+   * - Code reached
+     -
+     - extracted array
+     - 29 to 37
+     - 43 to 56
+     - 18 to 24
+   * - Passband gain at 1 kHz, dB
+     - −1 to 1
+     - extracted array
+     - −0.32 to −0.19
+     - −0.44 to 0.36
+     - −0.29 to −0.17
+   * - HD3, 50 mVpp differential at 10 kHz, dBc
+     - at most −40
+     - extracted array
+     - −57.5 to −56.8
+     - −51.2 to −50.0
+     - −59.6 to −59.2
+   * - Input noise, 1 to 100 kHz, µVrms (.noise estimate)
+     - at most 200
+     - extracted array
+     - 44.3 to 46.4
+     - 38.4 to 40.9
+     - 50.2 to 52.1
+   * - Done after power-good, µs
+     - at most 100
+     - extracted array
+     - 80.9
+     - 80.9
+     - 80.7
+   * - Supply current of the analog core, code held, µA
+     - at most 15 (stretch 8)
+     - extracted array
+     - 6.45 to 6.66
+     -
+     -
+   * - Bias loop phase margin, degrees
+     - at least 55
+     - extracted array
+     - 76.0 to 78.7
+     - 75.8 to 79.0
+     - 72.9 to 75.4
+   * - Start-up after vdd reaches 1.62 V, 1 µs and 100 µs ramps, µs
+     - at most 20
+     - extracted array
+     - 0 to 6.7
+     - 0.2 to 13.8
+     - 0 to 6.6
+   * - Cutoff drift at the corner temperature after calibration at 27 C, %
+     - reported
+     - extracted array, nominal
+     -
+     - −10.2
+     - +6.3
+   * - Model cutoff against the transistor biquad, %
+     - at most 5
+     - model and extracted array
+     - 0.07
+     - 0.05
+     - 0.33
+
+The cutoff meets its limit at every corner. The stretch goal of 95 to
+105 kHz is missed at ss_cold, where mismatch sample 1 reaches 94.7 kHz. A
+start-up of 0 µs means that vddf and vcm had settled before vdd reached
+1.62 V. The model row is explained in section 8.
+
+The frequency response at the code reached is shown below for mismatch
+sample 1 of each corner, with the input common mode at vcm (source:
+extracted array, the same run). The figure is drawn by
+scripts/datasheet_plots.py (``make plots RUN=build/signoff/channel_ds``).
+
+.. image:: datasheet_response.png
+   :alt: Frequency response after calibration at tt, ss_cold and ff_hot
+
+5 Calibration
+=============
+
+The calibration runs once after power-good. The controller releases its
+reset through a two-stage synchroniser, powers the front end (cal_en) and
+waits 26 cycles for the bias to settle under load. It then decides the
+six bits from the top. Each decision sets the trial bit, waits for the bias
+to settle after the code step, resets the integrators for one cycle,
+integrates for four cycles (the chopper reverses the test voltage and swaps
+the replica's outputs after two), and strobes the comparator for one cycle.
+The bit keeps its trial value when comp is high. After the last bit the
+code is held, done is asserted, cal_en falls and phi_clk stops. The
+schedule in 1 µs cycles from pg is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Step
+     - Cycles
+   * - Reset synchroniser
+     - 2
+   * - Start-up wait
+     - 26
+   * - Bits 5 to 3: settle 0, 5 and 4, then reset 1, integrate 4, strobe 1
+     - 27
+   * - Bits 2 to 0: settle 3, 3 and 2, then reset 1, integrate 4, strobe 1
+     - 26
+   * - Done after pg
+     - 81
+
+The code against time after power-good is shown below for mismatch sample 1
+of each corner (source: extracted array, the run of section 4). The code is
+read once a clock period, between clock edges.
+
+.. image:: datasheet_calibration.png
+   :alt: Calibration code against time at tt, ss_cold and ff_hot
+
+Near the balance one LSB of imbalance integrates to 4.2 to 5.4 mV at tt
+between codes 28 and 40 (the model bench's front-end run, section 8),
+against a comparator offset of at most 3 mV at 3σ. A comparator offset can
+therefore move the code reached by one LSB. The cutoff after calibration
+drifts with temperature, because the code is held: on the model, a
+calibration at 27 C is followed by −8.5% at −40 C and +9.0% at 85 C at
+tt (section 8.4).
+
+6 Supply current
+================
+
+The supply current splits between the analog core and the controller, as
+given below. The analog core's current is taken with the code held, from a
+10 kHz tone run after the calibration (source: extracted array, the run of
+section 4). The controller's current is the power that the OpenROAD flow's
+final layout draws with clk at 1 MHz, at the typical Liberty corner
+(tt_025C_1v80) and 1.8 V, divided by 1.8 V (source: the ctrl_flow bench,
+``signoff sim signoff/channel.toml ctrl_flow`` on revision 95ec2d8). The
+flow estimates it with comp and pg toggling on one cycle in ten, so it
+stands for the calibration. After done the clock still runs, and the
+controller's current falls to its clock load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Part
+     - Current at tt, µA
+     - Source
+   * - Analog core, code held
+     - 6.45 to 6.66
+     - extracted array
+   * - Controller, clk at 1 MHz
+     - 1.51
+     - flow's layout, typical Liberty
+   * - Channel
+     - 7.96 to 8.17
+     - sum of the two
+
+The specification's supply row (at most 15 µA, stretch 8 µA) is judged on
+the analog core's current, which the channel bench measures on the
+transistors.
+
+7 Mismatch and crossed corners
+==============================
+
+7.1 Mismatch
+------------
+
+The calibrated cutoff over 30 mismatch samples a corner is summarised below
+in kHz (source: extracted array, ``make mismatch`` on revision 774ba65, the
+record in doc/mismatch.rst). Every sample calibrated and met the cutoff row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 28
+
+   * - Corner
+     - Mean
+     - Sigma
+     - Mean − 3σ
+     - Mean + 3σ
+     - Worst sample
+   * - tt
+     - 100.07
+     - 2.05
+     - 93.91
+     - 106.22
+     - 103.24 (seed 19)
+   * - ss_cold
+     - 97.05
+     - 2.40
+     - 89.85
+     - 104.25
+     - 93.61 (seed 25)
+   * - ff_hot
+     - 99.21
+     - 1.92
+     - 93.44
+     - 104.98
+     - 96.47 (seed 4)
+
+At ss_cold the range at 3σ misses 90 to 110 kHz by 0.15 kHz, because the
+nominal cutoff there sits 1.5% low. The terms of the spread are given in
+doc/cutoff_budget.rst, where the bias loop's random offset is the largest.
+
+7.2 Crossed corners
+-------------------
+
+Each block's short bench was run once at the six crossings, without
+mismatch (source: extracted array in the channel bench and schematic
+elsewhere, ``make crossings`` on revision 23a4e2e, the record in
+doc/crossings.rst). The channel figures are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 10 8 12 10 10 10
+
+   * - Corner
+     - Process, vdd, temperature
+     - Resistors and capacitors
+     - Code
+     - Cutoff, worst, kHz
+     - Gain, dB
+     - HD3, dBc
+     - Supply, µA
+   * - ss_cold_1v98
+     - ss, 1.98 V, −40 C
+     - high
+     - 49
+     - 101.79
+     - −0.42
+     - −51.4
+     - 6.30
+   * - ss_hot_1v62
+     - ss, 1.62 V, 85 C
+     - high
+     - 36
+     - 97.19
+     - −0.26
+     - −59.5
+     - 8.04
+   * - ff_hot_1v62
+     - ff, 1.62 V, 85 C
+     - low
+     - 22
+     - 97.92
+     - −0.27
+     - −59.4
+     - 6.51
+   * - ff_cold_1v98
+     - ff, 1.98 V, −40 C
+     - low
+     - 32
+     - 101.74
+     - −0.44
+     - −52.3
+     - 5.06
+   * - ss_cold_rc_low
+     - ss, 1.62 V, −40 C
+     - low
+     - 32
+     - 94.43
+     - −0.38
+     - −51.4
+     - 4.83
+   * - ff_hot_rc_high
+     - ff, 1.98 V, 85 C
+     - high
+     - 37
+     - 102.32
+     - −0.28
+     - −60.1
+     - 8.41
+
+At the crossings the bias loop's phase margin is at least 63.9° and
+start-up takes at most 7.9 µs.
+
+8 Real-number model
+===================
+
+8.1 Equations
+-------------
+
+The model (model/aaf_core_model.sv) is a SystemVerilog module with real
+ports for the input, the output, vcm, vdd, the temperature and iptat, and
+logic ports for the code and the controls, so it replaces aaf_core beside
+sar_ctrl in a logic testbench. It is not synthesisable. Its equations, with
+the differential voltages vin, vx (internal node) and vy (output), are as
+follows.
+
+- Unit current: Iu = dac_gain · iptat · (32 + code) / 64.
+- Replica gm: gm = main_units · Iu / (n · UT) · 2 / (1 + √(1 + 4 Iu / Is)) ·
+  (1 + supply_coeff · (vdd − fit_vdd)), with n = slope_n · (1 + tc_slope ·
+  (T − fit_temp)) and Is growing as √T.
+- Biquad: (C1 + Cx) dvx/dt = Gm1 vin + Gm2 vy − g1 vx and (C2 + Cy + Cload/2)
+  dvy/dt = Gm3 vx − g4 vy, where each Gm and g is its ratio times gm, and C1
+  and C2 are their MIM square counts times one square. The cutoff and the
+  passband gain are solved in closed form from these, and the output is
+  integrated in 10 ns steps.
+- Balance: each clock period the integrated difference moves by
+  (k · transfer · Cs · ΔVcs − gm · ΔVrep · T) / Ci, where k = 2 and Cs is its
+  square count times one square plus the trim square. The comparator
+  decides the sign of the difference plus its offset on the strobe's fall.
+
+8.2 Parameters
+--------------
+
+The model bench (``model`` in signoff/channel.toml) takes every electrical
+parameter from block runs at the corner under test, as listed below. The
+square counts and k come from the design (scripts/netlists.py and
+scripts/cal_netlists.py).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Parameters
+     - Block run
+   * - dac_gain, slope_n, Is
+     - idac6, bias_reg and the array at codes 0, 16, 32, 48 and 63: the DAC current and the replica's gm at 1 kHz, fitted by least squares
+   * - tc_slope
+     - The same at code 32 at the two other temperatures of −40, 27 and 85 C
+   * - supply_coeff
+     - The same at code 32 at the other supply ends of 1.62 and 1.98 V
+   * - Gm1 to Gm3, g1, g4, Cx, Cy
+     - The array's two-port at 100 kHz, one port driven at a time, at code 32
+   * - One square, trim square
+     - The kit's MIM capacitor, 20 µm and 9.3 µm square
+   * - ΔVrep, ΔVcs, vcm
+     - cal_sc's strings at the operating point, front end enabled
+   * - transfer, Ci
+     - One chopped decision of the transistor front end at three codes about the ideal balance, on the controller's schedule: the balance gives the share of each Cs packet that the integrators take, and the slope over codes gives the integrating capacitance
+
+The parameters at tt are committed in model/params_tt.txt, written by
+``make model-params``, for the controller's logic benches, which have no
+corner.
+
+8.3 Model against transistors
+-----------------------------
+
+The model bench calibrates the model with sar_ctrl in Icarus, then runs the
+transistor biquad (extracted array, with bias_reg and idac6) at the code
+that the model reached and at codes 0 and 63. The figures below come from
+``signoff sim signoff/channel.toml model --corner tt,ss_cold,ff_hot
+--samples 0 -j 3`` on revision 966efae, without mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Code reached by the model
+     - 34
+     - 51
+     - 22
+   * - Cutoff, model, kHz
+     - 100.27
+     - 98.51
+     - 100.40
+   * - Cutoff, transistor biquad at that code, kHz
+     - 100.34
+     - 98.55
+     - 100.73
+   * - Error, % (row model_fc, at most 5)
+     - 0.07
+     - 0.05
+     - 0.33
+   * - Error at code 0, %
+     - 1.49
+     - 1.62
+     - 1.27
+   * - Error at code 63, %
+     - 0.29
+     - 0.25
+     - 0.33
+   * - Passband gain, model and transistors, dB
+     - −0.21 and −0.21
+     - −0.16 and −0.16
+     - −0.24 and −0.24
+   * - Packet share taken by the integrators
+     - 0.958
+     - 0.927
+     - 0.968
+   * - Integrating capacitance, pF
+     - 2.00
+     - 1.85
+     - 2.51
+
+The channel itself reaches codes 31 to 34 at tt on the transistors in the
+records of section 7 and the V1 runs of the design review, so the model's
+calibration and the transistors' agree to within about one code. Because
+the model takes C1 from the design's square count, a netlist whose C1
+differs from the design is caught by the model row. The planted fault
+c1_with_c2_count lays out C1 with C2's count of ten squares and moves the
+error to 35.8% at tt (a run by hand on revision d292d2f).
+
+8.4 Long records
+----------------
+
+Records too long for CI are made on the model by ``make model-records``
+(revision 966efae, doc/model_records.rst), with the parameters taken at each
+process corner as above. After a calibration at 27 C with the code held,
+the cutoff moves by −8.5 to +9.0% over −40 to 85 C at tt (−8.6 to +9.1% at
+ss and −8.0 to +8.4% at ff), nearly the same at every supply. The
+transistor drift row, taken at the corners' own process and temperature,
+gives −10.2% at ss_cold and +6.3% at ff_hot. With the PTAT reference scaled
+from 0.70 to 1.30 times its value and a calibration at 27 C and 1.8 V, the
+code reached moves from 63 to 19 at tt, with the cutoff within 100.3 to
+101.3 kHz. At ss the search reaches code 63 below 0.80 times the reference,
+and the cutoff falls to 88.9 kHz at 0.70. At ff the code stays within 53 to
+14 and the cutoff within 99.2 to 100.9 kHz.
+
+9 Controller
+============
+
+9.1 Implementation
+------------------
+
+sar_ctrl is taken through the stock OpenROAD flow (OpenROAD-flow-scripts,
+platform sky130hd, cells sky130_fd_sc_hd) by the ctrl_flow bench
+(benches/ctrl_flow.py with flow/sar_ctrl/). The flow repairs the slow
+corner (ss, 100 C, 1.60 V) and the fast corner (ff, −40 C, 1.95 V) together.
+The final timing is then taken on the routed layout with one corner loaded
+at a time and a derate of 0.95 on early and 1.05 on late delays. The clock
+is 1 MHz, every output carries 0.1 pF and must settle within 50 ns of the
+clock edge, and comp may arrive up to 400 ns after it. The latch clock gate
+is timed by data checks at its AND gate. The figures below come from
+``signoff sim signoff/channel.toml ctrl_flow`` on revision 95ec2d8 (source:
+the flow's routed layout with its own extraction).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Figure
+     - Limit
+     - Result
+   * - Setup slack, slow corner, ns
+     - at least 0
+     - 9.98
+   * - Setup slack, fast corner, ns
+     - at least 0
+     - 9.96
+   * - Hold slack, slow corner, ns
+     - at least 0
+     - 0.40
+   * - Hold slack, fast corner, ns
+     - at least 0
+     - 0.18
+   * - Clock gate setup slack, slow and fast, ns
+     - at least 0
+     - 498.6 and 499.4
+   * - Clock gate hold slack, slow and fast, ns
+     - at least 0
+     - 0.65 and 0.20
+   * - Routing violations
+     - 0
+     - 0
+   * - Cells, without fill and taps
+     - reported
+     - 177
+   * - Cell area, µm²
+     - reported
+     - 1,887
+
+The worst setup slack is set by the 10 ns bound on the path from pg, not
+by the logic. The flow's single extraction is used at both corners. DRC and
+LVS of the controller's layout are not run.
+
+10 Layout of the array
+======================
+
+The transconductor array gm_array, with the four transconductors, the
+calibration replica and the dummies, is drawn as one row of 164 unit
+inverters, 442.8 µm by 35.4 µm (15,642 µm²), by scripts/gm_array_layout.py.
+The row is mirror symmetric about its centre, where the replica sits, so
+the main inverters and both output halves of each transconductor share one
+centroid. It is signed off with ``signoff run signoff/gm_array.toml -j 1``
+on revision 774ba65 (source: extracted layout): DRC is clean in KLayout and
+Magic, LVS matches uniquely, and the passband gain of the biquad built on
+the extracted array is −0.26 to +0.07 dB over tt, ss_cold and ff_hot with
+four mismatch samples each, against −1 to 1 dB. The details are in
+doc/gm_array.rst. The picture below is drawn from the layout of that
+revision by scripts/gm_array_picture.py, with wells and implants hidden.
+
+.. image:: gm_array.png
+   :alt: Layout of the transconductor array
+
+The capacitors, the bias, the calibration front end and the controller are
+not drawn, so their figures come from the schematic with estimated wire
+loads, or for the controller from the flow's own layout.
+
+11 Open items
+=============
+
+The items below are open, each with its best figure, and stand on
+signoff/pending.
+
+- The nominal calibrated cutoff lies within 1% of 100 kHz at 4 of 9
+  corners (95.6 kHz at ss, 1.62 V, −40 C with low resistors and capacitors).
+- The range at 3σ over mismatch misses 90 to 110 kHz at ss_cold by 0.15 kHz.
+- The cutoff's stretch goal of 95 to 105 kHz is missed at ss_cold (94.7 kHz).
+- The front end integrates 4.2 to 5.4 mV a LSB against the 9 mV that the
+  design review asks, and a 3 mV integrator offset still moves the
+  integrated difference by about 2.5 LSB after chopping.

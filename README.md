@@ -56,64 +56,59 @@ The pins of aaf_core are listed below.
 
 ## 2 Results
 
-The table below comes from one sign-off run, `signoff run signoff/channel.toml
--j 4` on revision 524c2c8. The transconductor array (gm_array, with the four
-gm_cells and the replica) is simulated from its extracted layout, and every
-other block from its schematic with estimated wire loads, with the
-controller cosimulated. The run's own table labels these rows "on the
-schematic", although its gm_array netlist is the extraction made by Magic
-(build/signoff/channel/netlists/gm_array.spice), and this stands on
-signoff/pending as a tool row. For the channel each corner holds four
-mismatch samples with fixed seeds, and the range over them is given. For
-bias_loop and startup it holds the same four samples, and for drift the
-nominal circuit alone. The filter figures are the worst of three input
-common-mode cases (vcm − 3 mV, vcm and vcm + 3 mV). The sign-off run in CI
-repeats them, and its table (build/signoff/channel/) is the record. In the
-Source column, "extracted array" means gm_array from its extracted layout
-and every other block from the schematic.
+The datasheet, doc/datasheet.rst, holds the figures at each corner with
+their sources and runs: the specification table, the mismatch and
+crossed-corner records, the calibration sequence and timing, the supply
+current of the analog core and the controller, the real-number model
+against the transistors, the controller's timing through the OpenROAD flow,
+and the layout of the array. Its main results are summarised below. In the
+Source column, "extracted array" means that gm_array is simulated from its
+extracted layout and every other block from the schematic, with the
+controller cosimulated. The sign-off tool's own table labels such rows "on
+the schematic", which stands on signoff/pending as a tool row.
 
-| Row | Limit | Source | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| Calibrates and filters (channel) | 1 | extracted array | 1 in 4 of 4 samples | 1 in 4 of 4 samples | 1 in 4 of 4 samples |
-| Cutoff after calibration, kHz (channel) | 90 to 110 | extracted array | 96.8 to 102.6 | 94.7 to 101.6 | 96.5 to 101.9 |
-| Cutoff at the reset code, kHz (channel) | reported | extracted array | 95.2 to 101.8 | 74.3 to 82.4 | 115.8 to 121.6 |
-| Code reached (channel) | | extracted array | 29 to 37 | 43 to 56 | 18 to 24 |
-| Done after power-good, µs (channel) | at most 100 | extracted array | 80.9 | 80.9 | 80.7 |
-| Supply current, code held, µA (channel) | at most 15 (stretch 8) | extracted array | 6.45 to 6.66 | | |
-| Passband gain at 1 kHz, dB (channel) | −1 to 1 | extracted array | −0.32 to −0.19 | −0.44 to 0.36 | −0.29 to −0.17 |
-| HD3 at 50 mVpp and 10 kHz, dBc (channel) | at most −40 | extracted array | −57.5 to −56.8 | −51.2 to −50.0 | −59.6 to −59.2 |
-| Input noise, 1 to 100 kHz, µVrms (channel, .noise estimate) | at most 200 | extracted array | 44.3 to 46.4 | 38.4 to 40.9 | 50.2 to 52.1 |
-| Cutoff drift after calibration at 27 C, % (drift, nominal only) | reported | extracted array | | −10.2 | +6.3 |
-| Bias loop phase margin, degrees (bias_loop) | at least 55 | extracted array | 76.0 to 78.7 | 75.8 to 79.0 | 72.9 to 75.4 |
-| Start-up after vdd reaches 1.62 V, µs, 1 µs and 100 µs ramps (startup) | at most 20 | extracted array | 0 to 6.7 | 0.2 to 13.8 | 0 to 6.6 |
+| Row | Limit | Source | Result over tt, ss_cold and ff_hot | Datasheet |
+|---|---|---|---|---|
+| Cutoff after calibration, kHz | 90 to 110 | extracted array | 94.7 to 102.6 | section 4 |
+| Passband gain at 1 kHz, dB | −1 to 1 | extracted array | −0.44 to 0.36 | section 4 |
+| HD3 at 50 mVpp and 10 kHz, dBc | at most −40 | extracted array | −50.0 at worst | section 4 |
+| Input noise, 1 to 100 kHz, µVrms (.noise estimate) | at most 200 | extracted array | 52.1 at worst | section 4 |
+| Done after power-good, µs | at most 100 | extracted array | 80.9 at worst | section 5 |
+| Supply current of the analog core at tt, µA | at most 15 (stretch 8) | extracted array | 6.45 to 6.66 | section 6 |
+| Bias loop phase margin, degrees | at least 55 | extracted array | 72.9 at worst | section 4 |
+| Start-up after vdd reaches 1.62 V, µs | at most 20 | extracted array | 13.8 at worst | section 4 |
+| Model cutoff against the transistor biquad, % | at most 5 | model and extracted array | 0.33 at worst | section 8 |
+| Controller setup and hold slack, ns, 5% derate | at least 0 | flow's routed layout | 0.18 at worst (hold, fast) | section 9 |
+| Controller routing violations | 0 | flow's routed layout | 0 | section 9 |
 
-The supply current limit holds at the typical corner only. A start-up of 0 µs
-means that vddf and vcm had settled before vdd reached 1.62 V. The stretch row for the cutoff (95 to 105 kHz) is missed at ss_cold, and the supply current meets its 8 µA stretch. The
-rows of the real-number model and the controller's own benches are not
-built yet, and stand in signoff/pending with their reasons. The spec stage of the channel's sign-off run took 14 minutes in CI on
-revision 84e90e0, most of it in the 90 µs calibration transients.
+The channel rows come from `signoff run signoff/channel.toml -j 4` on
+revision d292d2f with four mismatch samples a corner, the model row from
+`signoff sim signoff/channel.toml model --corner tt,ss_cold,ff_hot` on
+revision 966efae, and the controller rows from `signoff sim
+signoff/channel.toml ctrl_flow` on revision 95ec2d8. The sign-off run in CI
+repeats them, and its table (build/signoff/channel/) is the record. The
+stretch cutoff of 95 to 105 kHz is missed at ss_cold (94.7 kHz), and the
+range at 3σ over 30 mismatch samples misses 90 to 110 kHz at ss_cold by
+0.15 kHz. Both stand on signoff/pending. The planted faults are caught as
+follows: the bias loop's compensation capacitor on the wrong node by the
+bias_pm row, C1 laid out with C2's square count by the model_fc row, a
+missing gate contact in the array by LVS, and the controller's logic fault
+by its own bench.
 
 The other records of the design are listed below. Each names the runs that
 made its figures.
 
 | Record | Contents |
 |---|---|
+| doc/datasheet.rst | The channel's datasheet |
 | doc/gm_array.rst | Layout of the transconductor array, its DRC, LVS and passband gain on the extracted array |
 | doc/crossings.rst | Every block's short bench at the six crossed corners, nominal |
 | doc/mismatch.rst | The calibrated cutoff over 30 mismatch samples at tt, ss_cold and ff_hot (`make mismatch`) |
+| doc/model_records.rst | The cutoff over temperature and supply after a calibration at 27 C, and the code against the reference current, on the model (`make model-records`) |
 | doc/cutoff_budget.rst | The terms of the calibrated cutoff at ss_cold, each from a short run |
 | doc/common_mode.rst | The cutoff against the input common mode, and the load sizing |
 | doc/design_review.rst | Review findings with their fixes and status |
 | doc/failures.rst | Design failures met, with cause and fix |
-
-Over 30 mismatch samples a corner (doc/mismatch.rst, revision 774ba65,
-extracted array) every sample calibrates and meets the cutoff row. Mean ± 3σ
-of the cutoff is 93.9 to 106.2 kHz at tt, 89.85 to 104.25 kHz at ss_cold and
-93.4 to 105.0 kHz at ff_hot, so the goal of 90 to 110 kHz at 3σ is missed at
-ss_cold by 0.15 kHz, because the nominal cutoff there sits 1.5% low. That
-goal and the nominal cutoff's spread over the corners stand on
-signoff/pending. The planted bias-loop fault (bias_cc_on_gate) is caught by
-the bias_pm row, and the planted layout fault of the array by LVS.
 
 ## 3 Use
 
@@ -142,8 +137,13 @@ make channel
 into build/gds, and `make picture` redraws its committed picture. The long
 design runs are `make mismatch` (30 samples of the calibration at three
 corners, written to doc/mismatch.rst, about 100 minutes on 8 cores) and
-`make crossings` (every block's short bench at the crossed corners). The
-tests and the whole sign-off run with:
+`make crossings` (every block's short bench at the crossed corners). On the
+model, `make model-records` writes doc/model_records.rst, and
+`make model-params` renews model/params_tt.txt, the parameters of the
+controller's logic benches. `make flow` takes the controller through the
+OpenROAD flow into build/flow, and `make plots RUN=FOLDER` draws the
+datasheet's curves from the output folder of a sign-off run. The tests and
+the whole sign-off run with:
 
 ```
 make test
