@@ -585,8 +585,9 @@ records of section 7 and the V1 runs of the design review, so the model's
 calibration and the transistors' agree to within about one code. Because
 the model takes C1 from the design's square count, a netlist whose C1
 differs from the design is caught by the model row. The planted fault
-c1_with_c2_count lays out C1 with C2's count of ten squares and moves the
-error to 35.8% at tt (a run by hand on revision d292d2f).
+c1_with_c2_count lays out C1 with C2's count of ten squares, and in the
+fault stage of the sign-off run of section 4 it moved the error to 35.4 to
+36.4% over the three corners.
 
 8.4 Long records
 ----------------

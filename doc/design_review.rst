@@ -45,7 +45,14 @@ The findings of the first review are listed below.
        9 mV asked. The cause is not settled. The integrators take only
        about 95% of each Cs packet within a phase (see S2), and each
        comparator input adds about 0.8 pF to an integrator output. Neither
-       has been shown to account for the factor of two.
+       has been shown to account for the factor of two. The model bench's
+       front-end run (one decision at three codes about the balance,
+       revision 966efae, schematic with the extracted array) gives a packet
+       share of 0.93 to 0.97 but an integrating capacitance of 1.85 to
+       2.51 pF over tt, ss_cold and ff_hot against the 0.98 pF of one Ci,
+       so the factor lies at the integrators' virtual grounds rather than
+       in the packet transfer. Their finite gain against Cs and their own
+       gate load on that node is the suspect, not yet shown by a run.
    * - R2
      - The replica pair's offset (σ near 1.2 mV) is compared against the test
        voltage, which moves the calibrated Gm by about 6% at 1σ.
