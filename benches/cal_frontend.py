@@ -13,6 +13,7 @@ from measure.ngspice import MeasureError, column, read_table
 from measure.post import run, run_folder
 
 FILES = {"below": "cal_frontend_below.txt", "above": "cal_frontend_above.txt"}
+LOWER = "cal_frontend_lower.txt"
 
 
 def decision(path):
@@ -53,13 +54,27 @@ def main():
     print(f"comp_below = {below['comp']}")
     print(f"comp_above = {above['comp']}")
 
-    # Balance lies between the codes only when the difference changes sign
-    # from positive to negative.
-    if not below["dv_mv"] > 0 > above["dv_mv"]:
-        raise MeasureError(f"no balance between codes {below['code']} and {above['code']}: "
-                           f"difference {below['dv_mv']:.3f} mV below, {above['dv_mv']:.3f} mV above")
-    fraction = below["dv_mv"] / (below["dv_mv"] - above["dv_mv"])
-    print(f"balance_code = {below['code'] + fraction:.3f}")
+    # Balance lies between two codes only where the difference changes sign
+    # from positive to negative. The code below the search's end is read
+    # too, for a search that ended one code high.
+    pairs = [(below, above)]
+    lower_path = folder / LOWER
+    if lower_path.is_file():
+        lower = decision(lower_path)
+        if lower["code"] != below["code"] - 1:
+            raise MeasureError(f"codes {lower['code']} and {below['code']} are not neighbours")
+        print(f"dv_lower_mv = {lower['dv_mv']:.3f}")
+        pairs.append((lower, below))
+    elif below["code"] > 0:
+        raise MeasureError(f"{lower_path}: no such file")
+    for first, second in pairs:
+        if first["dv_mv"] > 0 >= second["dv_mv"]:
+            fraction = first["dv_mv"] / (first["dv_mv"] - second["dv_mv"])
+            print(f"search_high = {int(first is not below)}")
+            print(f"balance_code = {first['code'] + fraction:.3f}")
+            return
+    raise MeasureError(f"no balance between codes {pairs[-1][0]['code']} and {above['code']}: "
+                       f"difference {below['dv_mv']:.3f} mV at {below['code']}, {above['dv_mv']:.3f} mV above")
 
 
 if __name__ == "__main__":

@@ -109,5 +109,17 @@ reset
 tran 5n 9.6u
 let code_column = 0 * time + $above
 wrdata cal_frontend_above.txt v(intp) v(intm) v(comp) v(strobe) code_column
+
+* The code below too, because the comparator can keep a code whose
+* integrated difference is already negative, so the search ends one high.
+if $code gt 0
+  let lower = $code - 1
+  set lower = "$&lower"
+  alterparam code = $lower
+  reset
+  tran 5n 9.6u
+  let code_column = 0 * time + $lower
+  wrdata cal_frontend_lower.txt v(intp) v(intm) v(comp) v(strobe) code_column
+end
 .endc
 .end

@@ -12,14 +12,17 @@ from postrun import run_post
 CASES = Path(__file__).parent / "cases"
 
 
-def decision_folder(folder, below, above):
+def decision_folder(folder, below, above, lower=None):
     shutil.copy(CASES / below, folder / "cal_frontend_below.txt")
     shutil.copy(CASES / above, folder / "cal_frontend_above.txt")
+    if lower:
+        shutil.copy(CASES / lower, folder / "cal_frontend_lower.txt")
     return folder
 
 
 def test_known_balance(tmp_path):
-    done = run_post("cal_frontend.py", decision_folder(tmp_path, "cal_frontend_below.txt", "cal_frontend_above.txt"))
+    done = run_post("cal_frontend.py", decision_folder(tmp_path, "cal_frontend_below.txt", "cal_frontend_above.txt",
+                                                       "cal_frontend_lower.txt"))
     assert done.returncode == 0, done.stderr
     values = read_values(done.stdout)
     assert values["dv_below_mv"] == pytest.approx(6.0, abs=0.01)
@@ -32,7 +35,7 @@ def test_known_balance(tmp_path):
 
 def test_swapped_signs_are_reported_and_fail(tmp_path):
     done = run_post("cal_frontend.py", decision_folder(tmp_path, "cal_frontend_swapped_below.txt",
-                                    "cal_frontend_swapped_above.txt"))
+                                    "cal_frontend_swapped_above.txt", "cal_frontend_swapped_lower.txt"))
     assert done.returncode != 0
     values = read_values(done.stdout)
     assert values["dv_below_mv"] == pytest.approx(-4.0, abs=0.01)
@@ -49,6 +52,12 @@ def test_codes_that_are_not_neighbours_fail(tmp_path):
     assert done.returncode != 0
     assert "not neighbours" in done.stderr
     assert done.stdout == ""
+
+
+def test_missing_lower_code_fails(tmp_path):
+    done = run_post("cal_frontend.py", decision_folder(tmp_path, "cal_frontend_below.txt", "cal_frontend_above.txt"))
+    assert done.returncode != 0
+    assert "cal_frontend_lower.txt: no such file" in done.stderr
 
 
 def test_missing_file_fails(tmp_path):
@@ -70,3 +79,32 @@ def test_missing_run_folder_fails():
     done = run_post("cal_frontend.py", None)
     assert done.returncode != 0
     assert "SIGNOFF_DIR" in done.stderr
+
+
+def test_search_that_ended_one_code_high(tmp_path):
+    folder = decision_folder(tmp_path, "cal_frontend_overshoot_below.txt", "cal_frontend_above.txt")
+    shutil.copy(CASES / "cal_frontend_lower.txt", folder / "cal_frontend_lower.txt")
+    done = run_post("cal_frontend.py", folder)
+    assert done.returncode == 0, done.stderr
+    values = read_values(done.stdout)
+    assert values["dv_lower_mv"] == pytest.approx(8.0, abs=0.01)
+    assert values["dv_below_mv"] == pytest.approx(-1.0, abs=0.01)
+    assert values["search_high"] == 1
+    # +8 mV at code 24 and -1 mV at code 25
+    assert values["balance_code"] == pytest.approx(24 + 8 / 9, abs=0.001)
+
+
+def test_lower_code_is_not_taken_when_the_search_ended_below(tmp_path):
+    folder = decision_folder(tmp_path, "cal_frontend_below.txt", "cal_frontend_above.txt")
+    shutil.copy(CASES / "cal_frontend_lower.txt", folder / "cal_frontend_lower.txt")
+    values = read_values(run_post("cal_frontend.py", folder).stdout)
+    assert values["search_high"] == 0
+    assert values["balance_code"] == pytest.approx(25.6, abs=0.001)
+
+
+def test_lower_code_that_is_not_a_neighbour_fails(tmp_path):
+    folder = decision_folder(tmp_path, "cal_frontend_overshoot_below.txt", "cal_frontend_above.txt")
+    shutil.copy(CASES / "cal_frontend_above.txt", folder / "cal_frontend_lower.txt")
+    done = run_post("cal_frontend.py", folder)
+    assert done.returncode != 0
+    assert "not neighbours" in done.stderr
