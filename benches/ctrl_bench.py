@@ -1,0 +1,34 @@
+# ---------------------------------------------------------------------------
+# ctrl_bench.py    controller searches around the channel model
+# ---------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.icarus import read_counts, simulate
+from measure.ngspice import MeasureError
+from measure.post import run, run_folder
+
+MODEL = ROOT / "tests" / "aaf_core_standin.sv"
+PARAMETERS = ROOT / "model" / "params_tt.txt"
+SOURCES = [ROOT / "benches" / "ctrl_bench_tb.sv", MODEL, ROOT / "rtl" / "sar_ctrl.sv"]
+FIGURES = ["failures", "checks", "cases", "cases_off_ideal"]
+
+
+def main():
+    log = simulate("ctrl_bench", SOURCES, run_folder(), [f"+model_params={PARAMETERS}"])
+    counts = read_counts(log, FIGURES)
+    if counts["checks"] == 0:
+        raise MeasureError("the bench made no check")
+
+    for line in log.splitlines():
+        if line.startswith("fail:"):
+            print(line, file=sys.stderr)
+    for name in FIGURES:
+        print(f"{name} = {counts[name]}")
+
+
+if __name__ == "__main__":
+    run("ctrl_bench", main)

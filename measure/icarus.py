@@ -1,0 +1,62 @@
+# ---------------------------------------------------------------------------
+# icarus.py   Icarus runs of the logic benches and their counts
+# ---------------------------------------------------------------------------
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from .ngspice import MeasureError
+
+# Every bench ends its log with this line, so a run cut short by a crash or
+# a $fatal can be told from one that finished.
+END_LINE = "end of bench"
+
+_COUNT = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
+
+
+def read_counts(text, names):
+    """Counts printed once each as 'name = N' by a finished logic bench."""
+    lines = text.splitlines()
+    if not any(line.strip() == END_LINE for line in lines):
+        raise MeasureError(f"the bench did not finish (no '{END_LINE}' line)")
+    counts = {}
+    for number, line in enumerate(lines, start=1):
+        match = _COUNT.match(line)
+        if not match or match[1] not in names:
+            continue
+        if match[1] in counts:
+            raise MeasureError(f"line {number}: {match[1]} is printed twice")
+        if not re.fullmatch(r"\d+", match[2]):
+            raise MeasureError(f"line {number}: {match[1]} is not a count: '{match[2][:40]}'")
+        counts[match[1]] = int(match[2])
+    missing = [name for name in names if name not in counts]
+    if missing:
+        raise MeasureError(f"no line for {', '.join(missing)}")
+    return counts
+
+
+def simulate(name, sources, folder, plusargs=()):
+    """Compiles SystemVerilog sources with iverilog, runs vvp in folder, returns its log."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise MeasureError(f"{tool} is not on the PATH")
+    folder = Path(folder)
+    image = folder / f"{name}.vvp"
+    log = folder / f"{name}.log"
+
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image)]
+                              + [str(source) for source in sources],
+                              capture_output=True, text=True)
+    (folder / f"{name}_compile.log").write_text(compiled.stdout + compiled.stderr)
+    if compiled.returncode != 0 or not image.is_file():
+        raise MeasureError(f"iverilog failed (exit {compiled.returncode}):\n"
+                           + (compiled.stdout + compiled.stderr)[-2000:])
+
+    ran = subprocess.run(["vvp", "-n", str(image)] + list(plusargs), cwd=folder,
+                         capture_output=True, text=True)
+    text = ran.stdout + ran.stderr
+    log.write_text(text)
+    if ran.returncode != 0:
+        raise MeasureError(f"vvp exited {ran.returncode}, log in {log}:\n{text[-2000:]}")
+    return text
