@@ -11,14 +11,14 @@ from measure.icarus import read_counts, simulate
 from measure.ngspice import MeasureError
 from measure.post import run, run_folder
 
-MODEL = ROOT / "tests" / "aaf_core_standin.sv"
+MODEL = ROOT / "model" / "aaf_core_model.sv"
 PARAMETERS = ROOT / "model" / "params_tt.txt"
 SOURCES = [ROOT / "benches" / "ctrl_bench_tb.sv", MODEL, ROOT / "rtl" / "sar_ctrl.sv"]
 FIGURES = ["failures", "checks", "cases", "cases_off_ideal"]
 
 
 def main():
-    log = simulate("ctrl_bench", SOURCES, run_folder(), [f"+model_params={PARAMETERS}"])
+    log = simulate("ctrl_bench", SOURCES, run_folder(), [f"+model_params={PARAMETERS}"], top="ctrl_bench_tb")
     counts = read_counts(log, FIGURES)
     if counts["checks"] == 0:
         raise MeasureError("the bench made no check")

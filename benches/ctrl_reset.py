@@ -16,7 +16,7 @@ FIGURES = ["unknown_outputs", "outputs_checked"]
 
 
 def main():
-    log = simulate("ctrl_reset", SOURCES, run_folder())
+    log = simulate("ctrl_reset", SOURCES, run_folder(), top="ctrl_reset_tb")
     counts = read_counts(log, FIGURES)
     if counts["outputs_checked"] == 0:
         raise MeasureError("the reset test checked no output")

@@ -36,7 +36,7 @@ def read_counts(text, names):
     return counts
 
 
-def simulate(name, sources, folder, plusargs=()):
+def simulate(name, sources, folder, plusargs=(), top=None):
     """Compiles SystemVerilog sources with iverilog, runs vvp in folder, returns its log."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
@@ -44,9 +44,12 @@ def simulate(name, sources, folder, plusargs=()):
     folder = Path(folder)
     image = folder / f"{name}.vvp"
     log = folder / f"{name}.log"
+    image.unlink(missing_ok=True)
 
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image)]
-                              + [str(source) for source in sources],
+    command = ["iverilog", "-g2012", "-Wall", "-o", str(image)]
+    if top:
+        command += ["-s", top]
+    compiled = subprocess.run(command + [str(source) for source in sources],
                               capture_output=True, text=True)
     (folder / f"{name}_compile.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0 or not image.is_file():
