@@ -181,7 +181,7 @@ module ctrl_bench_tb;
             window = 0;
             expect_that(strobe === 1'b1, "strobe low outside a decision");
             expect_that(chop === 1'b0, "chop high outside an integration");
-            expect_that(int_rst === 1'b1, "int_rst unknown");
+            expect_that(int_rst === 1'b1, $sformatf("int_rst %b outside an integration", int_rst));
         end
 
         if (done === 1'b1 && !done_seen) begin
@@ -209,8 +209,7 @@ module ctrl_bench_tb;
     // -----------------------------------------------------------------------
     // Searches
     // -----------------------------------------------------------------------
-    // pg rises at one of four points of the cycle, so the wait is counted
-    // from every phase.
+    // pg rises at four points of the clock cycle in turn, two in each half.
     task automatic search(input real offset_value, input real target);
         real release_delay;
 

@@ -29,17 +29,17 @@ module ctrl_reset_tb;
     // cycles after the first release, and cycles held low (0 for a glitch)
     function automatic int delay_cycles(input int search);
         case (search % 12)
-            0:  return 1;
-            1:  return 2;
-            2:  return 14;
-            3:  return 29;
-            4:  return 30;
-            5:  return 31;
-            6:  return 33;
-            7:  return 35;
-            8:  return 50;
-            9:  return 81;
-            10: return 82;
+            0:       return 1;
+            1:       return 14;
+            2:       return 28;
+            3:       return 29;
+            4:       return 30;
+            5:       return 31;
+            6:       return 33;
+            7:       return 35;
+            8:       return 50;
+            9:       return 81;
+            10:      return 82;
             default: return 120;
         endcase
     endfunction
