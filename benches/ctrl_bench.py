@@ -8,7 +8,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.icarus import read_counts, simulate
-from measure.ngspice import MeasureError
 from measure.post import run, run_folder
 
 MODEL = ROOT / "model" / "aaf_core_model.sv"
@@ -19,9 +18,7 @@ FIGURES = ["failures", "checks", "cases", "cases_off_ideal"]
 
 def main():
     log = simulate("ctrl_bench", SOURCES, run_folder(), [f"+model_params={PARAMETERS}"], top="ctrl_bench_tb")
-    counts = read_counts(log, FIGURES)
-    if counts["checks"] == 0:
-        raise MeasureError("the bench made no check")
+    counts = read_counts(log, FIGURES, nonzero=["checks"])
 
     for line in log.splitlines():
         if line.startswith("fail:"):

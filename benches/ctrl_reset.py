@@ -8,7 +8,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.icarus import read_counts, simulate
-from measure.ngspice import MeasureError
 from measure.post import run, run_folder
 
 SOURCES = [ROOT / "benches" / "ctrl_reset_tb.sv", ROOT / "rtl" / "sar_ctrl.sv"]
@@ -17,9 +16,7 @@ FIGURES = ["unknown_outputs", "outputs_checked"]
 
 def main():
     log = simulate("ctrl_reset", SOURCES, run_folder(), top="ctrl_reset_tb")
-    counts = read_counts(log, FIGURES)
-    if counts["outputs_checked"] == 0:
-        raise MeasureError("the reset test checked no output")
+    counts = read_counts(log, FIGURES, nonzero=["outputs_checked"])
 
     for line in log.splitlines():
         if line.startswith("case "):

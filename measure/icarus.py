@@ -15,8 +15,11 @@ END_LINE = "end of bench"
 _COUNT = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 
 
-def read_counts(text, names):
-    """Counts printed once each as 'name = N' by a finished logic bench."""
+def read_counts(text, names, nonzero=()):
+    """Counts printed once each as 'name = N' by a finished logic bench.
+
+    A count named in nonzero must be above 0, so a bench that checked nothing fails.
+    """
     lines = text.splitlines()
     if not any(line.strip() == END_LINE for line in lines):
         raise MeasureError(f"the bench did not finish (no '{END_LINE}' line)")
@@ -33,6 +36,9 @@ def read_counts(text, names):
     missing = [name for name in names if name not in counts]
     if missing:
         raise MeasureError(f"no line for {', '.join(missing)}")
+    for name in nonzero:
+        if counts[name] == 0:
+            raise MeasureError(f"{name} is 0, so the bench checked nothing")
     return counts
 
 

@@ -51,6 +51,12 @@ def test_counts_refuse_bad_logs(case, message):
         counts_of(case, names)
 
 
+def test_counts_refuse_a_bench_that_checked_nothing():
+    assert counts_of("ctrl_reset_nothing.log", RESET_FIGURES)["outputs_checked"] == 0
+    with pytest.raises(MeasureError, match="checked nothing"):
+        read_counts((CASES / "ctrl_reset_nothing.log").read_text(), RESET_FIGURES, nonzero=["outputs_checked"])
+
+
 def test_counts_refuse_a_missing_line():
     text = (CASES / "ctrl_reset_clean.log").read_text().replace("outputs_checked = 420331\n", "")
     with pytest.raises(MeasureError, match="no line for outputs_checked"):
