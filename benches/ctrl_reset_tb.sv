@@ -161,8 +161,9 @@ module ctrl_reset_tb;
         end
     endfunction
 
-    // The clock gate cannot cut a pulse that has begun, so phi_clk is held
-    // to its reset value only after a fall of clk inside the low.
+    // A bit off its reset value with pg low counts in unknown_outputs as an
+    // x or z does. The clock gate cannot cut a pulse that has begun, so
+    // phi_clk is held to its reset value only after a fall of clk inside the low.
     function automatic void check_reset(input int index, input logic [11:0] pins, input bit gate_closed,
                                         input string when);
         for (int pin = 0; pin < PINS; pin++) begin
