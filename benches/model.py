@@ -16,7 +16,6 @@ and SIGNOFF_TEMP. Run by hand, give them in the environment as well.
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -34,6 +33,7 @@ from channel import SOURCE_OHMS, OUTPUT_LOAD, VCM_LOAD, BenchError, environment,
 from measure import figures  # noqa: E402
 from measure.modelfit import (fit_slope_and_specific_current, fit_temperature_coefficient, inversion_factor,  # noqa: E402
                               parse_values, thermal_voltage)
+from measure.icarus import simulate  # noqa: E402
 from measure.ngspice import MeasureError, column, read_table  # noqa: E402
 
 # ---------------------------------------------------------------------------
@@ -496,19 +496,8 @@ def write_parameters(parameters, path, note):
 # Model runs in Icarus
 # ---------------------------------------------------------------------------
 def icarus(settings, sources, top, plusargs, name):
-    folder = settings["dir"]
-    binary = folder / f"{name}.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(binary)]
-                              + [str(ROOT / source) for source in sources],
-                              capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise BenchError(f"{name}: iverilog failed: {(compiled.stdout + compiled.stderr).strip()[:300]}")
-    done = subprocess.run(["vvp", "-n", str(binary)] + [f"+{key}={value}" for key, value in plusargs.items()],
-                          cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"FATAL|ERROR|Error", done.stdout + done.stderr):
-        raise BenchError(f"{name}: vvp failed; see {folder / (name + '.log')}")
-    return done.stdout
+    return simulate(name, [ROOT / source for source in sources], settings["dir"],
+                    [f"+{key}={value}" for key, value in plusargs.items()], top)
 
 
 def model_calibration(settings, params_path):

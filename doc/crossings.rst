@@ -229,7 +229,9 @@ whose integrated difference reads as above balance. The cause is not found.
 The bench run fails there, and the case is listed on signoff/pending under
 "V1 cutoff offset". The same bench at tt on this revision also ended its
 search one code high (code 35, −0.07 mV), so it fails whenever its search
-overshoots, and it is listed on signoff/pending as "front-end bench".
+overshoots. The bench now also runs the code below its search's end, and on
+revision 5c17ca4 it gives a balance of 33.41 at ss_cold_rc_low, where the
+channel's code was 32.
 
 At the other five crossings the channel's own search ended one code below
 the floor of the front-end balance (for example code 36 against 37.13 at

@@ -662,6 +662,37 @@ The worst setup slack is set by the 10 ns bound on the path from pg, not
 by the logic. The flow's single extraction is used at both corners. DRC and
 LVS of the controller's layout are not run.
 
+9.2 Logic benches
+-----------------
+
+The controller has two Icarus benches of its own, listed below. The bench
+around the model uses the model's parameters at tt from
+model/params_tt.txt and moves Cs to place each balance. The figures come
+from ``signoff sim signoff/channel.toml ctrl_reset`` on revision e52c8ac
+and ``signoff sim signoff/channel.toml ctrl_bench`` on revision 70eb9fa
+(source: model and RTL).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Bench
+     - What it runs and checks
+     - Result
+   * - ctrl_reset
+     - 55 power-ups with every register unknown, pg released before, at and after each clk edge, and pg falling again 1 to 120 cycles later at each clk phase for a 20 ns glitch or 1, 3 or 40 cycles. Every output bit must be 0 or 1 from two clk rises after the release, and must equal its reset value while pg is low.
+     - 0 unknown of 420,331 bits checked
+   * - ctrl_bench
+     - 909 searches with comparator offsets of −3, 0 and +3 mV, balances either side of every code boundary and in 1/8-code steps across 15 to 17, 31 to 33 and 47 to 49. It checks the final code within one LSB of the ideal search, done within 100 µs of pg, cal_en low and phi_clk stopped after done, and the reset, chop and strobe sequence of every decision.
+     - 0 failures of 657,890 checks
+
+A ±3 mV offset moved the result by one code in 378 of the 606 cases with an
+offset, always in the direction of its sign and never by two codes. A logic
+fault is planted in a copy of the RTL (tests/faults/ctrl_trial_bit_order.patch,
+the next trial bit set before the bit index moves down), and ctrl_bench
+fails with it. When pg falls while clk is high, phi_clk stays high until
+clk falls, at most 500 ns, because the gate latch passes no short pulse.
+
 10 Layout of the array
 ======================
 

@@ -274,7 +274,10 @@ corner is given.
    and the code above. At tt and at ss, 1.62 V, −40 C with res and cap low
    (revision 23a4e2e) the search ended one code above the balance, with
    −0.07 and −1.74 mV at the code reached, so the bench found no sign change.
-   Fix: none yet. It stands on signoff/pending as "front-end bench".
+   Fix: the bench also runs the code below the search's end and takes the
+   balance from whichever neighbours change sign. On revision 5c17ca4 it
+   gives 34.99 at tt and 33.41 at ss, 1.62 V, −40 C with res and cap low,
+   each with the search one code high (search_high = 1).
 
 7 Model and controller flow
 ===========================
@@ -313,3 +316,18 @@ corner is given.
    folder, where the final report writes a scratch file.
    Fix: the bench runs ``make -f $FLOW_HOME/Makefile`` from its own run
    folder.
+
+7.6 Model and its parameters out of step
+   Cause: the model gained the packet share as a required parameter one
+   commit before model/params_tt.txt was renewed, so in between the
+   controller's bench stopped on the model's message that the value was
+   missing.
+   Fix: model/params_tt.txt renewed with ``make model-params``. The model
+   refuses a file with a missing, unknown or repeated name, so such a gap
+   stops the bench rather than running on a zero.
+
+7.7 Unpacked array parameters in Icarus
+   Cause: Icarus 13 refuses unpacked array localparams ("sorry: unpacked
+   array parameters are not supported yet").
+   Fix: the model keeps its parameter names in a plain string array, and
+   the reset test uses case functions.

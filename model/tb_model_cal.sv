@@ -39,7 +39,6 @@ module tb_model_cal;
         if (!$value$plusargs("iptat=%f", iptat))   $fatal(1, "tb_model_cal: no +iptat=");
         wait (channel.loaded);
         $display("balance_code = %0.4f", channel.balance_code());
-        $display("fc_reset_khz = %0.4f", channel.cutoff_hz() / 1000.0);
 
         #(PG_NS) pg = 1'b1;
         fork
