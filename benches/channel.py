@@ -72,14 +72,14 @@ def environment():
 # ---------------------------------------------------------------------------
 # Deck pieces
 # ---------------------------------------------------------------------------
-def header(settings, temp=None):
+def header(settings, temp=None, hierarchy=HIERARCHY):
     text = Path(settings["header"]).read_text()
     if temp is not None:
         text, count = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp:g}", text)
         if count != 1:
             raise BenchError("the corner header holds no single .temp line")
     includes = [f'.include "{settings["netlist"]}"']
-    includes += [f'.include "{ROOT / name}"' for name in HIERARCHY]
+    includes += [f'.include "{ROOT / name}"' for name in hierarchy]
     return text + "\n".join(includes) + "\n"
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.icarus import read_counts, simulate
+from measure.icarus import print_counts
 from measure.post import run, run_folder
 
 MODEL = ROOT / "model" / "aaf_core_model.sv"
@@ -17,14 +17,8 @@ FIGURES = ["failures", "checks", "cases", "cases_off_ideal"]
 
 
 def main():
-    log = simulate("ctrl_bench", SOURCES, run_folder(), [f"+model_params={PARAMETERS}"], top="ctrl_bench_tb")
-    counts = read_counts(log, FIGURES, nonzero=["checks"])
-
-    for line in log.splitlines():
-        if line.startswith("fail:"):
-            print(line, file=sys.stderr)
-    for name in FIGURES:
-        print(f"{name} = {counts[name]}")
+    print_counts("ctrl_bench", SOURCES, run_folder(), FIGURES, ["checks"], "fail:",
+                 [f"+model_params={PARAMETERS}"], top="ctrl_bench_tb")
 
 
 if __name__ == "__main__":

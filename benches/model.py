@@ -30,6 +30,7 @@ import cal_netlists  # noqa: E402
 from cal_frontend import decision  # noqa: E402
 import netlists  # noqa: E402
 from channel import SOURCE_OHMS, OUTPUT_LOAD, VCM_LOAD, BenchError, environment, iptat_amps, run  # noqa: E402
+from channel import header as channel_header  # noqa: E402
 from measure import figures  # noqa: E402
 from measure.modelfit import (fit_slope_and_specific_current, fit_temperature_coefficient, inversion_factor,  # noqa: E402
                               parse_values, thermal_voltage)
@@ -55,15 +56,16 @@ RECORD_SOURCES = ["model/aaf_core_model.sv", "model/tb_model_records.sv", "rtl/s
 
 BIAS = ["cells/bias_reg.spice", "cells/biquad.spice"]
 
+PARKED_REPLICA = """* replica parked as the front end parks it after done
+vrip   rep_inp vddf 0
+vrim   rep_inm vddf 0
+rrop   rep_outp 0 1meg
+rrom   rep_outm 0 1meg
+"""
+
 
 def header(settings, temp=None):
-    text = Path(settings["header"]).read_text()
-    if temp is not None:
-        text, count = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp:g}", text)
-        if count != 1:
-            raise BenchError("the corner header holds no single .temp line")
-    includes = [f'.include "{settings["netlist"]}"'] + [f'.include "{ROOT / name}"' for name in BIAS]
-    return text + "\n".join(includes) + "\n"
+    return channel_header(settings, temp, BIAS)
 
 
 def code_sources():
@@ -176,12 +178,7 @@ vxm    xm  0 dc {levels['xm']:.6f} ac {{0.5*drive_x}} 180
 vyp    yp  0 dc {levels['yp']:.6f} ac {{0.5*drive_y}}
 vym    ym  0 dc {levels['ym']:.6f} ac {{0.5*drive_y}} 180
 
-* replica parked as the front end parks it
-vrip   rep_inp vddf 0
-vrim   rep_inm vddf 0
-rrop   rep_outp 0 1meg
-rrom   rep_outm 0 1meg
-
+{PARKED_REPLICA}
 .control
 set num_threads=1
 {''.join(runs)}
@@ -328,12 +325,7 @@ vinm   inm_s drv dc 0 ac 0.5 180
 rinp   inp_s inp {SOURCE_OHMS:g}
 rinm   inm_s inm {SOURCE_OHMS:g}
 
-* replica parked as the front end parks it after done
-vrip   rep_inp vddf 0
-vrim   rep_inm vddf 0
-rrop   rep_outp 0 1meg
-rrom   rep_outm 0 1meg
-
+{PARKED_REPLICA}
 .control
 set num_threads=1
 set wr_singlescale

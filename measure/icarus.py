@@ -4,6 +4,7 @@
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 from .ngspice import MeasureError
@@ -69,3 +70,15 @@ def simulate(name, sources, folder, plusargs=(), top=None):
     if ran.returncode != 0:
         raise MeasureError(f"vvp exited {ran.returncode}, log in {log}:\n{text[-2000:]}")
     return text
+
+
+def print_counts(name, sources, folder, figures, nonzero, echo, plusargs=(), top=None):
+    """Runs a logic bench, copies its lines that start with echo to stderr, and
+    prints its counts as figures."""
+    log = simulate(name, sources, folder, plusargs, top)
+    counts = read_counts(log, figures, nonzero=nonzero)
+    for line in log.splitlines():
+        if line.startswith(echo):
+            print(line, file=sys.stderr)
+    for figure in figures:
+        print(f"{figure} = {counts[figure]}")
