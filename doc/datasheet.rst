@@ -585,9 +585,11 @@ records of section 7 and the V1 runs of the design review, so the model's
 calibration and the transistors' agree to within about one code. Because
 the model takes C1 from the design's square count, a netlist whose C1
 differs from the design is caught by the model row. The planted fault
-c1_with_c2_count lays out C1 with C2's count of ten squares, and in the
-fault stage of the sign-off run of section 4 it moved the error to 35.4 to
-36.4% over the three corners.
+c1_with_c2_count lays out C1 with C2's count of ten squares. Its own run
+within ``signoff run signoff/channel.toml --only faults -j 4`` on revision
+296cdbb moved the error to 35.4 to 36.4% over the three corners. That run
+was stopped after its three fault runs, during its clean rerun of the whole
+specification on one core.
 
 8.4 Long records
 ----------------
@@ -690,7 +692,7 @@ A ±3 mV offset moved the result by one code in 378 of the 606 cases with an
 offset, always in the direction of its sign and never by two codes. A logic
 fault is planted in a copy of the RTL (tests/faults/ctrl_trial_bit_order.patch,
 the next trial bit set before the bit index moves down), and ctrl_bench
-fails with it. When pg falls while clk is high, phi_clk stays high until
+counted 28,155 failures with it in the same fault run. When pg falls while clk is high, phi_clk stays high until
 clk falls, at most 500 ns, because the gate latch passes no short pulse.
 
 10 Layout of the array
