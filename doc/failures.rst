@@ -331,3 +331,16 @@ corner is given.
    array parameters are not supported yet").
    Fix: the model keeps its parameter names in a plain string array, and
    the reset test uses case functions.
+
+7.8 Front end short of 9 mV a LSB with a smaller Ci
+   Cause: the model bench's front-end run puts the integrating capacitance
+   near 2 pF against the 0.98 pF of one Ci, so the integrators' virtual
+   grounds give way under Cs and their own gate load. Two smaller Ci were
+   tried at tt with the cal_frontend bench on copies of revision dfd9b6f
+   (schematic, extracted array): a 16 µm square gave 6.41 mV a LSB with the
+   balance moved from code 34.99 to 27.19, and an 11 µm square gave 7.30 mV
+   with the balance at 18.32. A smaller Ci takes a smaller share of each Cs
+   packet, so the balance and the calibrated cutoff move with it, and the
+   step per LSB still stays below 9 mV.
+   Fix: not kept. Ci stays a 22 µm square, and the 9 mV asked needs more
+   gain at the virtual grounds than a unit-inverter integrator gives.
