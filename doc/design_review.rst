@@ -51,11 +51,11 @@ The findings of the first review are listed below.
        share of 0.93 to 0.97 but an integrating capacitance of 1.85 to
        2.51 pF over tt, ss_cold and ff_hot against the 0.98 pF of one Ci,
        so the factor lies at the integrators' virtual grounds rather than
-       in the packet transfer. A smaller Ci was tried (failure notes, Front end short of 9 mV a LSB
-       with a smaller Ci):
-       6.41 mV a LSB with a 16 µm square and 7.30 mV with an 11 µm square,
-       each moving the balance by 8 to 17 codes, so neither was kept. Open
-       after three attempts, on signoff/pending.
+       in the packet transfer. A smaller Ci was tried (failure notes,
+       Front end short of 9 mV a LSB with a smaller Ci): 6.41 mV a LSB with
+       a 16 µm square and 7.30 mV with an 11 µm square, each moving the
+       balance by 8 to 17 codes, so neither was kept. Open after three
+       attempts, on signoff/pending.
    * - R2
      - The replica pair's offset (σ near 1.2 mV) is compared against the test
        voltage, which moves the calibrated Gm by about 6% at 1σ.
