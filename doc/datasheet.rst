@@ -260,7 +260,7 @@ clock stopped, because ngspice has no periodic noise analysis.
 The cutoff meets its limit at every corner. The stretch goal of 95 to
 105 kHz is missed at ss_cold, where mismatch sample 1 reaches 94.7 kHz. A
 start-up of 0 µs means that vddf and vcm had settled before vdd reached
-1.62 V. The model row is explained in section 8.
+1.62 V. The model row comes from the model bench's run named in section 8.3.
 
 The frequency response at the code reached is shown below for mismatch
 sample 1 of each corner, with the input common mode at vcm (source:
@@ -278,8 +278,9 @@ reset through a two-stage synchroniser, powers the front end (cal_en) and
 waits 26 cycles for the bias to settle under load. It then decides the
 six bits from the top. Each decision sets the trial bit, waits for the bias
 to settle after the code step, resets the integrators for one cycle,
-integrates for four cycles (the chopper reverses the test voltage and swaps
-the replica's outputs after two), and strobes the comparator for one cycle.
+integrates for four cycles (after two the chopper reverses the test
+voltage and exchanges the integrators' feedback capacitors, so the
+integrators' offsets cancel), and strobes the comparator for one cycle.
 The bit keeps its trial value when comp is high. After the last bit the
 code is held, done is asserted, cal_en falls and phi_clk stops. The
 schedule in 1 µs cycles from pg is given below.
@@ -580,9 +581,11 @@ that the model reached and at codes 0 and 63. The figures below come from
      - 1.85
      - 2.51
 
-The channel itself reaches codes 31 to 34 at tt on the transistors in the
-records of section 7 and the V1 runs of the design review, so the model's
-calibration and the transistors' agree to within about one code. Because
+Without mismatch the whole channel on the transistors reaches codes 34, 51
+and 21 at tt, ss_cold and ff_hot (the cutoff bench of the design
+configuration on revision 23a4e2e, extracted array), against the model's
+34, 51 and 22, so the model's calibration follows the transistors' to
+within one code. Because
 the model takes C1 from the design's square count, a netlist whose C1
 differs from the design is caught by the model row. The planted fault
 c1_with_c2_count lays out C1 with C2's count of ten squares. Its own run

@@ -242,8 +242,9 @@ module aaf_core_model (
     // -----------------------------------------------------------------------
     // Front end: chopped integration and comparator
     // -----------------------------------------------------------------------
-    // Chopping reverses the test voltage and swaps the replica outputs, so the
-    // difference integrates with one sign in both halves of the window.
+    // Chopping reverses the test voltage and exchanges the feedback
+    // capacitors, so the difference integrates with one sign in both halves
+    // of the window and the offsets, which the model leaves out, cancel.
     real v_int = 0.0;
     real last_edge_ns = -1.0;
 
