@@ -32,8 +32,8 @@ import netlists  # noqa: E402
 from channel import SOURCE_OHMS, OUTPUT_LOAD, VCM_LOAD, BenchError, environment, iptat_amps, run  # noqa: E402
 from channel import header as channel_header  # noqa: E402
 from measure import figures  # noqa: E402
-from measure.modelfit import (fit_slope_and_specific_current, fit_temperature_coefficient, inversion_factor,  # noqa: E402
-                              parse_values, thermal_voltage)
+from measure.modelfit import (fit_slope_and_specific_current, fit_temperature_coefficient,  # noqa: E402
+                              fitted_gm, parse_values)
 from measure.icarus import simulate  # noqa: E402
 from measure.ngspice import MeasureError, column, read_table  # noqa: E402
 
@@ -188,9 +188,8 @@ set num_threads=1
 
 
 def capacitor_deck(settings):
-    """The MIM squares of C1, C2 and Cs, the trim square of Cs and the integrator's."""
-    sides = {"unit": netlists.CAP_SIDE_UM, "trim": cal_netlists.CS_TRIM_SIDE_UM,
-             "integrator": cal_netlists.INTEGRATOR_CAP_SIDE_UM}
+    """The MIM squares of C1, C2 and Cs, and the trim square of Cs."""
+    sides = {"unit": netlists.CAP_SIDE_UM, "trim": cal_netlists.CS_TRIM_SIDE_UM}
     lines = []
     for name, side in sides.items():
         lines.append(f"v{name} {name} 0 dc 0 ac 1")
@@ -413,7 +412,6 @@ def block_parameters(settings):
         "k_topology": 2,
         "c_unit": values["c_unit_f"],
         "c_trim": values["c_trim_f"],
-        "c_integrator": values["c_integrator_f"],
         "c_load": spice_farads(OUTPUT_LOAD),
         "dac_gain": dac_gain,
         "slope_n": slope,
@@ -433,17 +431,14 @@ def block_parameters(settings):
         "dv_cs": values["dv_cs_v"],
         "vcm_level": values["vcm_v"],
     }
-    transfer, c_effective = front_end_transfer(settings, parameters)
-    parameters["packet_transfer"] = transfer
-    parameters["c_integrator"] = c_effective
+    parameters["packet_transfer"], parameters["c_integrator"] = front_end_transfer(settings, parameters)
     return parameters, residue
 
 
 def replica_gm(parameters, code, temp):
     """The model's replica gm at the fit's temperature and supply."""
     current = parameters["dac_gain"] * iptat_amps(temp) * (32 + code) / 64
-    return (parameters["main_units"] * current / (parameters["slope_n"] * thermal_voltage(temp))
-            * float(inversion_factor(current, parameters["ispec"])))
+    return float(fitted_gm(current, parameters["main_units"], parameters["slope_n"], parameters["ispec"], temp))
 
 
 def front_end_transfer(settings, parameters):
@@ -479,6 +474,15 @@ def front_end_transfer(settings, parameters):
     return transfer, c_effective
 
 
+def corner_parameters(settings):
+    """Block runs, and the parameters written into the run folder."""
+    parameters, residue = block_parameters(settings)
+    path = settings["dir"] / "model_params.txt"
+    write_parameters(parameters, path, [f"model parameters at corner {os.environ.get('SIGNOFF_CORNER', '?')}"])
+    print(f"fit_residue_pct = {residue * 100:.3f}")
+    return parameters, path
+
+
 def write_parameters(parameters, path, note):
     lines = [f"# {line}" for line in note] + [f"{name:<14} {value:.6e}" for name, value in parameters.items()]
     Path(path).write_text("\n".join(lines) + "\n")
@@ -510,10 +514,7 @@ def model_cutoff_at(settings, params_path, code):
 # Benches
 # ---------------------------------------------------------------------------
 def model(settings):
-    parameters, residue = block_parameters(settings)
-    params_path = settings["dir"] / "model_params.txt"
-    write_parameters(parameters, params_path, [f"model parameters at corner {os.environ.get('SIGNOFF_CORNER', '?')}"])
-    print(f"fit_residue_pct = {residue * 100:.3f}")
+    parameters, params_path = corner_parameters(settings)
     for name in ("slope_n", "ispec", "dac_gain", "tc_slope", "supply_coeff", "gm2_ratio", "g1_ratio", "g4_ratio",
                  "packet_transfer", "c_integrator"):
         print(f"param_{name} = {parameters[name]:.5g}")
@@ -557,10 +558,7 @@ def params(settings, path):
 
 
 def records(settings):
-    parameters, residue = block_parameters(settings)
-    params_path = settings["dir"] / "model_params.txt"
-    write_parameters(parameters, params_path, [f"model parameters at corner {os.environ.get('SIGNOFF_CORNER', '?')}"])
-    print(f"fit_residue_pct = {residue * 100:.3f}")
+    _, params_path = corner_parameters(settings)
     text = icarus(settings, RECORD_SOURCES, "tb_model_records", {"model_params": params_path}, "model_records")
     lines = [line for line in text.splitlines() if line.startswith(("drift ", "spread "))]
     if "records = 1" not in text or not lines:

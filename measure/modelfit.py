@@ -28,6 +28,11 @@ def inversion_factor(current, specific):
     return 2.0 / (1.0 + np.sqrt(1.0 + 4.0 * np.asarray(current) / specific))
 
 
+def fitted_gm(current, units, slope, specific, temp_c):
+    """gm = units I / (n UT) * 2 / (1 + sqrt(1 + 4 I / Is)), the law that the fits use."""
+    return units * np.asarray(current) * inversion_factor(current, specific) / (slope * thermal_voltage(temp_c))
+
+
 def _check(currents, gms):
     currents = np.asarray(currents, dtype=float)
     gms = np.asarray(gms, dtype=float)
@@ -68,7 +73,7 @@ def fit_slope_and_specific_current(currents, gms, units, temp_c):
             low = first
     specific = math.exp((low + high) / 2)
     slope = solve(specific)[1]
-    fitted = units * currents * inversion_factor(currents, specific) / (slope * ut)
+    fitted = fitted_gm(currents, units, slope, specific, temp_c)
     residue = float(np.max(np.abs(fitted / gms - 1)))
     return slope, specific, residue
 

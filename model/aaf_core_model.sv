@@ -249,17 +249,12 @@ module aaf_core_model (
     real last_edge_ns = -1.0;
 
     always @(posedge phi_clk or posedge int_rst or negedge cal_en) begin
-        if (int_rst || !cal_en) begin
+        if (int_rst || !cal_en)
             v_int = 0.0;
-        end else if (phi_clk) begin
-            if (last_edge_ns >= 0.0)
-                v_int = v_int + imbalance(code, ($realtime - last_edge_ns) * 1.0e-9) / c_integrator;
-        end
-        if (phi_clk) last_edge_ns = $realtime;
+        else if (phi_clk && last_edge_ns >= 0.0)
+            v_int = v_int + imbalance(code, ($realtime - last_edge_ns) * 1.0e-9) / c_integrator;
+        last_edge_ns = !cal_en ? -1.0 : phi_clk ? $realtime : last_edge_ns;
     end
-
-    always @(negedge phi_clk or negedge cal_en)
-        if (!cal_en) last_edge_ns = -1.0;
 
     initial comp = 1'b0;
 
