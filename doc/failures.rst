@@ -344,3 +344,21 @@ corner is given.
    step per LSB still stays below 9 mV.
    Fix: not kept. Ci stays a 22 µm square, and the 9 mV asked needs more
    gain at the virtual grounds than a unit-inverter integrator gives.
+
+7.9 Model calibrated about 6% high
+   Cause: the first model took the front end as ideal, so its balance
+   k·Cs·ΔVcs = gm·ΔVrep·T fell at code 38 at tt (105.9 kHz) and 58 at
+   ss_cold (106.3 kHz), while the channel on the transistors reaches codes
+   34 and 51. The integrators take only 93 to 97% of each Cs packet.
+   Fix: the model bench runs one chopped decision of the transistor front
+   end at three codes and takes the packet share and the integrating
+   capacitance from it. The model then reaches codes 34, 51 and 22.
+
+7.10 Record sweep without its own calibration point
+   Cause: the record's temperature sweep ran from −40 C in 5 C steps, so it
+   never held 27 C, and the script that relates each point to 27 C stopped
+   with a missing key. A first version of the calibration testbench also
+   printed a cutoff before power-good, when the controller's code was still
+   unknown.
+   Fix: the sweep prints 27 C first, and the figure before power-good was
+   removed.

@@ -87,13 +87,16 @@ revision d292d2f with four mismatch samples a corner, the model row from
 revision 966efae, and the controller rows from `signoff sim
 signoff/channel.toml ctrl_flow` on revision 95ec2d8. The sign-off run in CI
 repeats them, and its table (build/signoff/channel/) is the record. The
-stretch cutoff of 95 to 105 kHz is missed at ss_cold (94.7 kHz), and the
-range at 3σ over 30 mismatch samples misses 90 to 110 kHz at ss_cold by
-0.15 kHz. Both stand on signoff/pending. The planted faults are caught as
+stretch cutoff of 95 to 105 kHz is missed at ss_cold (94.7 kHz, the run
+above), and the range at 3σ over 30 mismatch samples misses 90 to 110 kHz
+at ss_cold by 0.15 kHz (`make mismatch` on revision 774ba65, extracted
+array). Both stand on signoff/pending. In the sign-off runs of `.ci/run` on
+a clean clone of revision 5ece62e the planted faults were caught as
 follows: the bias loop's compensation capacitor on the wrong node by the
-bias_pm row, C1 laid out with C2's square count by the model_fc row, a
-missing gate contact in the array by LVS, and the controller's logic fault
-by its own bench.
+bias_pm row (39.75° at worst, schematic with the extracted array), C1 laid
+out with C2's square count by the model_fc row (35.4 to 36.4%), a missing
+gate contact in the array by LVS, and the controller's logic fault by its
+own bench (28,155 failures).
 
 The other records of the design are listed below. Each names the runs that
 made its figures.
