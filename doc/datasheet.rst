@@ -734,3 +734,6 @@ signoff/pending.
 - The front end integrates 4.2 to 5.4 mV a LSB against the 9 mV that the
   design review asks, and a 3 mV integrator offset still moves the
   integrated difference by about 2.5 LSB after chopping.
+- The stability of the integrators in the calibration front end is not
+  shown by a loop-gain run. Their transients settle and the channel
+  calibrates in every run, which is not a margin.
