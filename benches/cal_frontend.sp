@@ -59,7 +59,7 @@ xreg    idac itail vcm vddf vddf vdd 0 bias_reg
 xfilter vcm vcm outp outm rep_inp rep_inm rep_outp rep_outm vddf 0 biquad
 xclock  phi_clk phi1 phi1b phi2 phi2b vdd 0 clkgen
 xsc     cal_en chop phi1 phi1b phi2 phi2b rep_inp rep_inm sum_p sum_m vddf vdd 0 cal_sc
-xint    sum_p sum_m intp intm int_rst chop cal_en vddf vdd 0 cal_int
+xint    sum_p sum_m sum_p sum_m intp intm int_rst chop cal_en vddf vdd 0 cal_int
 xcomp   intp intm strobe comp vdd 0 strongarm
 
 * replica outputs into the integrator, crossed for the comparator polarity

@@ -45,7 +45,7 @@ rphi  phi_clk 0 1k
 rstb  strobe  vdd 1k
 xclock phi_clk phi1 phi1b phi2 phi2b vdd 0 clkgen
 xsc    cal_en chop phi1 phi1b phi2 phi2b rep_inp rep_inm sum_p sum_m vddf vdd 0 cal_sc
-xint   sum_p sum_m intp intm int_rst chop cal_en vddf vdd 0 cal_int
+xint   sum_p sum_m sum_p sum_m intp intm int_rst chop cal_en vddf vdd 0 cal_int
 xcomp  intp intm strobe comp vdd 0 strongarm
 cvcm  vcm      0 0.5p
 coutp outp     0 0.2p

@@ -17,7 +17,7 @@ xfilter inp inm outp outm rep_inp rep_inm sum_m sum_p vddf vss biquad
 * calibration front end
 xclock  phi_clk phi1 phi1b phi2 phi2b vdd vss clkgen
 xsc     cal_en chop phi1 phi1b phi2 phi2b rep_inp rep_inm sum_p sum_m vddf vdd vss cal_sc
-xint    sum_p sum_m intp intm int_rst chop cal_en vddf vdd vss cal_int
+xint    sum_p sum_m sum_p sum_m intp intm int_rst chop cal_en vddf vdd vss cal_int
 xcomp   intp intm strobe comp vdd vss strongarm
 
 * wire load estimate

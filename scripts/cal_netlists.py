@@ -134,11 +134,13 @@ def units(prefix, net_in, net_out):
 
 def cal_int():
     lines = banner("cal_int.spice", "chopped integrators of unit inverters")
-    lines += [".subckt cal_int sum_p sum_m intp intm int_rst chop cal_en vddf vdd vss", "",
+    lines += [".subckt cal_int sum_p sum_m amp_p amp_m intp intm int_rst chop cal_en vddf vdd vss", "",
               "* integrator amplifiers",
-              f"* {INTEGRATOR_UNITS} units a side, about 78 uS at tt"]
-    lines += units("p", "sum_p", "intp")
-    lines += units("m", "sum_m", "intm")
+              f"* {INTEGRATOR_UNITS} units a side, about 78 uS at tt",
+              "* The unit gates have their own pins, amp_p and amp_m, which aaf_core joins",
+              "* to the summing nodes. A testbench opens the loop between the two."]
+    lines += units("p", "amp_p", "intp")
+    lines += units("m", "amp_m", "intm")
     lines += ["", "* feedback capacitors, about 1 pF",
               f"xci1    c1in  c1out sky130_fd_pr__cap_mim_m3_1 w={INTEGRATOR_CAP_SIDE_UM} l={INTEGRATOR_CAP_SIDE_UM}",
               f"xci2    c2in  c2out sky130_fd_pr__cap_mim_m3_1 w={INTEGRATOR_CAP_SIDE_UM} l={INTEGRATOR_CAP_SIDE_UM}",
