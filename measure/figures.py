@@ -72,6 +72,60 @@ def phase_margin(freq, loop_gain):
     return float(min(margins))
 
 
+def band_phase_margin(freq, loop_gain):
+    """Phase margin of a loop whose gain may also rise through 1 at the low end.
+
+    A loop with no DC path, such as an integrator with its reset open, has a return
+    ratio below 1 under its leak corner. The phase is unwrapped from the peak of the
+    gain, where the loop must be negative feedback, and the margin is taken wherever
+    the gain crosses 1 in either direction; the smallest is returned.
+    """
+    freq, loop_gain = _check_sweep(freq, loop_gain, "phase margin")
+    if not np.iscomplexobj(loop_gain):
+        raise MeasureError("phase margin: the loop gain must be complex")
+    magnitude = np.abs(loop_gain)
+    peak = int(np.argmax(magnitude))
+    if magnitude[peak] <= 1:
+        raise MeasureError("phase margin: loop gain never reaches 1")
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    phase -= 360 * np.round(phase[peak] / 360)
+    if abs(phase[peak]) > 90:
+        raise MeasureError("phase margin: the loop gain is not positive at its peak, so the loop is not negative feedback")
+    margins = []
+    falls = 0
+    for index in range(1, len(freq)):
+        before, after = magnitude[index - 1], magnitude[index]
+        if (before >= 1) == (after >= 1):
+            continue
+        falls += before >= 1
+        logs = np.log10(magnitude[index - 1:index + 1])
+        fraction = logs[0] / (logs[0] - logs[1])
+        crossing = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+        margins.append(180 - abs(crossing))
+    if not falls:
+        raise MeasureError("phase margin: loop gain never falls through 1")
+    return float(min(margins))
+
+
+def return_ratio(returned_v, driven_v, side_i, gate_i):
+    """Return ratio of a loop opened at one node, from a voltage and a current injection.
+
+    The voltage run drives the gate side through a series source and gives the voltage
+    returned on the other side (returned_v) and the driven one (driven_v). The current
+    run feeds the joined node and gives the current into the returning side (side_i)
+    and into the gate side (gate_i). Middlebrook's double injection combines the two,
+    which is exact however the two sides load each other.
+    """
+    arrays = [np.asarray(value) for value in (returned_v, driven_v, side_i, gate_i)]
+    if len({array.shape for array in arrays}) != 1 or arrays[0].ndim != 1:
+        raise MeasureError("return ratio: the four responses differ in length")
+    if np.any([np.any(array == 0) for array in (arrays[1], arrays[3])]):
+        raise MeasureError("return ratio: a driven response is zero")
+    voltage_ratio = -arrays[0] / arrays[1]
+    current_ratio = arrays[2] / arrays[3]
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
 def smallest(figures):
     """The smallest of named figures, with its name."""
     if not figures:

@@ -91,6 +91,90 @@ def test_phase_margin_refuses_positive_feedback_and_real_data():
         figures.phase_margin(freq, two_pole(freq, 0.5, 1e3, 1e6))
 
 
+# An integrator's loop: a leak corner at 1 kHz under which the gain falls
+# below 1, a pole at 10 kHz and a second pole.
+def leaky(freq, second_hz, sign=1, zeros=1, gain=5.0):
+    s = 1j * freq
+    leak = ((s / 1e3) / (1 + s / 1e3)) ** zeros
+    return sign * gain * leak / ((1 + s / 1e4) * (1 + s / second_hz))
+
+
+def crossing_margins(freq, loop):
+    magnitude = np.abs(loop)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    phase -= 360 * np.round(phase[np.argmax(magnitude)] / 360)
+    indices = np.nonzero(np.diff(magnitude >= 1))[0]
+    return [180 - abs(phase[index]) for index in indices]
+
+
+def test_band_margin_takes_the_fall_when_it_is_worse():
+    freq = np.logspace(2, 9, 141)
+    fine = np.logspace(2, 9, 700001)
+    rise, fall = crossing_margins(fine, leaky(fine, 2e4))
+    assert fall == pytest.approx(57.96, abs=0.05) and rise > 100
+    assert figures.band_phase_margin(freq, leaky(freq, 2e4)) == pytest.approx(fall, abs=0.3)
+
+
+def test_band_margin_takes_the_rise_when_it_is_worse():
+    # three zeros at DC leave +180 degrees under the leak corner
+    freq = np.logspace(1, 9, 161)
+    fine = np.logspace(1, 9, 800001)
+    rise, fall = crossing_margins(fine, leaky(fine, 1e7, zeros=3, gain=20))
+    assert rise < 60 and fall > 90
+    assert figures.band_phase_margin(freq, leaky(freq, 1e7, zeros=3, gain=20)) == pytest.approx(rise, abs=0.3)
+
+
+def test_band_margin_matches_phase_margin_without_a_leak():
+    freq = np.logspace(0, 8, 4001)
+    loop = two_pole(freq, 1000, 1e3, 1e6)
+    assert figures.band_phase_margin(freq, loop) == pytest.approx(figures.phase_margin(freq, loop), abs=0.01)
+
+
+def test_band_margin_refuses_bad_loops():
+    freq = np.logspace(2, 9, 141)
+    with pytest.raises(MeasureError, match="negative feedback"):
+        figures.band_phase_margin(freq, leaky(freq, 1e7, sign=-1))
+    with pytest.raises(MeasureError, match="complex"):
+        figures.band_phase_margin(freq, np.abs(leaky(freq, 1e7)))
+    with pytest.raises(MeasureError, match="never reaches"):
+        figures.band_phase_margin(freq, leaky(freq, 1e7, gain=0.5))
+    with pytest.raises(MeasureError, match="never falls"):
+        figures.band_phase_margin(freq[:40], leaky(freq[:40], 1e7))
+
+
+# A loop opened at a loaded node: the returning side is a Thevenin source
+# -H vy behind Zo, and the gate side an admittance Yi, so the loop gain is
+# H / (1 + Zo Yi), while the voltage ratio alone reads H + Zo Yi.
+def loaded_loop(freq):
+    s = 1j * freq
+    source = 1 / (s * 20e-12 + 35e-9)
+    gate = s * 4e-12
+    forward = 1e4 / (1 + s / 1e2)
+    driven_v = 1 / (1 + forward + source * gate)
+    node_v = 1 / (gate + (1 + forward) / source)
+    currents = ((1 + forward) * node_v / source, gate * node_v)
+    return (driven_v - 1, driven_v) + currents, forward / (1 + source * gate)
+
+
+def test_return_ratio_of_a_loaded_break():
+    freq = np.logspace(2, 8, 61)
+    (returned_v, driven_v, side_i, gate_i), expected = loaded_loop(freq)
+    ratio = figures.return_ratio(returned_v, driven_v, side_i, gate_i)
+    assert np.allclose(ratio, expected, rtol=1e-9)
+    assert not np.allclose(-returned_v / driven_v, expected, rtol=0.1)
+    assert not np.allclose(figures.return_ratio(returned_v, driven_v, gate_i, side_i), expected, rtol=0.1)
+    assert not np.allclose(figures.return_ratio(-returned_v, driven_v, side_i, gate_i), expected, rtol=0.1)
+
+
+def test_return_ratio_refuses_bad_input():
+    freq = np.logspace(2, 8, 61)
+    (returned_v, driven_v, side_i, gate_i), _ = loaded_loop(freq)
+    with pytest.raises(MeasureError, match="length"):
+        figures.return_ratio(returned_v, driven_v[:-1], side_i, gate_i)
+    with pytest.raises(MeasureError, match="zero"):
+        figures.return_ratio(returned_v, driven_v, side_i, 0 * gate_i)
+
+
 @pytest.mark.parametrize("order", [("code0", "code63"), ("code63", "code0")])
 def test_smallest_in_either_order(order):
     margins = {"code0": 58.0, "code63": 71.0}
