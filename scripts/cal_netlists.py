@@ -82,14 +82,17 @@ def cal_sc():
               "* The lower string charges Cs, so the replica never sees the Cs packets.",
               "* Both carry the same current, so the two test voltages match as the",
               "* resistors do, and vcm carries none of this gate load.",
-              pfet("xsource", "top", "mid", "vddf", "vddf", 20, 1).replace("nf=1", f"nf=1 m={STRING_UNITS}"),
-              "* 2.66 kohm each, so each string holds 11 mV at 56 units of 35 nA",
+              "* Each unit is its own instance, so that each takes its own mismatch draw."]
+    lines += [pfet(f"xsource{index:<2}", "top", "mid", "vddf", "vddf", 20, 1)
+              for index in range(1, STRING_UNITS + 1)]
+    lines += ["* 2.66 kohm each, so each string holds 11 mV at 56 units of 35 nA",
               f"xr1     top    mid    vss sky130_fd_pr__res_high_po w=1.41 l=10.3",
               f"xr2     mid    low    vss sky130_fd_pr__res_high_po w=1.41 l=10.3",
               f"xr3     low    cmid   vss sky130_fd_pr__res_high_po w=1.41 l=10.3",
-              f"xr4     cmid   bot    vss sky130_fd_pr__res_high_po w=1.41 l=10.3",
-              nfet("xsink", "bot", "mid", "tail", 10, 1).replace("nf=1", f"nf=1 m={STRING_UNITS}"),
-              "* enable, below 1 mV drop at the string current",
+              f"xr4     cmid   bot    vss sky130_fd_pr__res_high_po w=1.41 l=10.3"]
+    lines += [nfet(f"xsink{index:<2}", "bot", "mid", "tail", 10, 1)
+              for index in range(1, STRING_UNITS + 1)]
+    lines += ["* enable, below 1 mV drop at the string current",
               nfet("xenable", "tail", "cal_en", "vss", 20, 0.15),
               "",
               "* parking",
