@@ -362,3 +362,34 @@ corner is given.
    unknown.
    Fix: the sweep prints 27 C first, and the figure before power-good was
    removed.
+
+8 Calibration integrators
+=========================
+
+8.1 Integrator loop that no bench could open
+   Cause: the 42 units of each integrator took their gates from the
+   summing node inside cal_int, so the whole loop, through Ci, the cross
+   capacitors and the Ci exchange, lay inside one subcircuit. No loop-gain
+   run existed, and the integrators' stability rested on transients that
+   settled.
+   Fix: cal_int brings the unit gates out as amp_p and amp_m, which
+   aaf_core and every bench tie to sum_p and sum_m. The integrator bench
+   opens the loop between the two by double injection, since a single
+   break would take the gate load off the summing node.
+
+8.2 Phase margin refused below the leak corner
+   Cause: with the reset open, the replica's output conductance and the
+   switches' leakage at the summing node give the return ratio a zero at
+   DC. At tt it stays below 1 up to about 120 Hz, with 70° of lead, and the
+   bias loop's phase margin requires a gain above 1 at the lowest
+   frequency.
+   Fix: a separate phase margin for such loops unwraps the phase from the
+   peak of the gain and judges every crossing of 1 in either direction.
+   The rising crossing gives 106° at code 63, the falling crossings 93° to
+   123°.
+
+8.3 One mismatch draw for the test-voltage string
+   Cause: the string's source and sink in cal_sc were single devices with
+   m = 56, and ngspice draws the mismatch of such a device once, so the
+   string's spread was that of one unit rather than of 56.
+   Fix: scripts/cal_netlists.py types out 56 instances of each.
