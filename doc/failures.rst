@@ -380,13 +380,15 @@ corner is given.
 8.2 Phase margin refused below the leak corner
    Cause: with the reset open, the replica's output conductance and the
    switches' leakage at the summing node give the return ratio a zero at
-   DC. At tt it stays below 1 up to about 120 Hz, with 70° of lead, and the
-   bias loop's phase margin requires a gain above 1 at the lowest
-   frequency.
+   DC. At tt it stays below 1 up to 100 to 130 Hz, with about 70° of lead
+   (integrator bench, nominal, revision 58add62), and the bias loop's phase
+   margin requires a gain above 1 at the lowest frequency.
    Fix: a separate phase margin for such loops unwraps the phase from the
    peak of the gain and judges every crossing of 1 in either direction.
-   The rising crossing gives 106° at code 63, the falling crossings 93° to
-   123°.
+   On revision b16b5ef, with four mismatch samples a corner, the rising
+   crossings give 106° at worst and the falling ones 93.0° (common mode,
+   code 63, ss_cold), from ``signoff sim signoff/channel.toml integrator
+   --corner ss_cold --samples 4`` (schematic with the extracted array).
 
 8.3 One mismatch draw for the test-voltage string
    Cause: the string's source and sink in cal_sc were single devices with
