@@ -68,50 +68,102 @@ def test_loop_needs_run_folder():
 
 
 # ---------------------------------------------------------------------------
-# Start-up time
+# Start-up to the operating point
 # ---------------------------------------------------------------------------
-# A 1.8 V supply reaches 1.62 V at 0.9 us and the rails rise from 1 us with time
-# constants of 1 and 2 us, so they enter the 1% band 4.61 and 9.21 us later. A
-# supply that ends on 1.62 V starts the clock at 1 us, and its 3 us rail takes
-# 13.82 us.
-@pytest.mark.parametrize("name, vddf_us, vcm_us, start_us", [
-    ("startup_rail_slow.txt", 9.31, 4.71, 9.31),
-    ("startup_vcm_slow.txt", 4.71, 9.31, 9.31),
-    ("startup_supply_low.txt", 13.82, 4.61, 13.82),
+# Records from tests/cases/startup_cases.py. A 1.8 V supply reaches 1.62 V at
+# 0.9 us. From 1 us, rep - vcm settles from -50 mV onto its operating value
+# with a time constant of 2 us and the unit current from zero with 3 us, so
+# they enter their 1 mV and 1% bands 2 ln 50 and 3 ln 100 us later. A supply
+# that ends on 1.62 V starts the clock at 1 us. Samples are 0.1 us apart.
+def startup_folder(folder, record, points="startup_op.txt"):
+    if record:
+        shutil.copy(CASES / record, folder / "startup.txt")
+    if points:
+        shutil.copy(CASES / points, folder / "startup_op.txt")
+    return folder
+
+
+@pytest.mark.parametrize("record, rep_us, unit_us", [
+    ("startup_settled.txt", 7.92, 13.92),
+    ("startup_rep_slow.txt", 15.75, 4.71),
+    ("startup_supply_low.txt", 7.82, 13.82),
 ])
-def test_startup_takes_slower_rail(tmp_path, name, vddf_us, vcm_us, start_us):
-    shutil.copy(CASES / name, tmp_path / "startup.txt")
-    result = run_post("startup.py", tmp_path)
+def test_startup_takes_slower_part(tmp_path, record, rep_us, unit_us):
+    result = run_post("startup.py", startup_folder(tmp_path, record))
     assert result.returncode == 0, result.stderr
     values = read_values(result.stdout)
-    assert values["t_vddf_us"] == pytest.approx(vddf_us, abs=0.1)
-    assert values["t_vcm_us"] == pytest.approx(vcm_us, abs=0.1)
-    assert values["t_start_us"] == pytest.approx(start_us, abs=0.1)
+    assert values["t_rep_us"] == pytest.approx(rep_us, abs=0.11)
+    assert values["t_unit_us"] == pytest.approx(unit_us, abs=0.11)
+    assert values["t_start_us"] == pytest.approx(max(rep_us, unit_us), abs=0.11)
 
 
-# The 1.8 V supply passes the 1.55 V power-good level at 0.861 us, the supply
-# that ends on 1.62 V at 0.957 us, and the controller's wait ends 28 us later.
-@pytest.mark.parametrize("name, after_pg_us", [
-    ("startup_rail_slow.txt", 9.35),
-    ("startup_vcm_slow.txt", 9.35),
-    ("startup_supply_low.txt", 13.86),
+# The 1.8 V supply passes the 1.55 V power-good level at 0.861 us and the
+# 1.62 V supply at 0.957 us. The clock rises on whole microseconds, so
+# cal_en comes at 2 us and the controller's wait ends 28 us after pg.
+@pytest.mark.parametrize("record, enable_us, after_pg_us", [
+    ("startup_settled.txt", 1.139, 13.96),
+    ("startup_supply_low.txt", 1.043, 13.86),
 ])
-def test_startup_margin_to_wait(tmp_path, name, after_pg_us):
-    shutil.copy(CASES / name, tmp_path / "startup.txt")
-    result = run_post("startup.py", tmp_path)
+def test_startup_margin_to_wait(tmp_path, record, enable_us, after_pg_us):
+    result = run_post("startup.py", startup_folder(tmp_path, record))
     assert result.returncode == 0, result.stderr
     values = read_values(result.stdout)
-    assert values["t_settled_after_pg_us"] == pytest.approx(after_pg_us, abs=0.1)
-    assert values["wait_margin_us"] == pytest.approx(28 - after_pg_us, abs=0.1)
+    assert values["cal_en_after_pg_us"] == pytest.approx(enable_us, abs=0.06)
+    assert values["t_settled_after_pg_us"] == pytest.approx(after_pg_us, abs=0.11)
+    assert values["wait_margin_us"] == pytest.approx(28 - after_pg_us, abs=0.11)
 
 
-@pytest.mark.parametrize("broken", ["missing", "garbled"])
-def test_startup_refuses_bad_input(tmp_path, broken):
-    if broken == "garbled":
-        shutil.copy(CASES / "startup_garbled.txt", tmp_path / "startup.txt")
-    result = run_post("startup.py", tmp_path)
+def test_startup_final_state(tmp_path):
+    result = run_post("startup.py", startup_folder(tmp_path, "startup_settled.txt"))
+    values = read_values(result.stdout)
+    assert values["rep_offset_mv"] == pytest.approx(0.2, abs=0.001)
+    assert values["unit_final_na"] == pytest.approx(40.0, abs=0.01)
+    assert values["sample_rep_offset_mv"] == pytest.approx(0.2, abs=0.001)
+    assert values["sample_unit_error_pct"] == pytest.approx(-0.498, abs=0.001)
+    assert values["nominal_rep_offset_mv"] == pytest.approx(0.05, abs=0.001)
+    assert values["nominal_unit_error_pct"] == pytest.approx(0.25, abs=0.001)
+    assert "start_failed" not in values
+
+
+# Each of these ends on a wrong state, in the run or in the operating point
+# without mismatch. That is the circuit's failure, so the script runs to its
+# end and prints no start-up time.
+@pytest.mark.parametrize("record, points, message", [
+    ("startup_rep_off.txt", "startup_op.txt", "rep - vcm 2.200 mV against 0.200 mV"),
+    ("startup_unit_off.txt", "startup_op.txt", "unit current 41.200 nA against 40.000 nA"),
+    ("startup_dead.txt", "startup_op.txt", "unit current 0.000 nA against 40.000 nA"),
+    ("startup_settled.txt", "startup_op_rep_off.txt", "rep - vcm 2.000 mV"),
+    ("startup_settled.txt", "startup_op_unit_off.txt", "3.000% off the DAC's"),
+    ("startup_settled.txt", "startup_op_dead.txt", "bias is off"),
+])
+def test_startup_wrong_state_fails(tmp_path, record, points, message):
+    result = run_post("startup.py", startup_folder(tmp_path, record, points))
+    assert result.returncode == 0, result.stderr
+    assert "startup: the" in result.stdout
+    assert message in result.stdout
+    values = read_values(result.stdout)
+    assert values["start_failed"] == 1
+    assert "t_start_us" not in values
+
+
+def test_startup_refuses_enable_at_wrong_edge(tmp_path):
+    result = run_post("startup.py", startup_folder(tmp_path, "startup_early_enable.txt"))
+    assert result.returncode != 0
+    assert "cal_en rises at 0.947 us, not at clock edge 2 after pg at 1.950 us" in result.stderr
+    assert "t_start_us" not in result.stdout
+
+
+@pytest.mark.parametrize("record, points, message", [
+    (None, "startup_op.txt", "startup.txt: no such file"),
+    ("startup_settled.txt", None, "startup_op.txt: no such file"),
+    ("startup_garbled.txt", "startup_op.txt", "not a number"),
+    ("startup_settled.txt", "startup_op_garbled.txt", "not a value"),
+])
+def test_startup_refuses_bad_input(tmp_path, record, points, message):
+    result = run_post("startup.py", startup_folder(tmp_path, record, points))
     assert result.returncode != 0
     assert result.stderr.startswith("startup:")
+    assert message in result.stderr
     assert "t_start_us" not in result.stdout
 
 
