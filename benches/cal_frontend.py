@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# cal_frontend.py  integrated difference either side of balance
+# cal_frontend.py  integrated difference either side of balance and between
 # ---------------------------------------------------------------------------
 import sys
 from pathlib import Path
@@ -14,6 +14,14 @@ from measure.post import run, run_folder
 
 FILES = {"below": "cal_frontend_below.txt", "above": "cal_frontend_above.txt"}
 LOWER = "cal_frontend_lower.txt"
+HALF = {"half": "cal_frontend_half.txt", "half_reverse": "cal_frontend_half_reverse.txt"}
+
+
+def whole_code(path, table, name):
+    codes = np.unique(column(table, name))
+    if len(codes) != 1 or codes[0] != round(codes[0]):
+        raise MeasureError(f"{path}: {name} does not hold one whole code")
+    return int(codes[0])
 
 
 def decision(path):
@@ -21,9 +29,8 @@ def decision(path):
     table = read_table(path)
     time = column(table, "time")
     strobe = column(table, "v(strobe)")
-    codes = np.unique(column(table, "code_column"))
-    if len(codes) != 1 or codes[0] != round(codes[0]):
-        raise MeasureError(f"{path}: code column does not hold one whole code")
+    code = whole_code(path, table, "code_column")
+    late = whole_code(path, table, "late_column") if "late_column" in table else code
 
     # The strobe swings rail to rail, so its own extremes give the threshold.
     high, low = strobe.max(), strobe.min()
@@ -37,9 +44,29 @@ def decision(path):
     if time[-1] <= fall or strobe[-1] > (high + low) / 2:
         raise MeasureError(f"{path}: run ends before the decision is latched")
     difference = column(table, "v(intp)") - column(table, "v(intm)")
-    return {"code": int(codes[0]),
+    return {"code": code, "late": late,
             "dv_mv": float(np.interp(fall, time, difference)) * 1e3,
             "comp": int(comp[-1] > (high + low) / 2)}
+
+
+def half_steps(folder, below, above):
+    """Integrated differences of the half-step decisions and the fraction of a step each reaches."""
+    orders = {"half": (below["code"], above["code"]), "half_reverse": (above["code"], below["code"])}
+    figures = {}
+    for name, (first, second) in orders.items():
+        result = decision(folder / HALF[name])
+        if (result["code"], result["late"]) != (first, second):
+            raise MeasureError(f"{HALF[name]}: codes {result['code']} then {result['late']}, "
+                               f"expected {first} then {second}")
+        figures[name] = result["dv_mv"]
+    step = below["dv_mv"] - above["dv_mv"]
+    if step <= 0:
+        raise MeasureError(f"no step between codes {below['code']} and {above['code']}: "
+                           f"{below['dv_mv']:.3f} mV below, {above['dv_mv']:.3f} mV above")
+    for name, dv in figures.items():
+        print(f"dv_{name}_mv = {dv:.3f}")
+    for name, dv in figures.items():
+        print(f"fraction_{name} = {(below['dv_mv'] - dv) / step:.3f}")
 
 
 def main():
@@ -72,6 +99,7 @@ def main():
             fraction = first["dv_mv"] / (first["dv_mv"] - second["dv_mv"])
             print(f"search_high = {int(first is not below)}")
             print(f"balance_code = {first['code'] + fraction:.3f}")
+            half_steps(folder, below, above)
             return
     raise MeasureError(f"no balance between codes {pairs[-1][0]['code']} and {above['code']}: "
                        f"difference {below['dv_mv']:.3f} mV at {below['code']}, {above['dv_mv']:.3f} mV above")

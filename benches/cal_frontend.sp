@@ -14,16 +14,27 @@
 .param bit1  = {floor(code/2)  - 2*floor(code/4)}
 .param bit0  = {code           - 2*floor(code/2)}
 
+* code from the chop edge on, the same code but in the half-step runs
+.param late  = 32
+.param late5 = {floor(late/32)}
+.param late4 = {floor(late/16) - 2*floor(late/32)}
+.param late3 = {floor(late/8)  - 2*floor(late/16)}
+.param late2 = {floor(late/4)  - 2*floor(late/8)}
+.param late1 = {floor(late/2)  - 2*floor(late/4)}
+.param late0 = {late           - 2*floor(late/2)}
+
 * reference current, drawn out of the pin
 biptat iptat 0 i = {40n*(temper+273.15)/300.15} * (1 - exp(-max(v(iptat),0)/0.025))
 
-* code, held for the whole run
-vc5 c5 0 {vdd*bit5}
-vc4 c4 0 {vdd*bit4}
-vc3 c3 0 {vdd*bit3}
-vc2 c2 0 {vdd*bit2}
-vc1 c1 0 {vdd*bit1}
-vc0 c0 0 {vdd*bit0}
+* code, stepping with chop
+.param start  = 4u
+.param t_chop = {start+3u}
+vc5 c5 0 pwl(0 {vdd*bit5} {t_chop} {vdd*bit5} {t_chop+2n} {vdd*late5})
+vc4 c4 0 pwl(0 {vdd*bit4} {t_chop} {vdd*bit4} {t_chop+2n} {vdd*late4})
+vc3 c3 0 pwl(0 {vdd*bit3} {t_chop} {vdd*bit3} {t_chop+2n} {vdd*late3})
+vc2 c2 0 pwl(0 {vdd*bit2} {t_chop} {vdd*bit2} {t_chop+2n} {vdd*late2})
+vc1 c1 0 pwl(0 {vdd*bit1} {t_chop} {vdd*bit1} {t_chop+2n} {vdd*late1})
+vc0 c0 0 pwl(0 {vdd*bit0} {t_chop} {vdd*bit0} {t_chop+2n} {vdd*late0})
 rc5 c5 code5 1k
 rc4 c4 code4 1k
 rc3 c3 code3 1k
@@ -37,10 +48,9 @@ rc0 c0 code0 1k
 * cal_en is high from the operating point, which stands for the start-up
 * wait. Four reset cycles let the clocked nodes reach their cycle, then
 * integrate 4 us (chop high in the last 2) and strobe low for 1 us.
-.param start = 4u
 vclk   clk_s 0 pulse(0 {vdd} 0 2n 2n 498n 1u)
 vrst   rst_s 0 pwl(0 {vdd} {start+1u} {vdd} {start+1u+2n} 0)
-vchop  chp_s 0 pwl(0 0 {start+3u} 0 {start+3u+2n} {vdd})
+vchop  chp_s 0 pwl(0 0 {t_chop} 0 {t_chop+2n} {vdd})
 vstb   stb_s 0 pwl(0 {vdd} {start+5u} {vdd} {start+5u+2n} 0)
 ven    en_s  0 {vdd}
 rclk   clk_s phi_clk 1k
@@ -67,7 +77,7 @@ rjoinp  rep_outm sum_p 0.1
 rjoinm  rep_outp sum_m 0.1
 
 * ---------------------------------------------------------------------------
-* Search, then the two codes either side of balance
+* Search, the codes either side of balance, and the half-step decisions
 * ---------------------------------------------------------------------------
 * A decision keeps its bit when comp is high at the end of the run, 0.6 us
 * after the strobe fall, as the controller reads it at the next clock edge.
@@ -84,6 +94,7 @@ repeat 6
   let trial = $code + $bit
   set trial = "$&trial"
   alterparam code = $trial
+  alterparam late = $trial
   reset
   tran 5n 9.6u
   let last = length(time) - 1
@@ -99,12 +110,14 @@ end
 let above = $code + 1
 set above = "$&above"
 alterparam code = $code
+alterparam late = $code
 reset
 tran 5n 9.6u
 let code_column = 0 * time + $code
 wrdata cal_frontend_below.txt v(intp) v(intm) v(comp) v(strobe) code_column
 
 alterparam code = $above
+alterparam late = $above
 reset
 tran 5n 9.6u
 let code_column = 0 * time + $above
@@ -116,10 +129,29 @@ if $code gt 0
   let lower = $code - 1
   set lower = "$&lower"
   alterparam code = $lower
+  alterparam late = $lower
   reset
   tran 5n 9.6u
   let code_column = 0 * time + $lower
   wrdata cal_frontend_lower.txt v(intp) v(intm) v(comp) v(strobe) code_column
 end
+
+* half-step decisions
+* c in the chop-low half and c + 1 in the chop-high half, then the reverse.
+alterparam code = $code
+alterparam late = $above
+reset
+tran 5n 9.6u
+let code_column = 0 * time + $code
+let late_column = 0 * time + $above
+wrdata cal_frontend_half.txt v(intp) v(intm) v(comp) v(strobe) code_column late_column
+
+alterparam code = $above
+alterparam late = $code
+reset
+tran 5n 9.6u
+let code_column = 0 * time + $above
+let late_column = 0 * time + $code
+wrdata cal_frontend_half_reverse.txt v(intp) v(intm) v(comp) v(strobe) code_column late_column
 .endc
 .end

@@ -12,11 +12,13 @@ from postrun import run_post
 CASES = Path(__file__).parent / "cases"
 
 
-def decision_folder(folder, below, above, lower=None):
+def decision_folder(folder, below, above, lower=None, half="cal_frontend_half.txt",
+                    half_reverse="cal_frontend_half_reverse.txt"):
     shutil.copy(CASES / below, folder / "cal_frontend_below.txt")
     shutil.copy(CASES / above, folder / "cal_frontend_above.txt")
-    if lower:
-        shutil.copy(CASES / lower, folder / "cal_frontend_lower.txt")
+    for name, case in (("lower", lower), ("half", half), ("half_reverse", half_reverse)):
+        if case:
+            shutil.copy(CASES / case, folder / f"cal_frontend_{name}.txt")
     return folder
 
 
@@ -108,3 +110,46 @@ def test_lower_code_that_is_not_a_neighbour_fails(tmp_path):
     done = run_post("cal_frontend.py", folder)
     assert done.returncode != 0
     assert "not neighbours" in done.stderr
+
+
+# ---------------------------------------------------------------------------
+# Half-step decisions
+# ---------------------------------------------------------------------------
+# +6 mV at code 25 and -4 mV at 26. Code 25 then 26 integrates +1.5 mV, so it
+# reaches 0.45 of the step, and 26 then 25 integrates 0 mV, 0.6 of the step.
+def test_half_step_fractions(tmp_path):
+    done = run_post("cal_frontend.py", decision_folder(tmp_path, "cal_frontend_below.txt", "cal_frontend_above.txt",
+                                                       "cal_frontend_lower.txt"))
+    assert done.returncode == 0, done.stderr
+    values = read_values(done.stdout)
+    assert values["dv_half_mv"] == pytest.approx(1.5, abs=0.01)
+    assert values["dv_half_reverse_mv"] == pytest.approx(0.0, abs=0.01)
+    assert values["fraction_half"] == pytest.approx(0.45, abs=0.001)
+    assert values["fraction_half_reverse"] == pytest.approx(0.6, abs=0.001)
+
+
+def test_half_steps_in_the_wrong_order_fail(tmp_path):
+    folder = decision_folder(tmp_path, "cal_frontend_below.txt", "cal_frontend_above.txt", "cal_frontend_lower.txt",
+                             half="cal_frontend_half_reverse.txt", half_reverse="cal_frontend_half.txt")
+    done = run_post("cal_frontend.py", folder)
+    assert done.returncode != 0
+    assert "codes 26 then 25, expected 25 then 26" in done.stderr
+    assert "fraction_half" not in done.stdout
+
+
+def test_half_step_without_its_second_code_fails(tmp_path):
+    folder = decision_folder(tmp_path, "cal_frontend_below.txt", "cal_frontend_above.txt", "cal_frontend_lower.txt",
+                             half="cal_frontend_below.txt")
+    done = run_post("cal_frontend.py", folder)
+    assert done.returncode != 0
+    assert "codes 25 then 25, expected 25 then 26" in done.stderr
+
+
+@pytest.mark.parametrize("broken", ["missing", "garbled"])
+def test_bad_half_step_file_fails(tmp_path, broken):
+    folder = decision_folder(tmp_path, "cal_frontend_below.txt", "cal_frontend_above.txt", "cal_frontend_lower.txt",
+                             half_reverse=None if broken == "missing" else "cal_frontend_garbled.txt")
+    done = run_post("cal_frontend.py", folder)
+    assert done.returncode != 0
+    assert ("no such file" if broken == "missing" else "not a number") in done.stderr
+    assert "fraction_half" not in done.stdout
