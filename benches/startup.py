@@ -51,7 +51,8 @@ def operating_points(path):
                 raise MeasureError(f"{path}: no value for {name}")
             point[part] = values[name]
         point["rep_offset_mv"] = (point["rep_v"] - point["vcm_v"]) * 1e3
-        point["unit_error_pct"] = (point["unit_a"] / max(point["dac_a"], DAC_FLOOR_A) - 1) * 100
+        point["share"] = point["unit_a"] / max(point["dac_a"], DAC_FLOOR_A)
+        point["unit_error_pct"] = (point["share"] - 1) * 100
         points[kind] = point
     return points
 
@@ -75,7 +76,7 @@ def enable_edge(time, source, clock, enable, power_good):
     return rise
 
 
-def wrong_state(points, rep_offset, unit, inside):
+def wrong_state(points, rep_offset, share, inside):
     """Why the bias ends in a wrong state, or "" where it reaches the loop's target."""
     for kind, point in points.items():
         if point["dac_a"] < DAC_FLOOR_A:
@@ -84,8 +85,8 @@ def wrong_state(points, rep_offset, unit, inside):
     target = points["sample"]
     if not inside:
         return (f"the run ends outside the operating point's bands: rep - vcm {rep_offset:.3f} mV against "
-                f"{target['rep_offset_mv']:.3f} mV, unit current {unit * 1e9:.3f} nA against "
-                f"{target['unit_a'] * 1e9:.3f} nA (bands {REP_BAND_MV:g} mV and {UNIT_BAND:.0%}), so the bias has not settled")
+                f"{target['rep_offset_mv']:.3f} mV, unit current {share:.2%} of the DAC's against "
+                f"{target['share']:.2%} (bands {REP_BAND_MV:g} mV and {UNIT_BAND:.0%}), so the bias has not settled")
 
     # The mismatch-free point must be the loop's target, or the loop settles
     # to a wrong point however fast it gets there.
@@ -122,13 +123,17 @@ def main():
     rep_offset = (column(table, "v(xreg.rep)") - column(table, "v(vcm)")) * 1e3
     unit = column(table, "i(vprobe)")
     dac = column(table, "i(viu)")
+
+    # The DAC current follows the supply to the end of the ramp, so the unit
+    # is judged against it and not against its own final current.
     target = points["sample"]
+    share = unit / np.maximum(dac, DAC_FLOOR_A)
     rep_inside = np.abs(rep_offset - target["rep_offset_mv"]) <= REP_BAND_MV
-    unit_inside = np.abs(unit - target["unit_a"]) <= UNIT_BAND * target["unit_a"]
+    unit_inside = (dac >= DAC_FLOOR_A) & (np.abs(share - target["share"]) <= UNIT_BAND)
 
     # A wrong state is the circuit's failure, not the bench's, so it is
     # reported with no start-up time rather than as an error.
-    wrong = wrong_state(points, rep_offset[-1], unit[-1], rep_inside[-1] and unit_inside[-1])
+    wrong = wrong_state(points, rep_offset[-1], share[-1], rep_inside[-1] and unit_inside[-1])
     if wrong:
         print("start_failed = 1")
         print(f"startup: {wrong}")
@@ -141,7 +146,7 @@ def main():
         print(f"{kind}_rep_offset_mv = {point['rep_offset_mv']:.3f}")
         print(f"{kind}_unit_error_pct = {point['unit_error_pct']:.3f}")
 
-    if wrong:
+    if not (rep_inside[-1] and unit_inside[-1]):
         return
 
     # A state already inside its bands when the supply passes 1.62 V counts as zero.
@@ -149,6 +154,8 @@ def main():
     delays = {name: max(0.0, (at - supply_up) * 1e6) for name, at in settled.items()}
     print(f"t_rep_us = {delays['rep']:.3f}")
     print(f"t_unit_us = {delays['unit']:.3f}")
+    if wrong:
+        return
     print(f"t_start_us = {max(delays.values()):.3f}")
 
     # The first decision resets the integrators after the synchroniser and the

@@ -71,10 +71,11 @@ def test_loop_needs_run_folder():
 # Start-up to the operating point
 # ---------------------------------------------------------------------------
 # Records from tests/cases/startup_cases.py. A 1.8 V supply reaches 1.62 V at
-# 0.9 us. From 1 us, rep - vcm settles from -50 mV onto its operating value
-# with a time constant of 2 us and the unit current from zero with 3 us, so
-# they enter their 1 mV and 1% bands 2 ln 50 and 3 ln 100 us later. A supply
-# that ends on 1.62 V starts the clock at 1 us. Samples are 0.1 us apart.
+# 0.9 us. From 1 us, the DAC gives 40.2 nA, rep - vcm settles from -50 mV
+# onto its operating value with a time constant of 2 us and the unit current
+# from zero to 40 nA with 3 us. They enter their bands of 1 mV and 1% of the
+# DAC current 2 ln 50 and 3 ln 99.5 us later. A supply that ends on 1.62 V
+# starts the clock at 1 us. Samples are 0.1 us apart.
 def startup_folder(folder, record, points="startup_op.txt"):
     if record:
         shutil.copy(CASES / record, folder / "startup.txt")
@@ -84,9 +85,9 @@ def startup_folder(folder, record, points="startup_op.txt"):
 
 
 @pytest.mark.parametrize("record, rep_us, unit_us", [
-    ("startup_settled.txt", 7.92, 13.92),
-    ("startup_rep_slow.txt", 15.75, 4.71),
-    ("startup_supply_low.txt", 7.82, 13.82),
+    ("startup_settled.txt", 7.92, 13.90),
+    ("startup_rep_slow.txt", 15.75, 4.70),
+    ("startup_supply_low.txt", 7.82, 13.80),
 ])
 def test_startup_takes_slower_part(tmp_path, record, rep_us, unit_us):
     result = run_post("startup.py", startup_folder(tmp_path, record))
@@ -130,8 +131,8 @@ def test_startup_final_state(tmp_path):
 # end and prints no start-up time.
 @pytest.mark.parametrize("record, points, message", [
     ("startup_rep_off.txt", "startup_op.txt", "rep - vcm 2.200 mV against 0.200 mV"),
-    ("startup_unit_off.txt", "startup_op.txt", "unit current 41.200 nA against 40.000 nA"),
-    ("startup_dead.txt", "startup_op.txt", "unit current 0.000 nA against 40.000 nA"),
+    ("startup_unit_off.txt", "startup_op.txt", "unit current 102.49% of the DAC's against 99.50%"),
+    ("startup_dead.txt", "startup_op.txt", "unit current 0.00% of the DAC's against 99.50%"),
     ("startup_settled.txt", "startup_op_rep_off.txt", "rep - vcm 2.000 mV"),
     ("startup_settled.txt", "startup_op_unit_off.txt", "3.000% off the DAC's"),
     ("startup_settled.txt", "startup_op_dead.txt", "bias is off"),

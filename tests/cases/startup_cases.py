@@ -32,7 +32,7 @@ def record(name, supply=1.8, enable_edge=2, rep_tau=2e-6, unit_tau=3e-6, rep_shi
     vcm = VCM * rail
     rep = vcm + np.where(time > 1e-6, REP_OFFSET + rep_shift - 50e-3 * np.exp(-after / rep_tau), 0)
     unit = np.where(time > 1e-6, UNIT * unit_scale * (1 - np.exp(-after / unit_tau)), 0)
-    dac = DAC * rail
+    dac = np.where(time > 1e-6, DAC, 0)
     vddf = 1.2 * rail
     if dead:
         vcm = rep = unit = dac = vddf = np.zeros_like(time)
