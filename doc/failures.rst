@@ -362,3 +362,51 @@ corner is given.
    unknown.
    Fix: the sweep prints 27 C first, and the figure before power-good was
    removed.
+
+8 Start-up bench and half-step decision
+=======================================
+
+8.1 Start-up judged against its own last sample
+   Cause: the startup bench took the last sample of vddf and vcm as their
+   final values and held cal_en low, so a loop that settled to a wrong
+   point still read as settled. With the reference diode drawn at the unit
+   pfet's 20 µm width, the bench before revision 236b6b3 read 6.53 µs at tt
+   while a unit at vcm carried half the DAC current.
+   Fix: the bench judges rep − vcm within 1 mV and the unit current of a
+   probe inverter within 1% of the DAC current, both against operating
+   points taken in the same run. cal_en rises at the second clock edge
+   after pg, as the controller raises it.
+
+8.2 Loop offsets of a mismatch sample outside the bands
+   Cause: in the four mismatch samples at tt the loop settles with rep − vcm
+   between −2.17 and +1.90 mV and a probe unit carrying up to 16.8% more
+   than the DAC current, from the amplifier's and the units' own mismatch.
+   Bands about the nominal target failed three of the four samples however
+   quickly they settled.
+   Fix: the settling bands lie about the operating point of the sample
+   itself, and the operating point without mismatch (mismatch_factor 0 in
+   the same deck) is judged against the target.
+
+8.3 Clock edge counted twice
+   Cause: the search for the next clk edge began in the sample interval
+   that held the edge just found, so the first edge after pg was also taken
+   as the second. A test record with cal_en one cycle early passed.
+   Fix: the search resumes half a clock period after the previous edge.
+
+8.4 Start-up row missed at ss_cold and ff_hot
+   Cause: without mismatch the loop settles at rep − vcm of −1.13 mV with
+   the unit current 3.04% below the DAC's at ss_cold, and +1.05 mV and
+   +2.21% at ff_hot, which is the systematic offset of note 6.2. Settling to
+   the sample's own point takes up to 20.60 µs at ss_cold (1 µs ramp) and
+   21.73 µs at ff_hot (100 µs ramp, where the supply goes on rising for
+   18.2 µs after 1.62 V).
+   Fix: none yet. The row stands on the pending list.
+
+8.5 Half-step decision disturbed by the code step
+   Cause: a step of one code at the chop edge lifts vcm and vddf by 1 to
+   2.6 mV in either direction (a hand run of the front-end deck at ss_cold,
+   codes 51 and 52), and neither has recovered 2 µs later, so the
+   second half does not integrate the new code. The effective fraction of a
+   step is 0.415 with c then c + 1 and 2.227 with c + 1 then c at tt, and
+   0.556 and 1.967 at ss_cold.
+   Fix: none yet.
