@@ -23,7 +23,7 @@ module tb_model_cal;
     );
 
     sar_ctrl controller (
-        .clk(clk), .pg(pg), .comp(comp), .code(code), .done(done), .cal_en(cal_en),
+        .clk(clk), .pg(pg), .comp(comp), .cal_req(1'b0), .code(code), .done(done), .cal_en(cal_en),
         .phi_clk(phi_clk), .int_rst(int_rst), .chop(chop), .strobe(strobe)
     );
 

@@ -1,10 +1,14 @@
 // ---------------------------------------------------------------------------
-// sar_ctrl.sv   power-up gm calibration controller
+// sar_ctrl.sv   gm calibration controller
 // ---------------------------------------------------------------------------
 module sar_ctrl (
     input  logic       clk,
     input  logic       pg,
     input  logic       comp,
+    // A request seen while done is high drops done and runs the power-up
+    // wait and search again. The filter follows the search's codes, so its
+    // output must be ignored until done returns.
+    input  logic       cal_req,
     output logic [5:0] code,
     output logic       done,
     output logic       cal_en,
@@ -16,6 +20,7 @@ module sar_ctrl (
 
     localparam int WAIT_CYCLES      = 26;
     localparam int INTEGRATE_CYCLES = 4;
+    localparam int HALF_CYCLES      = INTEGRATE_CYCLES / 2;
 
     typedef enum logic [2:0] {
         WAIT,
@@ -48,6 +53,8 @@ module sar_ctrl (
     logic [4:0] count, count_next;
     logic [2:0] bit_index, bit_index_next;
     logic [5:0] code_next;
+    logic       rounding, rounding_next;
+    logic       raised, raised_next;
 
     function automatic logic [4:0] settle_cycles(input logic [2:0] index);
         case (index)
@@ -65,6 +72,8 @@ module sar_ctrl (
         count_next     = count + 5'd1;
         bit_index_next = bit_index;
         code_next      = code;
+        rounding_next  = rounding;
+        raised_next    = raised;
 
         case (phase)
             WAIT:
@@ -85,22 +94,48 @@ module sar_ctrl (
                 count_next = 5'd0;
             end
 
-            INTEGRATE:
+            // The rounding window judges c + 1/2 as c for the first chopped
+            // half and c + 1 for the second, so the code steps up on the
+            // edge that raises chop. At 63 it stays put in both halves.
+            INTEGRATE: begin
+                if (rounding && count == 5'(HALF_CYCLES - 1) && code != 6'd63) begin
+                    code_next   = code + 6'd1;
+                    raised_next = 1'b1;
+                end
                 if (count == 5'(INTEGRATE_CYCLES - 1)) begin
                     phase_next = DECIDE;
                     count_next = 5'd0;
                 end
+            end
 
             DECIDE: begin
-                code_next[bit_index] = comp;
-                count_next           = 5'd0;
-                if (bit_index == 3'd0) begin
+                count_next = 5'd0;
+                if (rounding) begin
+                    if (raised && !comp) code_next = code - 6'd1;
                     phase_next = HOLD;
                 end else begin
-                    bit_index_next            = bit_index - 3'd1;
-                    code_next[bit_index_next] = 1'b1;
-                    phase_next                = SETTLE;
-                    if (settle_cycles(bit_index_next) == 5'd0) phase_next = RESET;
+                    code_next[bit_index] = comp;
+                    if (bit_index == 3'd0) begin
+                        rounding_next = 1'b1;
+                        phase_next    = SETTLE;
+                    end else begin
+                        bit_index_next            = bit_index - 3'd1;
+                        code_next[bit_index_next] = 1'b1;
+                        phase_next                = SETTLE;
+                        if (settle_cycles(bit_index_next) == 5'd0) phase_next = RESET;
+                    end
+                end
+            end
+
+            HOLD: begin
+                count_next = count;
+                if (cal_req) begin
+                    phase_next     = WAIT;
+                    count_next     = 5'd0;
+                    bit_index_next = 3'd5;
+                    code_next      = 6'b100000;
+                    rounding_next  = 1'b0;
+                    raised_next    = 1'b0;
                 end
             end
 
@@ -119,6 +154,8 @@ module sar_ctrl (
             count     <= 5'd0;
             bit_index <= 3'd5;
             code      <= 6'b100000;
+            rounding  <= 1'b0;
+            raised    <= 1'b0;
             done      <= 1'b0;
             int_rst   <= 1'b1;
             chop      <= 1'b0;
@@ -128,6 +165,8 @@ module sar_ctrl (
             count     <= count_next;
             bit_index <= bit_index_next;
             code      <= code_next;
+            rounding  <= rounding_next;
+            raised    <= raised_next;
             done      <= (phase_next == HOLD);
             int_rst   <= (phase_next != INTEGRATE) && (phase_next != DECIDE);
             chop      <= ((phase_next == INTEGRATE) && (count_next >= 5'd2)) || (phase_next == DECIDE);
