@@ -13,7 +13,7 @@ from measure.post import run, run_folder
 MODEL = ROOT / "model" / "aaf_core_model.sv"
 PARAMETERS = ROOT / "model" / "params_tt.txt"
 SOURCES = [ROOT / "benches" / "ctrl_bench_tb.sv", MODEL, ROOT / "rtl" / "sar_ctrl.sv"]
-FIGURES = ["failures", "checks", "cases", "cases_off_ideal"]
+FIGURES = ["failures", "checks", "cases", "requests", "cases_near_half"]
 
 
 def main():

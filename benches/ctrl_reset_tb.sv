@@ -21,10 +21,14 @@ module ctrl_reset_tb;
     // One controller for each release case, so that every case starts from
     // unknown flops. The first cases release from the first low at every
     // phase of clk. The others release, fall again at a phase of the search
-    // and rise once more, after a glitch, a short low or a long hold.
+    // and rise once more, after a glitch, a short low or a long hold. Each
+    // case runs with cal_req low, held high through every reset, and moving
+    // at the falls of clk.
     localparam int RELEASE_CASES = 7;
     localparam int SEARCH_CASES  = 48;
-    localparam int CASES         = RELEASE_CASES + SEARCH_CASES;
+    localparam int PG_CASES      = RELEASE_CASES + SEARCH_CASES;
+    localparam int REQUEST_MODES = 3;
+    localparam int CASES         = REQUEST_MODES * PG_CASES;
 
     // cycles after the first release, and cycles held low (0 for a glitch)
     function automatic int delay_cycles(input int search);
@@ -38,8 +42,8 @@ module ctrl_reset_tb;
             6:       return 33;
             7:       return 35;
             8:       return 50;
-            9:       return 81;
-            10:      return 82;
+            9:       return 89;
+            10:      return 90;
             default: return 120;
         endcase
     endfunction
@@ -73,6 +77,7 @@ module ctrl_reset_tb;
     // fixed-seed pattern, so that code is defined after each decision
     logic [15:0] pattern = 16'hace1;
     wire         comp    = pattern[0];
+    wire         moving  = pattern[9] & pattern[4];
 
     always @(negedge clk)
         pattern <= {pattern[14:0], pattern[15] ^ pattern[13] ^ pattern[12] ^ pattern[10]};
@@ -100,23 +105,25 @@ module ctrl_reset_tb;
     endtask
 
     task automatic stimulus(input int index);
-        int  search, delay, hold, fall_cycle;
+        int  pg_case, search, delay, hold, fall_cycle;
         real fall;
 
+        pg_case = index % PG_CASES;
+
         // held low from time zero with no edge, so only clk can reset it
-        if (index == 0) begin
+        if (pg_case == 0) begin
             pg[index] = 1'b0;
             drive(index, edge_time(4, 2), 1'b1);
             return;
         end
 
         drive(index, SKEW, 1'b0);
-        if (index < RELEASE_CASES) begin
-            drive(index, edge_time(4, index - 1), 1'b1);
+        if (pg_case < RELEASE_CASES) begin
+            drive(index, edge_time(4, pg_case - 1), 1'b1);
             return;
         end
 
-        search     = index - RELEASE_CASES;
+        search     = pg_case - RELEASE_CASES;
         delay      = delay_cycles(search);
         hold       = hold_cycles(search);
         fall_cycle = 2 + delay;
@@ -147,10 +154,19 @@ module ctrl_reset_tb;
         endcase
     endfunction
 
+    function automatic string request_name(input int index);
+        case (index / PG_CASES)
+            0:       return "low";
+            1:       return "high";
+            default: return "moving";
+        endcase
+    endfunction
+
     function automatic void report(input int index, input int pin, input logic value, input string when);
         unknown++;
         if (printed < MESSAGES)
-            $display("case %0d: %s is %b %s at %0.1f ns", index, pin_name(pin), value, when, $realtime);
+            $display("case %0d, cal_req %s: %s is %b %s at %0.1f ns", index % PG_CASES, request_name(index),
+                     pin_name(pin), value, when, $realtime);
         printed++;
     endfunction
 
@@ -180,11 +196,13 @@ module ctrl_reset_tb;
         wire [5:0] code;
         wire       done, cal_en, phi_clk, int_rst, chop, strobe;
         wire [11:0] pins = {code, done, cal_en, phi_clk, int_rst, chop, strobe};
+        wire        cal_req = index < PG_CASES ? 1'b0 : index < 2 * PG_CASES ? 1'b1 : moving;
 
         sar_ctrl dut (
             .clk     (clk),
             .pg      (pg[index]),
             .comp    (comp),
+            .cal_req (cal_req),
             .code    (code),
             .done    (done),
             .cal_en  (cal_en),

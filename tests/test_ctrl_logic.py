@@ -15,7 +15,7 @@ RTL = ROOT / "rtl" / "sar_ctrl.sv"
 RESET_BENCH = ROOT / "benches" / "ctrl_reset_tb.sv"
 
 RESET_FIGURES = ["unknown_outputs", "outputs_checked"]
-BENCH_FIGURES = ["failures", "checks", "cases", "cases_off_ideal"]
+BENCH_FIGURES = ["failures", "checks", "cases", "requests", "cases_near_half"]
 
 
 def counts_of(case, names):
@@ -37,7 +37,7 @@ def test_counts_of_unknown_outputs():
 
 def test_counts_of_a_failing_bench():
     assert counts_of("ctrl_bench_failing.log", BENCH_FIGURES) == {
-        "failures": 3, "checks": 657890, "cases": 909, "cases_off_ideal": 91}
+        "failures": 3, "checks": 1592420, "cases": 2232, "requests": 140, "cases_near_half": 284}
 
 
 @pytest.mark.parametrize("case, message", [
