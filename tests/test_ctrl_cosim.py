@@ -21,15 +21,22 @@ VDD = 1.8
 CYCLE = 1e-6
 EDGE = 50e-9
 DONE_LIMIT = 100e-6
-DONE_CYCLES = 81
-DECISIONS = 6
+DONE_CYCLES = 89
+REQUEST_CYCLES = 87      # from the edge that takes the request
+WAIT_CYCLES = 26
+DECISIONS = 7
 
-PINS = ["clk", "pg", "comp", "code5", "code4", "code3", "code2", "code1", "code0",
+PINS = ["clk", "pg", "comp", "cal_req", "code5", "code4", "code3", "code2", "code1", "code0",
         "done", "cal_en", "phi_clk", "int_rst", "chop", "strobe"]
 
 # The plant holds comp high while code <= target and a bit is kept when comp
-# is high, so the search ends on the largest code not above the target.
+# is high, so the search ends on the largest code not above the target. The
+# rounding decision tries that code + 1 and drops it again.
 SEARCHES = [(1, 1), (31, 31), (32, 32), (33, 33), (62, 62), (99, 63), (-9, 0)]
+
+# The last slot searches for 20, and again for 41 after a request.
+REQUEST_SLOT = len(SEARCHES)
+REQUEST_CODES = (20, 41)
 
 # ngspice goes on with a dead controller when the library does not load.
 LOG_FAULTS = re.compile(r"error|cannot open|failed to load|could not", re.IGNORECASE)
@@ -89,8 +96,8 @@ def waves(tmp_path_factory):
 @pytest.fixture(scope="module")
 def slots(waves):
     rises, falls = waves.rises("pg"), waves.falls("pg")
-    assert len(rises) == len(SEARCHES) and len(falls) == len(SEARCHES), \
-        f"pg rises {len(rises)} and falls {len(falls)} times, expected {len(SEARCHES)}"
+    assert len(rises) == len(SEARCHES) + 1 and len(falls) == len(SEARCHES) + 1, \
+        f"pg rises {len(rises)} and falls {len(falls)} times, expected {len(SEARCHES) + 1}"
     return list(zip(rises, falls))
 
 
@@ -191,6 +198,17 @@ def test_chop_in_second_half_and_decision(waves, slots, index):
 
 
 @pytest.mark.parametrize("index", range(len(SEARCHES)), ids=SEARCH_IDS)
+def test_rounding_window_steps_at_chop(waves, slots, index):
+    start, stop = slots[index]
+    final = SEARCHES[index][1]
+    chop_on, chop_off = pulses(waves, "chop", start, stop)[-1]
+    first_half = waves.window(chop_on - 2 * CYCLE + EDGE, chop_on - EDGE)
+    second_half = waves.window(chop_on + EDGE, chop_off - EDGE)
+    assert set(waves.code[first_half]) == {final}
+    assert set(waves.code[second_half]) == {min(final + 1, 63)}
+
+
+@pytest.mark.parametrize("index", range(len(SEARCHES)), ids=SEARCH_IDS)
 def test_integrator_reset_cycle(waves, slots, index):
     start, stop = slots[index]
     strobes = pulses(waves, "strobe", start, stop)
@@ -202,3 +220,53 @@ def test_integrator_reset_cycle(waves, slots, index):
         assert restore == pytest.approx(high, abs=EDGE)
         reset_cycle = waves.window(release - CYCLE + EDGE, release - EDGE)
         assert np.any(reset_cycle) and np.all(waves.level["int_rst"][reset_cycle])
+
+
+# ---------------------------------------------------------------------------
+# Re-calibration request
+# ---------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def request_search(waves, slots):
+    start, stop = slots[REQUEST_SLOT]
+    dones = waves.rises("done", start, stop)
+    requests = waves.rises("cal_req", start, stop)
+    assert len(dones) == 2, f"done rises {len(dones)} times in the request slot"
+    assert len(requests) == 1 and dones[0] < requests[0] < dones[1]
+    drops = waves.falls("done", requests[0], dones[1])
+    assert len(drops) == 1, f"done falls {len(drops)} times after the request"
+    return {"start": start, "stop": stop, "first": dones[0], "request": requests[0],
+            "drop": drops[0], "second": dones[1]}
+
+
+def test_request_ignored_while_done_is_low(waves, slots):
+    start, stop = slots[1]
+    assert len(waves.rises("cal_req", start, stop)) == 1
+    assert len(waves.rises("done", start, stop)) == 1
+
+
+def test_request_searches_again(waves, request_search):
+    first = waves.code[waves.window(request_search["first"] + EDGE, request_search["request"])]
+    second = waves.code[waves.window(request_search["second"] + EDGE, request_search["stop"])]
+    assert set(first) == {REQUEST_CODES[0]}
+    assert set(second) == {REQUEST_CODES[1]}
+
+
+def test_request_drops_done_at_the_next_edge(waves, request_search):
+    assert 0 < request_search["drop"] - request_search["request"] < CYCLE
+
+
+def test_request_waits_at_code_32_unclocked(waves, request_search):
+    drop = request_search["drop"]
+    first_reset = waves.rises("phi_clk", drop, request_search["second"])[0]
+    assert first_reset - drop == pytest.approx(WAIT_CYCLES * CYCLE, abs=EDGE)
+    wait = waves.window(drop + EDGE, first_reset - EDGE)
+    assert set(waves.code[wait]) == {32}
+    assert np.all(waves.level["cal_en"][wait]), "cal_en low in the wait"
+
+
+def test_request_done_in_time(waves, request_search):
+    request, second = request_search["request"], request_search["second"]
+    taken = waves.rises("clk", request)[0]
+    assert second - request <= DONE_LIMIT
+    assert second - taken == pytest.approx(REQUEST_CYCLES * CYCLE, abs=EDGE)
+    assert len(pulses(waves, "strobe", request, second + EDGE)) == DECISIONS

@@ -6,17 +6,21 @@
 * does not expand $ROOT itself, while the sign-off tool does).
 .param cosim_library = "$ROOT/build/cosim/sar_ctrl_cosim.so"
 
-.subckt controller clk pg comp code5 code4 code3 code2 code1 code0
+* cal_req is taken only while done is high. It drops done and repeats the
+* power-up wait and search, and the filter follows the search's codes, so
+* its output must be ignored until done returns.
+.subckt controller clk pg comp cal_req code5 code4 code3 code2 code1 code0
 + done cal_en phi_clk int_rst chop strobe vdd vss
 
 * input bridges
-aclk    [%vd(clk vss)]  [clk_d]  input_bridge
-apg     [%vd(pg vss)]   [pg_d]   input_bridge
-acomp   [%vd(comp vss)] [comp_d] input_bridge
+aclk    [%vd(clk vss)]     [clk_d]     input_bridge
+apg     [%vd(pg vss)]      [pg_d]      input_bridge
+acomp   [%vd(comp vss)]    [comp_d]    input_bridge
+areq    [%vd(cal_req vss)] [cal_req_d] input_bridge
 .model input_bridge adc_bridge in_low={vdd/2} in_high={vdd/2}
 
 * verilated controller
-actrl [clk_d pg_d comp_d]
+actrl [clk_d pg_d comp_d cal_req_d]
 + [code5_d code4_d code3_d code2_d code1_d code0_d
 +  done_d cal_en_d phi_clk_d int_rst_d chop_d strobe_d] sar_ctrl_cosim
 .model sar_ctrl_cosim d_cosim simulation={cosim_library}

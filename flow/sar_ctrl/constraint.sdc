@@ -22,7 +22,7 @@ create_generated_clock -name phi_clk -source [get_ports clk] -combinational \
 # ---------------------------------------------------------------------------
 # Drivers, loads and derates
 # ---------------------------------------------------------------------------
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2   [get_ports {clk pg}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2   [get_ports {clk pg cal_req}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__nand2_1 [get_ports comp]
 
 # Every output drives analog switch gates (under 30 fF on chop, the largest)
@@ -43,6 +43,11 @@ set outside [at_mean_arrival clk]
 # sampling edge, so no minimum delay is credited.
 set_input_delay {*}$outside -max [expr {0.4 * $period_ns}] [get_ports comp]
 set_input_delay {*}$outside -min 0.0 [get_ports comp]
+
+# cal_req comes from the system's logic on clk, which is given half the
+# period to launch it.
+set_input_delay {*}$outside -max [expr {0.5 * $period_ns}] [get_ports cal_req]
+set_input_delay {*}$outside -min 0.0 [get_ports cal_req]
 
 # The analog blocks switch on the controls within a phase of the 1 MHz
 # clock. Each output must settle within 50 ns of the edge, a tenth of a

@@ -18,7 +18,8 @@ rclock  clock_source clk 1k
 cclock  clk 0 20f
 
 * One search a slot of 110 us: pg rises 2.3 us into the slot and falls at
-* 105.3 us, between clock edges.
+* 105.3 us, between clock edges. The last slot is 200 us long and holds a
+* second search after a request.
 vpg pg_source 0 pwl(
 +    0      0      2.3u   0      2.31u  {vdd}  105.3u {vdd}  105.31u 0
 +  112.3u   0    112.31u {vdd}  215.3u {vdd}  215.31u 0
@@ -26,19 +27,31 @@ vpg pg_source 0 pwl(
 +  332.3u   0    332.31u {vdd}  435.3u {vdd}  435.31u 0
 +  442.3u   0    442.31u {vdd}  545.3u {vdd}  545.31u 0
 +  552.3u   0    552.31u {vdd}  655.3u {vdd}  655.31u 0
-+  662.3u   0    662.31u {vdd}  765.3u {vdd}  765.31u 0)
++  662.3u   0    662.31u {vdd}  765.3u {vdd}  765.31u 0
++  772.3u   0    772.31u {vdd}  965.3u {vdd}  965.31u 0)
 rpg pg_source pg 1k
 cpg pg 0 20f
+
+* Re-calibration requests, one clock cycle long between clock edges: one in
+* the second slot's search, which must be ignored, and one after the first
+* done of the last slot.
+vreq req_source 0 pwl(
++    0      0    152.25u  0    152.26u {vdd}  153.25u {vdd}  153.26u 0
++  866.25u  0    866.26u {vdd}  867.25u {vdd}  867.26u 0)
+rreq req_source cal_req 1k
+creq cal_req 0 20f
 
 * ---------------------------------------------------------------------------
 * Plant
 * ---------------------------------------------------------------------------
 * Targets 1, 31, 32, 33 and 62, then 99 and -9, which hold comp high and
-* low. They change only while pg is low.
+* low. They change only while pg is low, except in the last slot, where the
+* target moves from 20 to 41 between its first done and the request.
 vtarget target 0 pwl(
 +    0     1    108u   1    108.1u  31   218u  31   218.1u  32
 +  328u   32    328.1u 33   438u   33    438.1u 62   548u  62
-+  548.1u 99    658u   99   658.1u -9)
++  548.1u 99    658u   99   658.1u -9    768u  -9    768.1u 20
++  864u   20    864.1u 41)
 
 bsum sum 0 v = (32*v(code5) + 16*v(code4) + 8*v(code3) + 4*v(code2)
 +              + 2*v(code1) + v(code0)) / {vdd}
@@ -49,7 +62,7 @@ ccomp comp 0 20f
 * ---------------------------------------------------------------------------
 * Controller and pin loads
 * ---------------------------------------------------------------------------
-xcontroller clk pg comp code5 code4 code3 code2 code1 code0
+xcontroller clk pg comp cal_req code5 code4 code3 code2 code1 code0
 + done cal_en phi_clk int_rst chop strobe vdd 0 controller
 
 cload5   code5   0 50f
@@ -75,14 +88,14 @@ setcs cosim_library = "$ROOT/build/cosim/sar_ctrl_cosim.so"
 alterparam cosim_library = "$cosim_library"
 reset
 
-save clk pg comp code5 code4 code3 code2 code1 code0 done cal_en phi_clk
-+ int_rst chop strobe
-tran 10n 770u
+save clk pg comp cal_req code5 code4 code3 code2 code1 code0 done cal_en
++ phi_clk int_rst chop strobe
+tran 10n 975u
 
 set wr_singlescale
 set wr_vecnames
 option numdgt = 6
-wrdata ctrl_cosim_smoke.txt clk pg comp code5 code4 code3 code2 code1 code0
-+ done cal_en phi_clk int_rst chop strobe
+wrdata ctrl_cosim_smoke.txt clk pg comp cal_req code5 code4 code3 code2 code1
++ code0 done cal_en phi_clk int_rst chop strobe
 .endc
 .end
