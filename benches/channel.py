@@ -8,6 +8,7 @@ Usage, from the project root:
     python3 benches/channel.py channel     the channel bench
     python3 benches/channel.py drift       calibration at 27 C, cutoff at the corner
     python3 benches/channel.py cutoff      calibration and the calibrated cutoff alone
+    python3 benches/channel.py recal       calibration, then a re-calibration request
 
 The sign-off tool sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and
 SIGNOFF_TEMP. Run by hand, give them in the environment as well.
@@ -17,6 +18,8 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -34,6 +37,8 @@ SOURCE_OHMS = 1e3       # signal and clock source resistance
 EDGE_NS = 2             # clock and logic edges
 CLOCK_HZ = 1e6
 CAL_SPAN_US = 100       # from power-good to the end of the calibration run
+REQUEST_US = 105.25     # cal_req rises, midway between clock edges
+RECAL_SPAN_US = 100     # from the request to the end of the run
 OUTPUT_LOAD = "0.2p"
 VCM_LOAD = "0.5p"
 RESET_CODE = 32
@@ -155,14 +160,35 @@ def run(deck_text, name, settings):
 # ---------------------------------------------------------------------------
 # Calibration from the supply ramp
 # ---------------------------------------------------------------------------
-def calibrate(settings, temp):
+def request_source(vdd, request_us):
+    """cal_req through the source resistance, low or high for one clock cycle."""
+    if request_us is None:
+        drive = "0"
+    else:
+        rise, fall = request_us, request_us + 1e6 / CLOCK_HZ
+        edge = EDGE_NS * 1e-3
+        drive = f"pwl(0 0 {rise:g}u 0 {rise + edge:g}u {vdd:g} {fall:g}u {vdd:g} {fall + edge:g}u 0)"
+    return f"""vreq cal_req_drive 0 {drive}
+rreq cal_req_drive cal_req {SOURCE_OHMS:g}
+"""
+
+
+def calibrate(settings, temp, request_us=None):
     vdd = settings["vdd"]
-    stop_us = RAMP_US + CAL_SPAN_US
+    stop_us = RAMP_US + CAL_SPAN_US if request_us is None else request_us + RECAL_SPAN_US
     outputs = " ".join(f"v(code{bit})" for bit in range(6))
     # ngspice lowercases the library path of a .param, so the run gets a copy
     # of the controller with the project's path written out.
     controller = settings["dir"] / "controller.spice"
     controller.write_text((ROOT / "benches/cosim/controller.spice").read_text().replace("$ROOT", str(ROOT)))
+
+    # The run stops about 0.7 us after the done that ends it, when the code
+    # has settled. After a request that is the second done, so the first one
+    # is masked until the request has been taken.
+    if request_us is None:
+        ending = "bend done_end 0 v = v(done)"
+    else:
+        ending = f"bend done_end 0 v = v(done) * (time > {(request_us + 2) * 1e-6:g} ? 1 : 0)"
     deck = f"""* channel calibration from the supply ramp
 {header(settings, temp)}
 .include "{controller}"
@@ -177,20 +203,23 @@ cpg pg 0 1p
 vclk clk_drive 0 pulse(0 {vdd:g} 0.5u {EDGE_NS}n {EDGE_NS}n {0.5e6 / CLOCK_HZ - EDGE_NS * 1e-3:g}u {1e6 / CLOCK_HZ:g}u)
 rclk clk_drive clk {SOURCE_OHMS:g}
 
-* end of the run, about 0.7 us after done, when the code has settled
-rdone done done_late 100k
+* re-calibration request
+{request_source(vdd, request_us)}
+* end of the run
+{ending}
+rdone done_end done_late 100k
 cdone done_late 0 10p
 
 * controller
-xctrl clk pg comp code5 code4 code3 code2 code1 code0 done cal_en phi_clk int_rst chop strobe vdd 0 controller
+xctrl clk pg comp cal_req code5 code4 code3 code2 code1 code0 done cal_en phi_clk int_rst chop strobe vdd 0 controller
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(pg) v(done) v(done_late) {outputs} v(xdut.vddf) v(vcm)
+save v(vdd) v(pg) v(done) v(done_late) v(cal_req) {outputs} v(xdut.vddf) v(vcm)
 stop when v(done_late) gt {vdd / 2:g}
-tran 100n {stop_us}u
-wrdata calibration.txt v(vdd) v(pg) v(done) {outputs} v(xdut.vddf) v(vcm)
+tran 100n {stop_us:g}u
+wrdata calibration.txt v(vdd) v(pg) v(done) v(cal_req) {outputs} v(xdut.vddf) v(vcm)
 .endc
 .end
 """
@@ -206,7 +235,49 @@ wrdata calibration.txt v(vdd) v(pg) v(done) {outputs} v(xdut.vddf) v(vcm)
         t_done = None
     code = sum((1 << bit) for bit in range(6) if column(table, f"v(code{bit})")[-1] > half)
     rails = {"vddf": float(column(table, "v(xdut.vddf)")[-1]), "vcm": float(column(table, "v(vcm)")[-1])}
-    return {"t_pg": t_pg, "t_done": t_done, "code": code, "rails": rails}
+    return {"t_pg": t_pg, "t_done": t_done, "code": code, "rails": rails, "table": table}
+
+
+def code_at(time, bits, threshold, at):
+    """The code held by six bit waveforms (bit 0 first) at the last sample before a time."""
+    time = np.asarray(time, dtype=float)
+    if len(bits) != 6 or any(np.shape(bit) != time.shape for bit in bits):
+        raise MeasureError("code: six bit waveforms as long as the time axis are needed")
+    index = int(np.searchsorted(time, at)) - 1
+    if index < 0:
+        raise MeasureError(f"code: {at:g} s lies before the run")
+    return sum((1 << bit) for bit in range(6) if bits[bit][index] > threshold)
+
+
+def first_fall(time, values, threshold, after=None):
+    return figures.first_rise(time, -np.asarray(values, dtype=float), -threshold, after=after)
+
+
+def recal_figures(time, pg, done, request, bits, threshold):
+    """Codes and times of a power-up calibration followed by one request."""
+    t_pg = figures.first_rise(time, pg, threshold)
+    try:
+        t_request = figures.first_rise(time, request, threshold, after=t_pg)
+    except MeasureError:
+        raise BenchError("cal_req never rises after power-good") from None
+    try:
+        t_done = figures.first_rise(time, done, threshold, after=t_pg)
+    except MeasureError:
+        t_done = None
+    if t_done is None or t_done >= t_request:
+        raise BenchError("done did not rise before the request, so there is no power-up code to compare")
+    try:
+        t_drop = first_fall(time, done, threshold, after=t_request)
+    except MeasureError:
+        raise BenchError("done did not fall after the request") from None
+    try:
+        t_again = figures.first_rise(time, done, threshold, after=t_drop)
+    except MeasureError:
+        raise BenchError("done did not rise again after the request") from None
+    powerup = code_at(time, bits, threshold, t_request)
+    recal = code_at(time, bits, threshold, time[-1] + 1.0)
+    return {"code_powerup": powerup, "code_recal": recal, "recal_code_step": abs(recal - powerup),
+            "t_done_us": (t_done - t_pg) * 1e6, "t_recal_done_us": (t_again - t_request) * 1e6}
 
 
 # ---------------------------------------------------------------------------
@@ -360,8 +431,21 @@ def drift(settings):
     print(f"fc_drift_pct = {(fc_corner / fc_room - 1) * 100:.3f}")
 
 
+def recal(settings):
+    result = calibrate(settings, settings["temp"], request_us=REQUEST_US)
+    table = result["table"]
+    bits = [column(table, f"v(code{bit})") for bit in range(6)]
+    found = recal_figures(column(table, "time"), column(table, "v(pg)"), column(table, "v(done)"),
+                          column(table, "v(cal_req)"), bits, settings["vdd"] / 2)
+    print(f"code_powerup = {found['code_powerup']}")
+    print(f"code_recal = {found['code_recal']}")
+    print(f"recal_code_step = {found['recal_code_step']}")
+    print(f"t_done_us = {found['t_done_us']:.3f}")
+    print(f"t_recal_done_us = {found['t_recal_done_us']:.3f}")
+
+
 def main(argv):
-    benches = {"channel": channel, "drift": drift, "cutoff": cutoff}
+    benches = {"channel": channel, "drift": drift, "cutoff": cutoff, "recal": recal}
     if len(argv) != 1 or argv[0] not in benches:
         sys.exit(f"usage: channel.py {'|'.join(benches)}")
     try:
