@@ -44,9 +44,10 @@ set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max [expr {0.4 * $period_ns}] [get_ports comp]
 set_input_delay {*}$outside -min 0.0 [get_ports comp]
 
-# cal_req comes from the system's logic on clk, which is given half the
-# period to launch it.
-set_input_delay {*}$outside -max [expr {0.5 * $period_ns}] [get_ports cal_req]
+# cal_req comes from the system's logic on clk and gets the same 40% of the
+# period as comp. It reaches the clock gate's latch through phase_next, so
+# a later budget would arrive after the latch opens and borrow time.
+set_input_delay {*}$outside -max [expr {0.4 * $period_ns}] [get_ports cal_req]
 set_input_delay {*}$outside -min 0.0 [get_ports cal_req]
 
 # The analog blocks switch on the controls within a phase of the 1 MHz
