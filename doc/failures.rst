@@ -362,3 +362,14 @@ corner is given.
    unknown.
    Fix: the sweep prints 27 C first, and the figure before power-good was
    removed.
+
+7.11 Setup slack of zero at the clock gate's latch
+   Cause: cal_req was first given half the clock period as its input
+   budget. It reaches the clock gate's negative latch through the next
+   phase, so it arrived after the latch had opened, and the timing report
+   gave the latch's borrowed time as a setup slack of 0.0 ns at the slow
+   and fast corners (``signoff sim signoff/channel.toml ctrl_flow`` on
+   revision 3383c76, routed layout).
+   Fix: cal_req gets the 40% budget of comp. The latch check then keeps
+   97.6 ns at the slow corner, and the worst setup path is again the pg
+   path at 9.98 ns (the same run on revision 4278833).
