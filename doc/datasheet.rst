@@ -104,18 +104,21 @@ a latch that is transparent while clk is low.
    * - pg
      - in
      - Power-good, active high, asynchronous; released through a two-stage synchroniser
+   * - cal_req
+     - in
+     - Re-calibration request, synchronous to clk, ignored while done is low
    * - comp
      - in
      - Comparator decision, read at the end of each decision cycle
    * - code[5:0]
      - out
-     - DAC code, 32 while pg is low
+     - DAC code, 32 while pg is low and through each start-up wait
    * - done
      - out
      - High once the code is held
    * - cal_en
      - out
-     - High from the release of pg until done
+     - High from the release of pg, or from a request, until done
    * - phi_clk
      - out
      - clk during the search, low otherwise
@@ -238,6 +241,12 @@ clock stopped, because ngspice has no periodic noise analysis.
      - 76.0 to 78.7
      - 75.8 to 79.0
      - 72.9 to 75.4
+   * - Calibration integrator phase margin, degrees (a)
+     - at least 55
+     - extracted array
+     - 95.2 to 95.4
+     - 93.0 to 93.3
+     - 97.5 to 97.7
    * - Start-up after vdd reaches 1.62 V, 1 µs and 100 µs ramps, µs
      - at most 20
      - extracted array
@@ -256,6 +265,15 @@ clock stopped, because ngspice has no periodic noise analysis.
      - 0.07
      - 0.05
      - 0.33
+
+(a) From ``signoff sim signoff/channel.toml integrator --corner C
+--samples 4`` on revision b16b5ef. The integrator bench opens each
+integrator's loop between its summing node and the units' gates by double
+injection, with the replica and Cs paths in their φ2 state, the comparator's
+input, the cross capacitors and the bias in place, at codes 0, 32 and 63 and
+both Ci exchanges. Each side is opened alone with the other closed, and both
+together in differential and in common mode. The worst margin, common mode
+at code 63, is given.
 
 The cutoff meets its limit at every corner. The stretch goal of 95 to
 105 kHz is missed at ss_cold, where mismatch sample 1 reaches 94.7 kHz. A
@@ -276,14 +294,20 @@ scripts/datasheet_plots.py (``make plots RUN=build/signoff/channel_ds``).
 The calibration runs once after power-good. The controller releases its
 reset through a two-stage synchroniser, powers the front end (cal_en) and
 waits 26 cycles for the bias to settle under load. It then decides the
-six bits from the top. Each decision sets the trial bit, waits for the bias
+six bits from the top and rounds the result. Each decision sets the trial bit, waits for the bias
 to settle after the code step, resets the integrators for one cycle,
 integrates for four cycles (after two the chopper reverses the test
 voltage and exchanges the integrators' feedback capacitors, so the
 integrators' offsets cancel), and strobes the comparator for one cycle.
 The bit keeps its trial value when comp is high. After the last bit the
-code is held, done is asserted, cal_en falls and phi_clk stops. The
-schedule in 1 µs cycles from pg is given below.
+search has found the code c just below the balance, and one more decision
+judges c + 1/2: the code is c in the first chopped half of its window and
+c + 1 from the clk edge where chop rises, so the window integrates the mean
+of the two. comp high keeps c + 1, and comp low returns to c, so the kept
+code is the nearest to the balance. At code 63 the window runs with 63 in
+both halves and its decision is not used. The code is then held, done is
+asserted, cal_en falls and phi_clk stops. The schedule in 1 µs cycles from
+pg is given below.
 
 .. list-table::
    :header-rows: 1
@@ -299,8 +323,33 @@ schedule in 1 µs cycles from pg is given below.
      - 27
    * - Bits 2 to 0: settle 3, 3 and 2, then reset 1, integrate 4, strobe 1
      - 26
+   * - Rounding: settle 2, reset 1, integrate 4 (c, then c + 1), strobe 1
+     - 8
    * - Done after pg
-     - 81
+     - 89
+
+A high level on cal_req at a clk edge while done is high starts a
+re-calibration. done falls at that edge, the code returns to 32 with cal_en
+high for the 26-cycle wait, so that the bias and the front end settle as at
+power-up, and the whole search runs again. done returns 87 cycles after the
+request. The filter follows the search's codes in that time, so the system
+must ignore its output until done is high again. A request at tt ends on the
+power-up code (``signoff sim signoff/channel.toml recal --corner tt
+--samples 0`` on revision 3383c76, schematic with the extracted array): code
+34 at power-up and again after the request, done 88.9 µs after pg and 87.3 µs
+after the request.
+
+The rounding window was run on the front end alone at the codes either side
+of the balance (``signoff sim benches/design.toml cal_frontend --corner C
+--samples 0`` on revision c2298d2, schematic with the extracted array). With
+c in the first half and c + 1 in the second, as the controller runs it, the
+window integrates 0.415 of the step from c to c + 1 at tt (codes 35 and 36)
+and 0.556 at ss_cold (codes 51 and 52), against the 0.5 of an ideal half
+step. In the other order it integrates 2.23 and 1.97 of a step, because a
+code step lifts vcm and vddf by 1 to 2.6 mV whichever way the code moves and
+they have not recovered by the strobe. The order that the controller uses
+therefore judges within an eighth of a code of c + 1/2 at both corners,
+while the kick itself stands as an open item.
 
 The code against time after power-good is shown below for mismatch sample 1
 of each corner (source: extracted array, the run of section 4). The code is
@@ -326,7 +375,7 @@ given below. The analog core's current is taken with the code held, from a
 section 4). The controller's current is the power that the OpenROAD flow's
 final layout draws with clk at 1 MHz, at the typical Liberty corner
 (tt_025C_1v80) and 1.8 V, divided by 1.8 V (source: the ctrl_flow bench,
-``signoff sim signoff/channel.toml ctrl_flow`` on revision 95ec2d8). The
+``signoff sim signoff/channel.toml ctrl_flow`` on revision 4278833). The
 flow estimates it with comp and pg toggling on one cycle in ten, so it
 stands for the calibration. After done the clock still runs, and the
 controller's current falls to its clock load.
@@ -342,10 +391,10 @@ controller's current falls to its clock load.
      - 6.45 to 6.66
      - extracted array
    * - Controller, clk at 1 MHz
-     - 1.51
+     - 2.60
      - flow's layout, typical Liberty
    * - Channel
-     - 7.96 to 8.17
+     - 9.05 to 9.26
      - sum of the two
 
 The specification's supply row (at most 15 µA, stretch 8 µA) is judged on
@@ -624,9 +673,10 @@ The final timing is then taken on the routed layout with one corner loaded
 at a time and a derate of 0.95 on early and 1.05 on late delays. The clock
 is 1 MHz, every output carries 0.1 pF and must settle within 50 ns of the
 clock edge, and comp may arrive up to 400 ns after it. The latch clock gate
-is timed by data checks at its AND gate. The figures below come from
-``signoff sim signoff/channel.toml ctrl_flow`` on revision 95ec2d8 (source:
-the flow's routed layout with its own extraction).
+is timed by data checks at its AND gate. cal_req has the same input budget
+as comp. The figures below come from ``signoff sim signoff/channel.toml
+ctrl_flow`` on revision 4278833 (source: the flow's routed layout with its
+own extraction).
 
 .. list-table::
    :header-rows: 1
@@ -643,28 +693,30 @@ the flow's routed layout with its own extraction).
      - 9.96
    * - Hold slack, slow corner, ns
      - at least 0
-     - 0.40
+     - 0.15
    * - Hold slack, fast corner, ns
      - at least 0
-     - 0.18
+     - 0.08
    * - Clock gate setup slack, slow and fast, ns
      - at least 0
      - 498.6 and 499.4
    * - Clock gate hold slack, slow and fast, ns
      - at least 0
-     - 0.65 and 0.20
+     - 0.67 and 0.20
    * - Routing violations
      - 0
      - 0
    * - Cells, without fill and taps
      - reported
-     - 177
+     - 255
    * - Cell area, µm²
      - reported
-     - 1,887
+     - 2,472
 
 The worst setup slack is set by the 10 ns bound on the path from pg, not
-by the logic. The flow's single extraction is used at both corners. DRC and
+by the logic. The worst hold path is the synchroniser's removal check at
+the rounding decision's flip-flop, which is met with 81 ps at the fast
+corner. The flow's single extraction is used at both corners. DRC and
 LVS of the controller's layout are not run.
 
 9.2 Logic benches
@@ -673,9 +725,9 @@ LVS of the controller's layout are not run.
 The controller has two Icarus benches of its own, listed below. The bench
 around the model uses the model's parameters at tt from
 model/params_tt.txt and moves Cs to place each balance. The figures come
-from ``signoff sim signoff/channel.toml ctrl_reset`` on revision e52c8ac
-and ``signoff sim signoff/channel.toml ctrl_bench`` on revision 70eb9fa
-(source: model and RTL).
+from ``signoff sim signoff/channel.toml ctrl_reset`` and ``signoff sim
+signoff/channel.toml ctrl_bench`` on revision 3383c76 (source: model and
+RTL).
 
 .. list-table::
    :header-rows: 1
@@ -685,17 +737,16 @@ and ``signoff sim signoff/channel.toml ctrl_bench`` on revision 70eb9fa
      - What it runs and checks
      - Result
    * - ctrl_reset
-     - 55 power-ups with every register unknown, pg released before, at and after each clk edge, and pg falling again 1 to 120 cycles later at each clk phase for a 20 ns glitch or 1, 3 or 40 cycles. Every output bit must be 0 or 1 from two clk rises after the release, and must equal its reset value while pg is low.
-     - 0 unknown of 420,331 bits checked
+     - 55 power-ups with every register unknown, pg released before, at and after each clk edge, and pg falling again 1 to 120 cycles later at each clk phase for a 20 ns glitch or 1, 3 or 40 cycles, each with cal_req low, held high through the reset, and moving at the falls of clk. Every output bit must be 0 or 1 from two clk rises after the release, and must equal its reset value while pg is low.
+     - 0 unknown of 1,260,993 bits checked
    * - ctrl_bench
-     - 909 searches with comparator offsets of −3, 0 and +3 mV, balances either side of every code boundary and in 1/8-code steps across 15 to 17, 31 to 33 and 47 to 49. It checks the final code within one LSB of the ideal search, done within 100 µs of pg, cal_en low and phi_clk stopped after done, and the reset, chop and strobe sequence of every decision.
-     - 0 failures of 657,890 checks
+     - 2,232 searches with comparator offsets of −3, 0 and +3 mV, balances in 1/8-code steps from −0.5 to 63.5 and in 1/32-code steps through half a code either side of 8, 16 and on to 56, and 140 re-calibration requests 0 to 19 cycles after done, held 1 to 3 cycles. Requests while done is low (in the wait, in a decision, and held across the rise of done) must be ignored. It checks the final code against the code nearest to the balance that the model gives with the offset (either neighbour within a sixteenth of a code of a half), the code in each half of the rounding window, done within 100 µs of pg and of a request, code 32 with cal_en high and no phi_clk through the 26-cycle wait after a request, the same code after a request, cal_en low and phi_clk stopped after done, and the reset, chop and strobe sequence of every decision.
+     - 0 failures of 1,592,420 checks
 
-A ±3 mV offset moved the result by one code in 378 of the 606 cases with an
-offset, always in the direction of its sign and never by two codes. A logic
-fault is planted in a copy of the RTL (tests/faults/ctrl_trial_bit_order.patch,
-the next trial bit set before the bit index moves down), and ctrl_bench
-counted 28,155 failures with it in the same fault run. When pg falls while clk is high, phi_clk stays high until
+A logic fault is planted in a copy of the RTL
+(tests/faults/ctrl_trial_bit_order.patch, the next trial bit set before the
+bit index moves down). Run by hand on a copy of revision 4278833 with the
+patch, ctrl_bench counted 73,488 failures. When pg falls while clk is high, phi_clk stays high until
 clk falls, at most 500 ns, because the gate latch passes no short pulse.
 
 10 Layout of the array
@@ -734,6 +785,3 @@ signoff/pending.
 - The front end integrates 4.2 to 5.4 mV a LSB against the 9 mV that the
   design review asks, and a 3 mV integrator offset still moves the
   integrated difference by about 2.5 LSB after chopping.
-- The stability of the integrators in the calibration front end is not
-  shown by a loop-gain run. Their transients settle and the channel
-  calibrates in every run, which is not a margin.

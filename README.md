@@ -27,7 +27,7 @@ shown below.
       ┌─────┴────┐  comp  ┌───────────┐  ┌────┴────┐
       │ sar_ctrl │ ◄──────┤ strongarm │◄─┤ cal_int │
       └──────────┘        └───────────┘  └─────────┘
-   clk, pg ►   done, cal_en, phi_clk, int_rst, chop, strobe ►
+   clk, pg, cal_req ►   done, cal_en, phi_clk, int_rst, chop, strobe ►
 ```
 
 Each analog block is one SPICE subcircuit under cells/. bias_reg, clkgen,
@@ -54,6 +54,25 @@ The pins of aaf_core are listed below.
 | int_rst, chop, strobe | in | Integrator reset, chopper phase, comparator clock |
 | comp | out | Comparator decision, high when the replica's Gm is below 2·fclk·Cs |
 
+The pins of sar_ctrl are listed below. Every output is registered on the
+rising edge of clk, except phi_clk, which is clk gated by a latch.
+
+| Pin | Direction | Description |
+|---|---|---|
+| clk | in | 1 MHz reference clock |
+| pg | in | Power-good, asynchronous, released through a two-stage synchroniser |
+| cal_req | in | Re-calibration request, synchronous to clk, ignored while done is low |
+| comp | in | Comparator decision, read at the end of each decision cycle |
+| code[5:0] | out | DAC code, 32 while pg is low and through each start-up wait |
+| done | out | High while the code is held |
+| cal_en, phi_clk, int_rst, chop, strobe | out | Front-end enable, gated clock and decision controls to aaf_core |
+
+A high cal_req at a clk edge while done is high starts a re-calibration.
+done falls at that edge, the code returns to 32 for the 26-cycle wait, and
+the whole search runs again, so done returns 87 cycles after the request.
+The filter follows the search's codes meanwhile, and the system must ignore
+its output until done is high again.
+
 ## 2 Results
 
 The datasheet, doc/datasheet.rst, holds the figures at each corner with
@@ -76,6 +95,7 @@ the schematic", which stands on signoff/pending as a tool row.
 | Done after power-good, µs | at most 100 | extracted array | 80.9 at worst | section 5 |
 | Supply current of the analog core at tt, µA | at most 15 (stretch 8) | extracted array | 6.45 to 6.66 | section 6 |
 | Bias loop phase margin, degrees | at least 55 | extracted array | 72.9 at worst | section 4 |
+| Calibration integrator phase margin, degrees | at least 55 | extracted array | 93.0 at worst | section 4 |
 | Start-up after vdd reaches 1.62 V, µs | at most 20 | extracted array | 13.8 at worst | section 4 |
 | Model cutoff against the transistor biquad, % | at most 5 | model and extracted array | 0.33 at worst | section 8 |
 | Controller setup and hold slack, ns, 5% derate | at least 0 | flow's routed layout | 0.18 at worst (hold, fast) | section 9 |
