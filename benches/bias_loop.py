@@ -6,9 +6,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure.figures import phase_margin, smallest
+from measure.figures import phase_margin
 from measure.ngspice import column, read_table
-from measure.post import run, run_folder
+from measure.post import print_margins, run, run_folder
 
 CASES = ["c0", "c32", "c63", "c0_cal", "c32_cal", "c63_cal"]
 
@@ -21,10 +21,7 @@ def main():
         table = read_table(folder / f"loop_{case}.txt")
         margins[f"pm_{case}_deg"] = phase_margin(column(table, "frequency"), column(table, "rr"))
 
-    for name, value in margins.items():
-        print(f"{name} = {value:.2f}")
-    _, worst = smallest(margins)
-    print(f"pm_deg = {worst:.2f}")
+    print_margins(margins)
 
 
 if __name__ == "__main__":

@@ -8,9 +8,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure.figures import band_phase_margin, return_ratio, smallest
+from measure.figures import band_phase_margin, return_ratio
 from measure.ngspice import MeasureError, column, read_table
-from measure.post import run, run_folder
+from measure.post import print_margins, run, run_folder
 
 CODES = [0, 32, 63]
 STATES = ["a", "b"]
@@ -32,14 +32,8 @@ def loop_gain(folder, case):
 def main():
     folder = run_folder()
 
-    margins = {}
-    for case in CASES:
-        margins[f"pm_{case}_deg"] = band_phase_margin(*loop_gain(folder, case))
-
-    for name, value in margins.items():
-        print(f"{name} = {value:.2f}")
-    _, worst = smallest(margins)
-    print(f"pm_deg = {worst:.2f}")
+    margins = {f"pm_{case}_deg": band_phase_margin(*loop_gain(folder, case)) for case in CASES}
+    print_margins(margins)
 
 
 if __name__ == "__main__":

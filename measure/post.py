@@ -5,6 +5,7 @@ import os
 import sys
 from pathlib import Path
 
+from measure.figures import smallest
 from measure.ngspice import MeasureError
 
 
@@ -23,3 +24,11 @@ def run(name, main):
     except MeasureError as error:
         print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def print_margins(margins):
+    """Prints each loop's phase margin and the worst of them as pm_deg."""
+    for name, value in margins.items():
+        print(f"{name} = {value:.2f}")
+    _, worst = smallest(margins)
+    print(f"pm_deg = {worst:.2f}")
