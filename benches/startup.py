@@ -15,6 +15,9 @@ from measure.post import run, run_folder
 SUPPLY_MIN = 1.62
 SUPPLY_SLACK = 1e-4
 
+# start-up bands on the rails
+RAIL_BAND_V = 0.01
+
 # operating-point bands
 REP_BAND_MV = 1.0
 UNIT_BAND = 0.01
@@ -30,7 +33,7 @@ ENABLE_EDGE = 2
 EDGE_SLACK_US = 0.1
 WAIT_US = (2 + 26) * CLOCK_US
 
-POINT_PARTS = ("rep_v", "vcm_v", "dac_a", "unit_a")
+POINT_PARTS = ("rep_v", "vcm_v", "vddf_v", "dac_a", "unit_a")
 
 
 def operating_points(path):
@@ -149,18 +152,26 @@ def main():
     if not (rep_inside[-1] and unit_inside[-1]):
         return
 
-    # A state already inside its bands when the supply passes 1.62 V counts as zero.
-    settled = {"rep": settled_at(time, rep_inside), "unit": settled_at(time, unit_inside)}
+    # The start-up ends when vddf and vcm stay within their bands about the
+    # sample's operating point. rep - vcm and the unit current settle to their
+    # tighter bands later, and follow the supply until a slow ramp ends, so
+    # their times are reported beside it. A state already inside its bands
+    # when the supply passes 1.62 V counts as zero.
+    rails = {name: np.abs(column(table, f"v({name})") - target[f"{name}_v"]) <= RAIL_BAND_V
+             for name in ("vddf", "vcm")}
+    settled = {name: settled_at(time, inside) for name, inside in rails.items()}
+    settled["rep"] = settled_at(time, rep_inside)
+    settled["unit"] = settled_at(time, unit_inside)
     delays = {name: max(0.0, (at - supply_up) * 1e6) for name, at in settled.items()}
-    print(f"t_rep_us = {delays['rep']:.3f}")
-    print(f"t_unit_us = {delays['unit']:.3f}")
+    for name, delay in delays.items():
+        print(f"t_{name}_us = {delay:.3f}")
     if wrong:
         return
-    print(f"t_start_us = {max(delays.values()):.3f}")
+    print(f"t_start_us = {max(delays['vddf'], delays['vcm']):.3f}")
 
     # The first decision resets the integrators after the synchroniser and the
-    # wait, so the bias must have settled by then. The earliest end of the
-    # wait is taken, with pg rising just before a clock edge.
+    # wait, so the bias must have reached its tight bands by then. The earliest
+    # end of the wait is taken, with pg rising just before a clock edge.
     after_pg = max(0.0, (max(settled.values()) - power_good) * 1e6)
     print(f"t_settled_after_pg_us = {after_pg:.3f}")
     print(f"wait_margin_us = {WAIT_US - after_pg:.3f}")

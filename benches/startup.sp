@@ -93,9 +93,10 @@ wrdata startup.txt v(vsrc) v(vddf) v(vcm) v(xreg.rep) v(clk) v(cal_en) i(viu) i(
 op
 let sample_rep_v   = v(xreg.rep)
 let sample_vcm_v   = v(vcm)
+let sample_vddf_v  = v(vddf)
 let sample_dac_a   = i(viu)
 let sample_unit_a  = i(vprobe)
-print sample_rep_v sample_vcm_v sample_dac_a sample_unit_a > startup_op.txt
+print sample_rep_v sample_vcm_v sample_vddf_v sample_dac_a sample_unit_a > startup_op.txt
 
 * operating point without mismatch
 * The loop's own offsets in a sample reach about 2 mV and 17% of unit
@@ -105,8 +106,9 @@ reset
 op
 let nominal_rep_v  = v(xreg.rep)
 let nominal_vcm_v  = v(vcm)
+let nominal_vddf_v = v(vddf)
 let nominal_dac_a  = i(viu)
 let nominal_unit_a = i(vprobe)
-print nominal_rep_v nominal_vcm_v nominal_dac_a nominal_unit_a >> startup_op.txt
+print nominal_rep_v nominal_vcm_v nominal_vddf_v nominal_dac_a nominal_unit_a >> startup_op.txt
 .endc
 .end

@@ -71,11 +71,13 @@ def test_loop_needs_run_folder():
 # Start-up to the operating point
 # ---------------------------------------------------------------------------
 # Records from tests/cases/startup_cases.py. A 1.8 V supply reaches 1.62 V at
-# 0.9 us. From 1 us, the DAC gives 40.2 nA, rep - vcm settles from -50 mV
-# onto its operating value with a time constant of 2 us and the unit current
-# from zero to 40 nA with 3 us. They enter their bands of 1 mV and 1% of the
-# DAC current 2 ln 50 and 3 ln 99.5 us later. A supply that ends on 1.62 V
-# starts the clock at 1 us. Samples are 0.1 us apart.
+# 0.9 us. From 1 us, vddf and vcm rise to 1.2 V and 0.41 V with a time
+# constant of 1 us unless given, and enter their 10 mV bands ln 120 and
+# ln 41 time constants later. The DAC gives 40.2 nA, rep - vcm settles from
+# -50 mV onto its operating value with a time constant of 2 us and the unit
+# current from zero to 40 nA with 3 us. They enter their bands of 1 mV and
+# 1% of the DAC current 2 ln 50 and 3 ln 99.5 us later. A supply that ends on
+# 1.62 V starts the clock at 1 us. Samples are 0.1 us apart.
 def startup_folder(folder, record, points="startup_op.txt"):
     if record:
         shutil.copy(CASES / record, folder / "startup.txt")
@@ -84,18 +86,32 @@ def startup_folder(folder, record, points="startup_op.txt"):
     return folder
 
 
+@pytest.mark.parametrize("record, vddf_us, vcm_us", [
+    ("startup_settled.txt", 4.90, 3.90),
+    ("startup_vddf_slow.txt", 9.70, 3.90),
+    ("startup_vcm_slow.txt", 4.90, 11.30),
+    ("startup_supply_low.txt", 4.80, 3.80),
+])
+def test_startup_takes_slower_rail(tmp_path, record, vddf_us, vcm_us):
+    result = run_post("startup.py", startup_folder(tmp_path, record))
+    assert result.returncode == 0, result.stderr
+    values = read_values(result.stdout)
+    assert values["t_vddf_us"] == pytest.approx(vddf_us, abs=0.11)
+    assert values["t_vcm_us"] == pytest.approx(vcm_us, abs=0.11)
+    assert values["t_start_us"] == pytest.approx(max(vddf_us, vcm_us), abs=0.11)
+
+
 @pytest.mark.parametrize("record, rep_us, unit_us", [
     ("startup_settled.txt", 7.92, 13.90),
     ("startup_rep_slow.txt", 15.75, 4.70),
     ("startup_supply_low.txt", 7.82, 13.80),
 ])
-def test_startup_takes_slower_part(tmp_path, record, rep_us, unit_us):
+def test_startup_reports_tight_bands(tmp_path, record, rep_us, unit_us):
     result = run_post("startup.py", startup_folder(tmp_path, record))
     assert result.returncode == 0, result.stderr
     values = read_values(result.stdout)
     assert values["t_rep_us"] == pytest.approx(rep_us, abs=0.11)
     assert values["t_unit_us"] == pytest.approx(unit_us, abs=0.11)
-    assert values["t_start_us"] == pytest.approx(max(rep_us, unit_us), abs=0.11)
 
 
 # The 1.8 V supply passes the 1.55 V power-good level at 0.861 us and the

@@ -13,13 +13,14 @@ COLUMNS = ["v(vsrc)", "v(vddf)", "v(vcm)", "v(xreg.rep)", "v(clk)", "v(cal_en)",
 
 # operating point of the records
 VCM = 0.41
+VDDF = 1.2
 REP_OFFSET = 0.2e-3
 UNIT = 40e-9
 DAC = 40.2e-9
 
 
 def record(name, supply=1.8, enable_edge=2, rep_tau=2e-6, unit_tau=3e-6, rep_shift=0.0, unit_scale=1.0,
-           dead=False):
+           dead=False, vddf_tau=1e-6, vcm_tau=1e-6):
     """A 1 us supply ramp, and rails that leave zero at 1 us with the given time constants."""
     time = np.round(np.arange(0, STOP + STEP / 2, STEP), 12)
     source = np.minimum(time / 1e-6, 1.0) * supply
@@ -28,12 +29,11 @@ def record(name, supply=1.8, enable_edge=2, rep_tau=2e-6, unit_tau=3e-6, rep_shi
     enable = np.where(time >= enable_edge * 1e-6, source, 0.0)
 
     after = np.maximum(time - 1e-6, 0)
-    rail = np.where(time > 1e-6, 1 - np.exp(-after / 1e-6), 0)
-    vcm = VCM * rail
+    vcm = VCM * np.where(time > 1e-6, 1 - np.exp(-after / vcm_tau), 0)
     rep = vcm + np.where(time > 1e-6, REP_OFFSET + rep_shift - 50e-3 * np.exp(-after / rep_tau), 0)
     unit = np.where(time > 1e-6, UNIT * unit_scale * (1 - np.exp(-after / unit_tau)), 0)
     dac = np.where(time > 1e-6, DAC, 0)
-    vddf = 1.2 * rail
+    vddf = VDDF * np.where(time > 1e-6, 1 - np.exp(-after / vddf_tau), 0)
     if dead:
         vcm = rep = unit = dac = vddf = np.zeros_like(time)
 
@@ -47,8 +47,8 @@ def record(name, supply=1.8, enable_edge=2, rep_tau=2e-6, unit_tau=3e-6, rep_shi
 def points(name, nominal_rep=VCM + 0.05e-3, nominal_unit=40.1e-9, nominal_dac=40.0e-9):
     """The sample's operating point, at the records' final state, and the one without mismatch."""
     lines = [f"sample_rep_v = {VCM + REP_OFFSET:.7e}", f"sample_vcm_v = {VCM:.7e}",
-             f"sample_dac_a = {DAC:.7e}", f"sample_unit_a = {UNIT:.7e}",
-             f"nominal_rep_v = {nominal_rep:.7e}", f"nominal_vcm_v = {VCM:.7e}",
+             f"sample_vddf_v = {VDDF:.7e}", f"sample_dac_a = {DAC:.7e}", f"sample_unit_a = {UNIT:.7e}",
+             f"nominal_rep_v = {nominal_rep:.7e}", f"nominal_vcm_v = {VCM:.7e}", f"nominal_vddf_v = {VDDF:.7e}",
              f"nominal_dac_a = {nominal_dac:.7e}", f"nominal_unit_a = {nominal_unit:.7e}"]
     (HERE / name).write_text("\n".join(lines) + "\n")
 
@@ -66,6 +66,8 @@ if __name__ == "__main__":
     record("startup_settled.txt")
     record("startup_rep_slow.txt", rep_tau=4e-6, unit_tau=1e-6)
     record("startup_supply_low.txt", supply=1.62)
+    record("startup_vddf_slow.txt", vddf_tau=2e-6)
+    record("startup_vcm_slow.txt", vcm_tau=3e-6)
     record("startup_rep_off.txt", rep_shift=2e-3)
     record("startup_unit_off.txt", unit_scale=1.03)
     record("startup_dead.txt", dead=True)
@@ -75,4 +77,4 @@ if __name__ == "__main__":
     points("startup_op_unit_off.txt", nominal_unit=1.03 * 40.0e-9)
     points("startup_op_dead.txt", nominal_rep=0.0, nominal_unit=0.0, nominal_dac=0.0)
     garble("startup_settled.txt", "startup_garbled.txt", 300, "1.2000000e+00", "1.200000xe+00")
-    garble("startup_op.txt", "startup_op_garbled.txt", 7, "4.0100000e-08", "4.01000#0e-08")
+    garble("startup_op.txt", "startup_op_garbled.txt", 9, "4.0100000e-08", "4.01000#0e-08")
