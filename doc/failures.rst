@@ -443,3 +443,53 @@ corner is given.
    step is 0.415 with c then c + 1 and 2.227 with c + 1 then c at tt, and
    0.556 and 1.967 at ss_cold.
    Fix: none yet.
+
+10 Bias loop offset
+===================
+
+10.1 Systematic offset of the error amplifier
+   Cause: the pass gate sits 0.24 V below the mirror diode at ss_cold and
+   0.36 V above it at ff_hot. The 20/2 pair and the 1/16 mirror have drain
+   conductances of 1.2 and 3.5 nS at ss_cold and 7.0 and 4.2 nS at ff_hot,
+   so the amplifier's gain was only about 250. Without mismatch the loop
+   settled at rep − vcm of −1.13 mV with the unit current 3.04% below the
+   DAC's at ss_cold, and at +1.05 mV and +2.21% at ff_hot (note 9.4).
+   Fix: every device of the pair and the mirror is self-cascoded. The pair
+   cascodes are 50/0.5 and the mirror cascodes 10/2, with the 20/2 pair and
+   the 1/16 mirror kept below them for matching. Without mismatch the
+   startup bench now gives rep − vcm of −0.071, +0.003 and +0.067 mV and a
+   unit current −0.193, +0.006 and +0.140% off the DAC's at ss_cold, tt and
+   ff_hot, and −0.039 and +0.042 mV at tt with the supply at 1.62 and
+   1.98 V. The bias loop margin is 65.6° at worst with four mismatch
+   samples (ff_hot, code 0), against 72.9° before. A 20/4 mirror cascode
+   cut the offset at ff_hot from 0.085 to 0.059 mV (bias_loop bench) but
+   lowered the margin at ff_hot, code 0 to 60.8°, and was not kept. The
+   offset moves the calibration at ss_cold to code 49 and 97.92 kHz at vcm
+   (code 51 and 98.55 kHz before). Runs: ``signoff sim
+   signoff/channel.toml startup``, ``bias_loop`` and ``channel`` with
+   ``--samples 0`` or ``--samples 4`` at each corner, revision 0972a17,
+   schematic with the extracted array.
+
+10.2 Start-up held off by cascode gates on vcm
+   Cause: a first cut gave both pair cascodes their gate on vcm. While rep
+   starts far below vcm, the tail follows rep down and the cascode on the
+   rep side is cut off, so the mirror gets no current and cannot pull the
+   pass gate down. vddf stayed near 0 V until 12 µs, and the start-up took
+   26.4 µs at ss_cold (startup bench, nominal, on a working copy of the
+   cell).
+   Fix: each cascode takes the gate of its own pair device, which also
+   keeps vcm free of the cascode gates. The start-up takes at most 17.26 µs
+   at ss_cold and 14.84 µs at tt with four samples and the 1 µs ramp.
+
+10.3 Start-up at ff_hot on the 100 µs ramp
+   Cause: with four mismatch samples the startup bench gives 21.61 to
+   22.05 µs at ff_hot on the 100 µs ramp (revision 0972a17), against 20 µs.
+   The supply goes on rising at 20 mV/µs for 18.2 µs after it passes
+   1.62 V, and during the ramp the unit current runs 2.4 to 2.6% above its
+   final share with rep − vcm about 0.4 mV high. The lag comes from the
+   current that the amplifier must supply to the capacitance between the
+   pass gate and vss as the gate follows vdd, so it rests on the pair's gm
+   and not on its gain. With the zero resistor's body on vdd the lag fell
+   from 0.52 to 0.40 mV and the start-up stayed at 21.49 µs (nominal, on a
+   working copy), so that change was not kept.
+   Fix: none yet.
