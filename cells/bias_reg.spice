@@ -37,8 +37,9 @@ xna    sink_a mirror vss    vss  sky130_fd_pr__nfet_01v8 w=1  l=16  nf=1 ad=0.29
 xnb    sink_b mirror vss    vss  sky130_fd_pr__nfet_01v8 w=1  l=16  nf=1 ad=0.29 as=0.29 pd=2.58   ps=2.58
 * mirror cascodes
 * 80 times the mirror's W/L lifts its drains to 0.13 V at ss_cold and 0.20 V
-* at ff_hot, so the pass gate can still fall to about 0.25 V. A 20/4 cut the
-* offset by a further third but cost 4 degrees of margin at code 0.
+* at ff_hot, well below the lowest pass gate of 0.37 V (ss_cold, code 63,
+* calibration on). A 20/4 cut the offset by a further third but cost 4
+* degrees of margin at code 0.
 xnac   mirror mirror sink_a vss  sky130_fd_pr__nfet_01v8 w=10 l=2   nf=1 ad=2.9  as=2.9  pd=20.58  ps=20.58
 xnbc   gate   mirror sink_b vss  sky130_fd_pr__nfet_01v8 w=10 l=2   nf=1 ad=2.9  as=2.9  pd=20.58  ps=20.58
 

@@ -477,8 +477,8 @@ corner is given.
    pass gate down. vddf stayed near 0 V until 12 µs, and the start-up took
    26.4 µs at ss_cold (startup bench, nominal, on a working copy of the
    cell).
-   Fix: each cascode takes the gate of its own pair device, which also
-   keeps vcm free of the cascode gates. The start-up takes at most 17.26 µs
+   Fix: each cascode takes the gate of its own pair device. The start-up
+   takes at most 17.26 µs
    at ss_cold and 14.84 µs at tt with four samples and the 1 µs ramp.
 
 10.3 Start-up at ff_hot on the 100 µs ramp
@@ -486,7 +486,7 @@ corner is given.
    22.05 µs at ff_hot on the 100 µs ramp (revision 0972a17), against 20 µs.
    The supply goes on rising at 20 mV/µs for 18.2 µs after it passes
    1.62 V, and during the ramp the unit current runs 2.4 to 2.6% above its
-   final share with rep − vcm about 0.4 mV high. The lag comes from the
+   final share with rep − vcm about 0.4 mV high. The lag is most likely the
    current that the amplifier must supply to the capacitance between the
    pass gate and vss as the gate follows vdd, so it rests on the pair's gm
    and not on its gain. With the zero resistor's body on vdd the lag fell
