@@ -12,6 +12,10 @@ Design review of the channel
 The channel plan was reviewed twice before and during the first cut, by
 reading and arithmetic on the kit's model files. The first review gave
 findings R1 to R11. The second gave four cases, listed here as S1 to S4.
+The built channel was then run at its corners and crossings (V1 to V4),
+the load resizing was read (L1 to L9), and the built channel with the
+plan's changes for the precision of the cutoff was read and disturbed
+(P1 to P7 and T1 to T5).
 Each finding keeps its failing case, its severity, the fix that the design
 carries or the reason for none, and the test or run that covers it. The
 status column says what has been run so far, and at which corner.
@@ -371,3 +375,167 @@ simulation. Its cases are listed below.
      - Itemise the difference.
      - Not done. Both are well under the 15 µA limit and the 8 µA stretch
        goal.
+
+6 Review of the built channel and the plan's precision changes
+==============================================================
+
+The built channel of revision abc237e was read, and disturbed in
+simulation outside the project (supply step and ripple, a signal during
+the calibration, a brown-out), and the plan's changes for the precision of
+the cutoff, the third-order variant and the drawn blocks were read by a
+reader given only the specification and the plan. Every finding was
+checked against the netlists and records before it was kept. They are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - P1
+     - Cs carries none of the gate, junction and wire load that C1 holds,
+       so the nominal cutoff follows the MIM corner: 95.6 kHz at ss,
+       1.62 V, −40 C with MIM low against 98.6 kHz with MIM high (Crossed
+       corners).
+     - high
+     - Cs carries the same share of non-MIM load as C1.
+     - Open, on signoff/pending as "V1 cutoff offset". The run that must
+       show it is the nominal channel at both passive crossings within 1%
+       of 100 kHz, and both crossings in the 30-sample record.
+   * - P2
+     - The array's replica sits at the centre of one row of 164 units, so
+       a quadratic gradient weighs it at about 12 µm from the centre
+       against about 200 µm for the cells.
+     - medium
+     - A two-dimensional common centroid with the replica's units spread
+       over the array.
+     - Open, on signoff/pending as "gm_array two-dimensional". The run
+       is DRC, LVS and array_gain on the redrawn array.
+   * - P3
+     - The start-up bench takes its last sample as the final value, so a
+       loop that settles to a wrong point, or never leaves zero within the
+       run, still reads as settled, and cal_en is tied low although the
+       controller raises it two cycles after pg.
+     - medium
+     - The bench steps cal_en at the second clk edge after pg, times the
+       start-up on vddf and vcm about the sample's own operating point,
+       judges the end of the run within 1 mV of rep − vcm and 1% of the
+       unit current of that point, and judges the operating point without
+       mismatch within 1 mV of vcm and 1% of the DAC current. A probe unit
+       with its gate and output at vcm measures the unit current.
+     - Done. The judged point showed the error amplifier's systematic
+       offset (−1.13 mV and −3.04% at ss_cold, +1.05 mV and +2.21% at
+       ff_hot), which the self-cascoded amplifier cuts to −0.07 mV and
+       −0.19%, +0.07 mV and +0.14% (failure notes 9.4 and 10.1). With four
+       samples the start-up takes at most 7.46 µs at tt, 9.94 µs at ss_cold
+       and 6.98 µs at ff_hot (``signoff sim signoff/channel.toml startup
+       --corner C --samples 4``, revision 11a6374, schematic with the
+       extracted array). A reference diode drawn at the unit pfet's width
+       (tests/faults/bias_ref_pfet_width.patch) settles as fast as the good
+       design and passed the old bench with 6.53 µs, while the new bench
+       reports a unit current 50.26% below the DAC's and no start-up time
+       (nominal, tt, on a copy of revision 236b6b3); it stands as a planted
+       fault on the startup row.
+   * - P4
+     - The cutoff drifts by −10.2% at ss_cold and +6.3% at ff_hot after a
+       calibration at 27 C (drift bench), so a part calibrated hot and
+       then cooled loses about 16%.
+     - medium
+     - Re-calibration on request (cal_req, T5), and a reference whose
+       slope follows the unit's gm/I.
+     - cal_req is built (T5). The reference slope is open, and the drift
+       figure stays a reported row at both corners. The drift has not been
+       rerun with the self-cascoded amplifier.
+   * - P5
+     - With the code held, the cutoff follows the supply: calibrated at
+       1.62 V and measured at 1.98 V it moves +3.03% at tt, +4.34% at
+       ss_cold and +2.67% at ff_hot, through the DAC mirror's
+       channel-length modulation and the regulator's offset.
+     - high
+     - Cascoded DAC outputs and more loop gain in the regulator.
+     - Open in part. The self-cascoded error amplifier (failure note 10.1)
+       holds rep − vcm within −0.04 to +0.04 mV from 1.62 to 1.98 V at tt
+       without mismatch (startup bench, revision 0972a17), so the
+       regulator's share is cut. The DAC's channel-length modulation is
+       not changed, and the supply-step bench is not built.
+   * - P6
+     - The test-voltage string's source and sink in cal_sc are single
+       devices with m = 56, which share one mismatch draw.
+     - low
+     - scripts/cal_netlists.py types out 56 instances of each, so every
+       unit takes its own draw.
+     - Done. ``signoff sim benches/design.toml cal_frontend --corner tt
+       --samples 0`` gives 5.053 mV a LSB and a balance at code 34.985 on
+       revision 175e423 and on revision 63c89ad before the change
+       (schematic with the extracted array). The string's spread with
+       mismatch has not been run on its own.
+   * - P7
+     - 50 mVpp of supply ripple at 997 kHz during the search moves the
+       code by −2 to −3 (−2.9% at tt, −3.4% at ss_cold), and at 100 kHz
+       by +1.
+     - medium
+     - The test voltage and Cs are fed from a node that does not follow
+       vdd.
+     - Open. The run is the ripple cases at tt and ss_cold, each within
+       one code of the clean search.
+   * - T1
+     - A 30 kHz range made by 0.3 times the current starves the
+       integrators on vddf, and the cutoff lands near 20 kHz.
+     - high
+     - The range switches capacitor banks and never the current.
+     - Open with the variant, on signoff/pending as "third-order
+       variant". The run is fc3_30 at every corner.
+   * - T2
+     - At 0.3 times the current the bias loop starts in about 45 µs, or
+       keeps 42° of margin with the tail kept.
+     - high
+     - As T1.
+     - Open with the variant. The runs are bias_pm3 and startup3 at both
+       ranges.
+   * - T3
+     - At 0.3 times the current HD3 lands near −38 dBc at ss_cold.
+     - medium
+     - As T1.
+     - Open with the variant. The run is hd3_3 at both ranges.
+   * - T4
+     - The search has judged c below and c + 1 above the balance, and the
+       comparator gives only a sign, so a balance at c + 0.9 still keeps c
+       (−1.8%). An extra decision between c and c + 1 removes nothing.
+     - medium
+     - A rounding decision judges c + 1/2: code c in the first chopped
+       half of its window and c + 1 in the second, comp high keeping
+       c + 1. It costs 8 cycles, so done comes 89 µs after pg.
+     - Done. ctrl_bench on revision 3383c76 (model and RTL): 0 failures of
+       1,592,420 checks over 2,232 searches with balances in eighth-code
+       steps and offsets of −3, 0 and +3 mV, each expecting the nearest
+       code. The front end alone (cal_frontend, revision c2298d2,
+       nominal, schematic with the extracted array) integrates 0.415 of
+       the step at tt and 0.556 at ss_cold in the controller's order, so
+       the window judges within an eighth of a code of c + 1/2. The
+       channel at ss_cold (``signoff sim signoff/channel.toml channel
+       --corner ss_cold --samples 0``, revision 4278833) reaches code 51
+       with done at 88.9 µs. In the reverse order the window integrates
+       about two steps, because a code step kicks vcm and vddf by 1 to
+       2.6 mV. That kick is open, on signoff/pending as "half-step
+       decision".
+   * - T5
+     - After a re-calibration request, a jump to code 32 with the front end
+       switched onto vddf leaves 9% of a step in bit 5's window, because
+       at power-up the code sits at 32 for 26 cycles with the front end on
+       and bit 5 has no settle time of its own.
+     - medium
+     - sar_ctrl takes cal_req at a clk edge while done is high, drops
+       done, and holds code 32 with cal_en high for the 26-cycle wait
+       before the whole search.
+     - Done. ``signoff sim signoff/channel.toml recal --corner tt
+       --samples 0`` on revision 3383c76 (schematic with the extracted
+       array): code 34 at power-up and after the request, done 87.3 µs
+       after it. The row recal_step of signoff/channel.toml holds it to
+       one code. ctrl_bench covers 140 requests and requests while done is
+       low, ctrl_reset covers cal_req through every reset (0 unknown of
+       1,260,993 bits), and the flow on revision 4278833 keeps 0.08 ns of
+       hold slack at worst and 0 route violations.
