@@ -15,40 +15,25 @@ xrep   vcm  rep  vsense vss inv_unit
 xload  rep  rep  vsense vss inv_unit
 
 * error amplifier
-* Every device of the pair and the mirror is self-cascoded, because the pass
-* gate sits 0.24 V below the mirror diode at ss_cold and 0.36 V above it at
-* ff_hot, and the plain 20/2 pair and 1/16 mirror turned that into a loop
-* offset of -1.1 to +1.3 mV. The pair bulk sits on vdd. Body effect lifts the
-* tail at ff_hot, where the pass gate must rise to about 1 V, and vanishes at
-* ss_cold, where the tail is already within 0.1 V of vdd.
-* pair, 20/2 for a light gate load on rep
-xpa    pair_a rep    itail  vdd  sky130_fd_pr__pfet_01v8 w=20 l=2   nf=1 ad=5.8  as=5.8  pd=40.58  ps=40.58
-xpb    pair_b vcm    itail  vdd  sky130_fd_pr__pfet_01v8 w=20 l=2   nf=1 ad=5.8  as=5.8  pd=40.58  ps=40.58
-* pair cascodes
-* Ten times the pair's W/L holds the pair drains 0.12 to 0.16 V below the
-* tail, which leaves the cascode saturated up to a pass gate of about 1 V.
-* Each takes the gate of its own pair device. With both gates on vcm the
-* rep side was cut off while rep started far below vcm, and the loop took
-* 26 us to start at ss_cold.
-xpac   mirror rep    pair_a vdd  sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xpbc   gate   vcm    pair_b vdd  sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-* mirror, 1/16 for matching at the area of a 4/4
-xna    sink_a mirror vss    vss  sky130_fd_pr__nfet_01v8 w=1  l=16  nf=1 ad=0.29 as=0.29 pd=2.58   ps=2.58
-xnb    sink_b mirror vss    vss  sky130_fd_pr__nfet_01v8 w=1  l=16  nf=1 ad=0.29 as=0.29 pd=2.58   ps=2.58
-* mirror cascodes
-* 80 times the mirror's W/L lifts its drains to 0.13 V at ss_cold and 0.20 V
-* at ff_hot, well below the lowest pass gate of 0.37 V (ss_cold, code 63,
-* calibration on). A 20/4 cut the offset by a further third but cost 4
-* degrees of margin at code 0.
-xnac   mirror mirror sink_a vss  sky130_fd_pr__nfet_01v8 w=10 l=2   nf=1 ad=2.9  as=2.9  pd=20.58  ps=20.58
-xnbc   gate   mirror sink_b vss  sky130_fd_pr__nfet_01v8 w=10 l=2   nf=1 ad=2.9  as=2.9  pd=20.58  ps=20.58
+* The pair bulk sits on vdd. Body effect lifts the tail at ff_hot, where the
+* pass gate must rise to about 1 V, and vanishes at ss_cold, where the tail
+* is already within 0.1 V of vdd. 20/2 keeps the gate load on rep light.
+xpa    mirror rep  itail vdd   sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpb    gate   vcm  itail vdd   sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* long mirror for gain
+* 1/16 instead of 4/4, at the same area. The pass gate moves from 0.40 V at
+* ss_cold to 0.93 V at ff_hot, and through the 4/4 mirror's drain
+* conductance that gave a loop offset of -1.3 to +3.2 mV. Half of it lies
+* between vcm and the cells' trip point, which moves the calibrated cutoff
+* by about 1.4% a millivolt of offset at ss_cold.
+xna    mirror mirror vss vss  sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnb    gate   mirror vss vss  sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pass device
 * 20/1 holds the gate near 0.44 V at ss_cold, where the long mirror still
 * pulls it in every mismatch sample (10/1 needed 0.40 V and lost
-* regulation in one sample at code 63), and near 1.0 V at ff_hot. At
-* ff_hot and code 0 it rises to 1.05 V, where the pair cascodes leave
-* saturation and the offset grows to about 0.13 mV.
+* regulation in one sample at code 63), and near 1.0 V at ff_hot, under
+* the amplifier's ceiling of about 1.2 V.
 xpass  vddf gate vdd  vdd  sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * compensation and rail capacitors
@@ -64,10 +49,6 @@ xcf    vddf vss  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * wire load estimate
 cw_rep    rep    vss 4f
 cw_mirror mirror vss 3f
-cw_pair_a pair_a vss 2f
-cw_pair_b pair_b vss 2f
-cw_sink_a sink_a vss 1f
-cw_sink_b sink_b vss 1f
 cw_gate   gate   vss 5f
 cw_zero   zero   vss 3f
 cw_itail  itail  vss 3f

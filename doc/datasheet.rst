@@ -21,11 +21,7 @@ rests on the ratio of Cs to C1 and on the clock. The comparison is made in
 two chopped integrators of unit inverters and judged by a StrongARM
 comparator. The search rounds to the nearest code. After the search the
 code is held, done is asserted, and the calibration clock and front end are
-switched off, until a request on cal_req runs the calibration again. The
-loop's error amplifier is a five-transistor amplifier whose pair and mirror
-devices are each drawn as a self-cascode (two devices in series on one
-gate), so without mismatch the replica's output sits within 0.1 mV of vcm at
-tt, ss_cold and ff_hot (failure notes, 10.1).
+switched off, until a request on cal_req runs the calibration again.
 
 The channel consists of the analog core aaf_core (SPICE subcircuits under
 cells/) and the controller sar_ctrl (synthesisable SystemVerilog,

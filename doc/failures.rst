@@ -445,14 +445,13 @@ corner is given.
    the unit current reaches only 21.7 µs after 1.62 V at ff_hot on the
    100 µs ramp, because it follows the supply until the ramp ends 18.2 µs
    later.
-   Fix: the amplifier is self-cascoded (note 10.1). The start-up is timed
-   on vddf and vcm within 10 mV of the sample's own operating point, the
-   bands of the bench before, and the tighter bands are reported beside it
-   and judged at the end of the run. With four samples the start-up then
-   takes at most 7.46 µs at tt, 9.94 µs at ss_cold and 6.98 µs at ff_hot,
-   and every sample ends inside its tight bands (``signoff sim
-   signoff/channel.toml startup --corner C --samples 4``, revision
-   11a6374, schematic with the extracted array).
+   Fix: the start-up is timed on vddf and vcm within 10 mV of the sample's
+   own operating point, the bands of the bench before, and the end of the
+   run is judged within the 1 mV and 1% bands of that point. The operating
+   point without mismatch is judged against the loop's target by two rows
+   of the project's own, startup_rep_point and startup_unit_point, which
+   stand on the pending list at ss_cold and ff_hot. Three attempts at the
+   amplifier are in note 10, and none was kept.
 
 9.5 Half-step decision disturbed by the code step
    Cause: a step of one code at the chop edge lifts vcm and vddf by 1 to
@@ -476,8 +475,8 @@ corner is given.
    so the amplifier's gain was only about 250. Without mismatch the loop
    settled at rep − vcm of −1.13 mV with the unit current 3.04% below the
    DAC's at ss_cold, and at +1.05 mV and +2.21% at ff_hot (note 9.4).
-   Fix: every device of the pair and the mirror is self-cascoded. The pair
-   cascodes are 50/0.5 and the mirror cascodes 10/2, with the 20/2 pair and
+   Attempt: every device of the pair and the mirror self-cascoded. The pair
+   cascodes were 50/0.5 and the mirror cascodes 10/2, with the 20/2 pair and
    the 1/16 mirror kept below them for matching. Without mismatch the
    startup bench now gives rep − vcm of −0.071, +0.003 and +0.067 mV and a
    unit current −0.193, +0.006 and +0.140% off the DAC's at ss_cold, tt and
@@ -491,6 +490,12 @@ corner is given.
    signoff/channel.toml startup``, ``bias_loop`` and ``channel`` with
    ``--samples 0`` or ``--samples 4`` at each corner, revision 0972a17,
    schematic with the extracted array.
+   Fix: not kept. The specification asks for a plain five-transistor error
+   amplifier, and the self-cascoded one has nine devices with its tail
+   (design review, item B1). It also cost the loop 6 to 7° of margin at
+   every corner and left 58° at two crossings (B2). The plain amplifier is
+   back, and its offset stands on the pending list under the start-up point
+   rows.
 
 10.2 Start-up held off by cascode gates on vcm
    Cause: a first cut gave both pair cascodes their gate on vcm. While rep
@@ -499,7 +504,8 @@ corner is given.
    pass gate down. vddf stayed near 0 V until 12 µs, and the start-up took
    26.4 µs at ss_cold (startup bench, nominal, on a working copy of the
    cell).
-   Fix: each cascode takes the gate of its own pair device. Timed on the
+   Fix: each cascode took the gate of its own pair device, in the attempt
+   of note 10.1 that was not kept. Timed on the
    1 mV and 1% bands of the bench of revision 0972a17, the start-up then
    takes at most 17.26 µs at ss_cold and 14.84 µs at tt with four samples
    and the 1 µs ramp.
@@ -515,5 +521,6 @@ corner is given.
    lag fell from 0.52 to 0.40 mV (nominal, on a working copy), and that
    change was not kept.
    Fix: none. The unit current reaches its 1% band 21.6 to 22.0 µs after
-   1.62 V, which the bench reports as t_unit_us, while vddf and vcm are
-   inside their start-up bands before the supply reaches 1.62 V.
+   1.62 V with the attempt of note 10.1, which the bench reports as
+   t_unit_us, while vddf and vcm are inside their start-up bands before the
+   supply reaches 1.62 V.

@@ -149,8 +149,6 @@ def test_startup_final_state(tmp_path):
     ("startup_rep_off.txt", "startup_op.txt", "rep - vcm 2.200 mV against 0.200 mV"),
     ("startup_unit_off.txt", "startup_op.txt", "unit current 102.49% of the DAC's against 99.50%"),
     ("startup_dead.txt", "startup_op.txt", "unit current 0.00% of the DAC's against 99.50%"),
-    ("startup_settled.txt", "startup_op_rep_off.txt", "rep - vcm 2.000 mV"),
-    ("startup_settled.txt", "startup_op_unit_off.txt", "3.000% off the DAC's"),
     ("startup_settled.txt", "startup_op_dead.txt", "bias is off"),
 ])
 def test_startup_wrong_state_fails(tmp_path, record, points, message):
@@ -161,6 +159,22 @@ def test_startup_wrong_state_fails(tmp_path, record, points, message):
     values = read_values(result.stdout)
     assert values["start_failed"] == 1
     assert "t_start_us" not in values
+
+
+# A point without mismatch off the loop's target is judged by its own rows,
+# so the start-up is still timed.
+@pytest.mark.parametrize("points, rep_mv, unit_pct", [
+    ("startup_op_rep_off.txt", 2.0, 0.25),
+    ("startup_op_unit_off.txt", 0.05, 3.0),
+])
+def test_startup_prints_point_off_target(tmp_path, points, rep_mv, unit_pct):
+    result = run_post("startup.py", startup_folder(tmp_path, "startup_settled.txt", points))
+    assert result.returncode == 0, result.stderr
+    values = read_values(result.stdout)
+    assert values["nominal_rep_offset_mv"] == pytest.approx(rep_mv, abs=0.001)
+    assert values["nominal_unit_error_pct"] == pytest.approx(unit_pct, abs=0.001)
+    assert values["t_start_us"] == pytest.approx(4.90, abs=0.11)
+    assert "start_failed" not in values
 
 
 def test_startup_refuses_enable_at_wrong_edge(tmp_path):
