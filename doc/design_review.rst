@@ -423,23 +423,25 @@ listed below.
      - medium
      - The bench steps cal_en at the second clk edge after pg, times the
        start-up on vddf and vcm about the sample's own operating point,
-       judges the end of the run within 1 mV of rep − vcm and 1% of the
-       unit current of that point, and judges the operating point without
-       mismatch within 1 mV of vcm and 1% of the DAC current. A probe unit
-       with its gate and output at vcm measures the unit current.
-     - Done. The judged point showed the error amplifier's systematic
-       offset (−1.13 mV and −3.04% at ss_cold, +1.05 mV and +2.21% at
-       ff_hot), which the self-cascoded amplifier cuts to −0.07 mV and
-       −0.19%, +0.07 mV and +0.14% (failure notes 9.4 and 10.1). With four
-       samples the start-up takes at most 7.46 µs at tt, 9.94 µs at ss_cold
-       and 6.98 µs at ff_hot (``signoff sim signoff/channel.toml startup
-       --corner C --samples 4``, revision 11a6374, schematic with the
-       extracted array). A reference diode drawn at the unit pfet's width
-       (tests/faults/bias_ref_pfet_width.patch) settles as fast as the good
-       design and passed the old bench with 6.53 µs, while the new bench
-       reports a unit current 50.26% below the DAC's and no start-up time
-       (nominal, tt, on a copy of revision 236b6b3); it stands as a planted
-       fault on the startup row.
+       and judges the end of the run within 1 mV of rep − vcm and 1% of the
+       unit current of that point. Rows of the project's own
+       (startup_rep_point, startup_unit_point) judge the operating point
+       without mismatch within 1 mV of vcm and 1% of the DAC current. A
+       probe unit with its gate and output at vcm measures the unit
+       current.
+     - The bench is done. With the plain amplifier the point without
+       mismatch is +0.05 mV and +0.12% at tt, −1.13 mV and −3.04% at
+       ss_cold and +1.05 mV and +2.21% at ff_hot (``signoff sim
+       signoff/channel.toml startup --corner C --samples 0``, schematic
+       with the extracted array), so both point rows stand on
+       signoff/pending at ss_cold and ff_hot. Three self-cascoded
+       amplifiers met them and were not kept (item B1, failure notes 10.1
+       and 10.2). A reference diode drawn at the unit pfet's width
+       (tests/faults/bias_ref_pfet_width.patch) passed the old bench with
+       6.53 µs, while the new bench reports a unit current 50.26% below
+       the DAC's (nominal, tt, on a copy of revision 236b6b3). It is
+       planted against startup_unit_point and stands on the pending list
+       while that row fails without it.
    * - P4
      - The cutoff drifts by −10.2% at ss_cold and +6.3% at ff_hot after a
        calibration at 27 C (drift bench), so a part calibrated hot and
@@ -457,11 +459,11 @@ listed below.
        channel-length modulation and the regulator's offset.
      - high
      - Cascoded DAC outputs and more loop gain in the regulator.
-     - Open in part. The self-cascoded error amplifier (failure note 10.1)
-       holds rep − vcm within −0.04 to +0.04 mV from 1.62 to 1.98 V at tt
-       without mismatch (startup bench, revision 0972a17), so the
-       regulator's share is cut. The DAC's channel-length modulation is
-       not changed, and the supply-step bench is not built.
+     - Open. A self-cascoded error amplifier held rep − vcm within −0.04
+       to +0.04 mV from 1.62 to 1.98 V at tt without mismatch (startup
+       bench, revision 0972a17) but was not kept (item B1). The DAC's
+       channel-length modulation is not changed, and the supply-step bench
+       is not built.
    * - P6
      - The test-voltage string's source and sink in cal_sc are single
        devices with m = 56, which share one mismatch draw.
@@ -539,3 +541,73 @@ listed below.
        low, ctrl_reset covers cal_req through every reset (0 unknown of
        1,260,993 bits), and the flow on revision 4278833 keeps 0.08 ns of
        hold slack at worst and 0 route violations.
+
+7 Review of the self-cascoded error amplifier
+=============================================
+
+The self-cascoded error amplifier of failure note 10.1 was read by a fresh
+reviewer, given the specification, the plan and the change with its
+measured figures, after it was built. The reviewer worked by arithmetic on
+the kit's model parameters and the runs on record, and ran the bias_loop
+bench nominally at two crossings (``signoff sim benches/crossings.toml
+bias_loop --corner ss_cold_rc_low --samples 0`` and the same at
+ff_cold_1v98). Its cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - B1
+     - The specification asks for a plain five-transistor error
+       amplifier, and the self-cascoded one has nine devices with its
+       tail.
+     - high
+     - Return to the plain amplifier. A five-transistor amplifier without
+       the supply dependence (an NMOS pair with a PMOS mirror from vdd)
+       needs low-threshold inputs to leave the tail its headroom at
+       ff_hot, where vcm is 0.34 V.
+     - Done: the plain amplifier is back. Its offset stands on the pending
+       list under the start-up point rows (P3). The NMOS-pair amplifier
+       has not been tried.
+   * - B2
+     - The self-cascoded amplifier lowers the bias loop's margin at code 0
+       by 6 to 7° at the locked corners and to 58.1° at ss_cold_rc_low and
+       58.6° at ff_cold_1v98, nominal.
+     - medium
+     - Rerun the crossings with mismatch if the change is kept.
+     - Closed with B1, since the change was not kept.
+   * - B3
+     - The calibration takes up a static loop offset, because the
+       calibration replica is judged at the trip point of cal_sc's
+       self-biased string, as the cells sit. The offset change of
+       +1.06 mV moved the code at ss_cold from 51 to 49 and the cutoff at
+       vcm by −0.64%, not the +1.4% a millivolt that the cutoff budget
+       gives.
+     - medium
+     - Remeasure the offset's effect on the calibrated cutoff with a 3 mV
+       source at the amplifier's input, restate the budget, and rerun the
+       half-step at the codes reached.
+     - Open. Not run in this revision.
+   * - B4
+     - The start-up is timed on vddf and vcm within 10 mV, which allows a
+       unit-current error of 25 to 45%. On the 100 µs ramp at ff_hot the
+       unit current reaches its 1% band 21.6 to 22.0 µs after 1.62 V. The
+       margin to the end of the controller's wait (wait_margin_us) is
+       printed and judged nowhere.
+     - medium
+     - A row on wait_margin_us at every corner and both ramps, and runs at
+       the crossings on the 100 µs ramp.
+     - Open. The 10 mV bands are those of the start-up bench before, and
+       the tight bands are judged at the end of the run and reported as
+       t_rep_us and t_unit_us. No row judges wait_margin_us yet.
+   * - B5
+     - At ff_hot and code 0 the self-cascoded amplifier's output cascode
+       leaves saturation, and its gain falls from about 3,600 to 730.
+     - low
+     - None needed for the rows.
+     - Closed with B1.
