@@ -602,9 +602,12 @@ ff_cold_1v98). Its cases are listed below.
      - medium
      - A row on wait_margin_us at every corner and both ramps, and runs at
        the crossings on the 100 µs ramp.
-     - Open. The 10 mV bands are those of the start-up bench before, and
-       the tight bands are judged at the end of the run and reported as
-       t_rep_us and t_unit_us. No row judges wait_margin_us yet.
+     - In part. The 10 mV bands are those of the start-up bench before,
+       and the tight bands are judged at the end of the run and reported
+       as t_rep_us and t_unit_us. The row startup_wait of the project's
+       configuration now holds wait_margin_us at zero or above at every
+       corner and both ramps. The crossings were not run on the 100 µs
+       ramp.
    * - B5
      - At ff_hot and code 0 the self-cascoded amplifier's output cascode
        leaves saturation, and its gain falls from about 3,600 to 730.
