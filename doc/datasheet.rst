@@ -170,8 +170,9 @@ and high resistors and capacitors (ss_cold), and the fast process with
 ============================
 
 The figures below come from one sign-off run, ``signoff run
-signoff/channel.toml -j 4``, on revision d292d2f, with the array from its
-extracted layout (source: extracted array). For the channel, bias_loop and
+signoff/channel.toml`` as ``make test`` runs it in .ci/run on a clean clone
+of revision 7b9d77b, with the array from its extracted layout (source:
+extracted array). For the channel, bias_loop and
 startup benches each corner holds four mismatch samples with fixed seeds,
 and the range over them is given. The drift row is taken on the nominal
 circuit. The filter figures are the worst of three input common-mode cases
@@ -191,9 +192,9 @@ clock stopped, because ngspice has no periodic noise analysis.
    * - Cutoff after calibration, kHz
      - 90 to 110
      - extracted array
-     - 96.8 to 102.6
-     - 94.7 to 101.6
-     - 96.5 to 101.9
+     - 96.1 to 103.9
+     - 93.7 to 101.6
+     - 96.5 to 103.7
    * - Cutoff at the reset code 32, kHz
      - reported
      - extracted array
@@ -203,37 +204,37 @@ clock stopped, because ngspice has no periodic noise analysis.
    * - Code reached
      -
      - extracted array
-     - 29 to 37
-     - 43 to 56
-     - 18 to 24
+     - 30 to 38
+     - 45 to 56
+     - 19 to 25
    * - Passband gain at 1 kHz, dB
      - −1 to 1
      - extracted array
      - −0.32 to −0.19
-     - −0.44 to 0.36
+     - −0.43 to 0.36
      - −0.29 to −0.17
    * - HD3, 50 mVpp differential at 10 kHz, dBc
      - at most −40
      - extracted array
-     - −57.5 to −56.8
-     - −51.2 to −50.0
-     - −59.6 to −59.2
+     - −57.8 to −56.7
+     - −51.3 to −49.9
+     - −59.8 to −59.2
    * - Input noise, 1 to 100 kHz, µVrms (.noise estimate)
      - at most 200
      - extracted array
-     - 44.3 to 46.4
-     - 38.4 to 40.9
-     - 50.2 to 52.1
+     - 43.9 to 46.2
+     - 38.4 to 40.5
+     - 49.6 to 52.0
    * - Done after power-good, µs
      - at most 100
      - extracted array
-     - 80.9
-     - 80.9
-     - 80.7
+     - 88.9
+     - 88.9
+     - 88.7
    * - Supply current of the analog core, code held, µA
      - at most 15 (stretch 8)
      - extracted array
-     - 6.45 to 6.66
+     - 6.41 to 6.75
      -
      -
    * - Bias loop phase margin, degrees
@@ -241,7 +242,7 @@ clock stopped, because ngspice has no periodic noise analysis.
      - extracted array
      - 76.0 to 78.7
      - 75.8 to 79.0
-     - 72.9 to 75.4
+     - 72.8 to 75.4
    * - Calibration integrator phase margin, degrees (a)
      - at least 55
      - extracted array
@@ -251,9 +252,9 @@ clock stopped, because ngspice has no periodic noise analysis.
    * - Start-up after vdd reaches 1.62 V, 1 µs and 100 µs ramps, µs
      - at most 20
      - extracted array
-     - 0 to 6.7
-     - 0.2 to 13.8
-     - 0 to 6.6
+     - 0 to 7.3
+     - 0.2 to 11.3
+     - 0 to 6.9
    * - Cutoff drift at the corner temperature after calibration at 27 C, %
      - reported
      - extracted array, nominal
@@ -263,12 +264,11 @@ clock stopped, because ngspice has no periodic noise analysis.
    * - Model cutoff against the transistor biquad, %
      - at most 5
      - model and extracted array
-     - 0.07
+     - 0.01
      - 0.05
      - 0.33
 
-(a) From ``signoff sim signoff/channel.toml integrator --corner C
---samples 4`` on revision b16b5ef. The integrator bench opens each
+(a) The integrator bench opens each
 integrator's loop between its summing node and the units' gates by double
 injection, with the replica and Cs paths in their φ2 state, the comparator's
 input, the cross capacitors and the bias in place, at codes 0, 32 and 63 and
@@ -277,14 +277,58 @@ together in differential and in common mode. The worst margin, common mode
 at code 63, is given.
 
 The cutoff meets its limit at every corner. The stretch goal of 95 to
-105 kHz is missed at ss_cold, where mismatch sample 1 reaches 94.7 kHz. A
-start-up of 0 µs means that vddf and vcm had settled before vdd reached
-1.62 V. The model row comes from the model bench's run named in section 8.3.
+105 kHz is missed at ss_cold, where mismatch sample 4 reaches 93.7 kHz. A
+start-up of 0 µs means that vddf and vcm were within 10 mV of their
+operating point before vdd reached 1.62 V. The start-up bench also judges
+the end of every run within 1 mV of rep − vcm and 1% of the unit current of
+the sample's own operating point, which every sample meets.
+
+The same run gives the figures of the project's own rows, listed below.
+The two rows on the operating point without mismatch are missed at ss_cold
+and ff_hot and stand on signoff/pending. The calibration takes up a static
+loop offset, because its replica is judged at the trip point of the
+self-biased test-voltage string as the cells sit (design review, item B3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 13 13 13 13
+
+   * - Parameter
+     - Limit
+     - Source
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Replica output against vcm without mismatch, mV
+     - −1 to 1
+     - extracted array
+     - +0.05
+     - −1.13
+     - +1.05
+   * - Unit current against the DAC current without mismatch, %
+     - −1 to 1
+     - extracted array
+     - +0.12
+     - −3.04
+     - +2.21
+   * - Margin from the bias settling to the end of the start-up wait, µs
+     - at least 0
+     - extracted array
+     - 9.0 to 13.7
+     - 7.4 to 14.6
+     - 2.7 to 16.2
+   * - Code step after a re-calibration request, nominal
+     - at most 1
+     - extracted array
+     - 0
+     -
+     -
 
 The frequency response at the code reached is shown below for mismatch
 sample 1 of each corner, with the input common mode at vcm (source:
 extracted array, the same run). The figure is drawn by
-scripts/datasheet_plots.py (``make plots RUN=build/signoff/channel_ds``).
+scripts/datasheet_plots.py (``make plots RUN=FOLDER`` on that run's
+build/signoff/channel).
 
 .. image:: datasheet_response.png
    :alt: Frequency response after calibration at tt, ss_cold and ff_hot
@@ -389,13 +433,13 @@ controller's current falls to its clock load.
      - Current at tt, µA
      - Source
    * - Analog core, code held
-     - 6.45 to 6.66
+     - 6.41 to 6.75
      - extracted array
    * - Controller, clk at 1 MHz
      - 2.60
      - flow's layout, typical Liberty
    * - Channel
-     - 9.05 to 9.26
+     - 9.01 to 9.35
      - sum of the two
 
 The specification's supply row (at most 15 µA, stretch 8 µA) is judged on
@@ -746,8 +790,8 @@ RTL).
 
 A logic fault is planted in a copy of the RTL
 (tests/faults/ctrl_trial_bit_order.patch, the next trial bit set before the
-bit index moves down). Run by hand on a copy of revision 4278833 with the
-patch, ctrl_bench counted 73,488 failures. When pg falls while clk is high, phi_clk stays high until
+bit index moves down), and ctrl_bench counted 73,488 failures with it in
+the fault run of the sign-off run of section 4. When pg falls while clk is high, phi_clk stays high until
 clk falls, at most 500 ns, because the gate latch passes no short pulse.
 
 10 Layout of the array
@@ -782,7 +826,15 @@ signoff/pending.
 - The nominal calibrated cutoff lies within 1% of 100 kHz at 4 of 9
   corners (95.6 kHz at ss, 1.62 V, −40 C with low resistors and capacitors).
 - The range at 3σ over mismatch misses 90 to 110 kHz at ss_cold by 0.15 kHz.
-- The cutoff's stretch goal of 95 to 105 kHz is missed at ss_cold (94.7 kHz).
+- The cutoff's stretch goal of 95 to 105 kHz is missed at ss_cold (93.7 kHz).
+- Without mismatch the bias loop settles with rep − vcm at −1.13 mV and the
+  unit current 3.04% below the DAC's at ss_cold, and +1.05 mV and +2.21% at
+  ff_hot, against 1 mV and 1%. Three self-cascoded amplifiers met both and
+  were not kept, because the specification asks for a plain five-transistor
+  error amplifier.
+- A code step kicks vcm and vddf by 1 to 2.6 mV. The rounding decision's
+  order lands within an eighth of a code of the half step, while the
+  reverse order integrates about two steps.
 - The front end integrates 4.2 to 5.4 mV a LSB against the 9 mV that the
   design review asks, and a 3 mV integrator offset still moves the
   integrated difference by about 2.5 LSB after chopping.
