@@ -123,10 +123,33 @@ plots:
 # ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
+# Every configuration in signoff/ is signed off, all at once so that one
+# run's long benches fill the cores that another's tail leaves idle. Each
+# run's output is printed whole when all have ended.
+CONFIGS      := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_JOBS ?= 8
+SIGNOFF_LOGS := build/signoff/logs
+
 test: all
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/gm_array.toml
-	signoff run $(CONFIG)
+	$(MAKE) --no-print-directory signoff
+
+signoff:
+	@mkdir -p $(SIGNOFF_LOGS); \
+	pids=""; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config -j $(SIGNOFF_JOBS) > $(SIGNOFF_LOGS)/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	status=0; \
+	for entry in $$pids; do \
+	    name=$${entry#*:}; \
+	    wait $${entry%%:*}; code=$$?; \
+	    echo "=== signoff run signoff/$$name.toml (exit $$code)"; \
+	    cat $(SIGNOFF_LOGS)/$$name.log; \
+	    [ $$code -eq 0 ] || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

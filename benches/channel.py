@@ -5,10 +5,13 @@
 """Runs the whole channel in ngspice at one corner and prints its figures.
 
 Usage, from the project root:
-    python3 benches/channel.py channel     the channel bench
-    python3 benches/channel.py drift       calibration at 27 C, cutoff at the corner
-    python3 benches/channel.py cutoff      calibration and the calibrated cutoff alone
-    python3 benches/channel.py recal       calibration, then a re-calibration request
+    python3 benches/channel.py channel [--order 3]   the channel bench
+    python3 benches/channel.py drift [--order 3]     calibration at 27 C, cutoff at the corner
+    python3 benches/channel.py cutoff [--order 3]    calibration and the calibrated cutoff alone
+    python3 benches/channel.py recal                 calibration, then a re-calibration request
+
+Order 2 is the channel, aaf_core; order 3 is the third-order variant, aaf3_core,
+whose range (SIGNOFF_RANGE30, 0 or 1) is held from the supply ramp on.
 
 The sign-off tool sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and
 SIGNOFF_TEMP. Run by hand, give them in the environment as well.
@@ -42,12 +45,12 @@ RECAL_SPAN_US = 100     # from the request to the end of the run
 OUTPUT_LOAD = "0.2p"
 VCM_LOAD = "0.5p"
 RESET_CODE = 32
-HD3_HZ = 10e3
 HD3_VPP = 0.05
-HD3_PERIODS = 2         # analysed, after two settling periods
-IDD_WINDOW = (100e-6, 300e-6)
+HD3_PERIODS = 2         # analysed, and the supply current averaged over them
+SETTLE_PERIODS = 1      # before them
 CM_OFFSETS = (0.0, -3e-3, 3e-3)   # input common mode about vcm
-NOISE_BAND = (1.0, 100e3)
+NOISE_FROM_HZ = 1.0     # to the cutoff
+BUTTERWORTH_A2FC_DB = {2: -12.30, 3: -18.13}   # gain at twice the cutoff
 LOGIC = ["cal_en", "phi_clk", "int_rst", "chop", "strobe"]
 HELD = {"cal_en": 0, "phi_clk": 0, "int_rst": 1, "chop": 0, "strobe": 1}
 
@@ -56,6 +59,63 @@ HIERARCHY = ["cells/biquad.spice", "cells/bias_reg.spice", "cells/cal_int.spice"
 
 class BenchError(Exception):
     pass
+
+
+# ---------------------------------------------------------------------------
+# Channels
+# ---------------------------------------------------------------------------
+class Channel:
+    """The channel (order 2) or the third-order variant at one range."""
+
+    def __init__(self, order=2, range30=0):
+        if order not in (2, 3):
+            raise BenchError(f"filter order {order}: 2 or 3")
+        if range30 not in (0, 1) or (order == 2 and range30):
+            raise BenchError(f"range30 {range30}: 0 or 1, and 0 for the channel")
+        self.order, self.range30 = order, range30
+        self.cutoff_hz = 30e3 if range30 else 100e3
+        self.tone_hz = self.cutoff_hz / 10
+        self.noise_band = (NOISE_FROM_HZ, self.cutoff_hz)
+        if order == 2:
+            self.core, self.hierarchy = "aaf_core", HIERARCHY
+        else:
+            self.core = "aaf3_core"
+            self.hierarchy = ["cells/filt3.spice", "cells/bias_reg.spice", "cells/cal_int.spice",
+                              "cells/aaf3_core.spice"]
+
+    def pins(self):
+        return " range30" if self.order == 3 else ""
+
+    def range_drive(self, supply):
+        """range30 through a kit buffer on the channel's supply."""
+        if self.order == 2:
+            return ""
+        return f"""
+* range select, held from the supply ramp on
+erange range_in 0 {supply} 0 {self.range30}
+xrange range_in 0 0 {supply} {supply} range30 sky130_fd_sc_hd__buf_2
+"""
+
+
+def channel_from(arguments):
+    """The channel named by --order, with the range from SIGNOFF_RANGE30 for the variant."""
+    if not arguments:
+        return Channel()
+    if len(arguments) != 2 or arguments[0] != "--order" or arguments[1] not in ("2", "3"):
+        raise BenchError(f"options {' '.join(arguments)}: only --order 2 or --order 3")
+    order = int(arguments[1])
+    if order == 2:
+        return Channel()
+    text = os.environ.get("SIGNOFF_RANGE30")
+    if text is None:
+        raise BenchError("the variant needs SIGNOFF_RANGE30, 0 or 1")
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_RANGE30 {text!r}: 0 or 1") from None
+    if value not in (0.0, 1.0):
+        raise BenchError(f"SIGNOFF_RANGE30 {text!r}: 0 or 1")
+    return Channel(3, int(value))
 
 
 def environment():
@@ -92,11 +152,13 @@ def iptat_amps(temp):
     return 40e-9 * (temp + 273.15) / 300.15
 
 
-def core(temp, vdd_node="vdd", signal="dc 0 ac 1", offset=0.0):
+def core(temp, vdd_node="vdd", signal="dc 0 ac 1", offset=0.0, channel=None):
     """The channel with its loads, reference current and input drive from vcm."""
+    channel = channel or Channel()
     return f"""
 * channel
-xdut {vdd_node} 0 inp inm outp outm vcm iptat code5 code4 code3 code2 code1 code0 cal_en phi_clk int_rst chop strobe comp aaf_core
+xdut {vdd_node} 0 inp inm outp outm vcm iptat code5 code4 code3 code2 code1 code0 cal_en phi_clk int_rst chop strobe comp{channel.pins()} {channel.core}
+{channel.range_drive(vdd_node)}
 
 * loads
 cl_outp outp 0 {OUTPUT_LOAD}
@@ -173,7 +235,8 @@ rreq cal_req_drive cal_req {SOURCE_OHMS:g}
 """
 
 
-def calibrate(settings, temp, request_us=None):
+def calibrate(settings, temp, request_us=None, channel=None):
+    channel = channel or Channel()
     vdd = settings["vdd"]
     stop_us = RAMP_US + CAL_SPAN_US if request_us is None else request_us + RECAL_SPAN_US
     outputs = " ".join(f"v(code{bit})" for bit in range(6))
@@ -190,10 +253,10 @@ def calibrate(settings, temp, request_us=None):
     else:
         ending = f"bend done_end 0 v = v(done) * (time > {(request_us + 2) * 1e-6:g} ? 1 : 0)"
     deck = f"""* channel calibration from the supply ramp
-{header(settings, temp)}
+{header(settings, temp, channel.hierarchy)}
 .include "{controller}"
 {supply_ramp(vdd)}
-{core(temp, 'vdd_core')}
+{core(temp, 'vdd_core', channel=channel)}
 * power-good at {PG_VOLTS} V, a bench detector with a real edge
 bpg pg_ideal 0 v = {{ {vdd:g} * 0.5 * (1 + tanh((v(vdd) - {PG_VOLTS}) / 0.002)) }}
 rpg pg_ideal pg {SOURCE_OHMS:g}
@@ -214,6 +277,7 @@ cdone done_late 0 10p
 xctrl clk pg comp cal_req code5 code4 code3 code2 code1 code0 done cal_en phi_clk int_rst chop strobe vdd 0 controller
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(pg) v(done) v(done_late) v(cal_req) {outputs} v(xdut.vddf) v(vcm)
@@ -283,16 +347,18 @@ def recal_figures(time, pg, done, request, bits, threshold):
 # ---------------------------------------------------------------------------
 # Held-code measurements
 # ---------------------------------------------------------------------------
-def held_deck(settings, temp, code, rails, analysis, title, offset=0.0, signal="dc 0 ac 1"):
+def held_deck(settings, temp, code, rails, analysis, title, offset=0.0, signal="dc 0 ac 1", channel=None):
+    channel = channel or Channel()
     vdd = settings["vdd"]
     return f"""* {title}
-{header(settings, temp)}
+{header(settings, temp, channel.hierarchy)}
 vsupply vdd 0 {vdd:g}
 vmeter vdd vdd_core 0
-{core(temp, 'vdd_core', signal, offset)}
+{core(temp, 'vdd_core', signal, offset, channel)}
 {held_logic(vdd, code)}
 .nodeset v(xdut.vddf)={rails['vddf']:.4f} v(vcm)={rails['vcm']:.4f}
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 {analysis}
@@ -301,36 +367,49 @@ set wr_vecnames
 """
 
 
-def ac_response(settings, temp, code, rails, name, offset=0.0):
+def ac_response(settings, temp, code, rails, name, offset=0.0, channel=None):
+    """Cutoff, gain at 1 kHz and gain at twice the cutoff against it."""
     analysis = f"""ac dec 40 100 2meg
 let response = v(outp) - v(outm)
 wrdata {name}.txt response"""
     title = f"frequency response at code {code}, input common mode vcm {offset * 1e3:+g} mV"
-    run(held_deck(settings, temp, code, rails, analysis, title, offset), name, settings)
+    run(held_deck(settings, temp, code, rails, analysis, title, offset, channel=channel), name, settings)
     table = read_table(settings["dir"] / f"{name}.txt")
-    freq = column(table, "frequency").real
-    gain = figures.magnitude_db(column(table, "response"))
-    return figures.cutoff(freq, gain, 1e3), figures.gain_at(freq, gain, 1e3)
+    return response_figures(column(table, "frequency").real, figures.magnitude_db(column(table, "response")))
 
 
-def input_noise(settings, temp, code, rails, name, offset=0.0):
-    analysis = f"""noise v(outp, outm) vsig dec 40 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}
+def response_figures(freq, gain):
+    """Cutoff, gain at 1 kHz, and gain at twice the cutoff against the gain at 1 kHz."""
+    fc = figures.cutoff(freq, gain, 1e3)
+    passband = figures.gain_at(freq, gain, 1e3)
+    return fc, passband, figures.gain_at(freq, gain, 2 * fc) - passband
+
+
+def input_noise(settings, temp, code, rails, name, offset=0.0, channel=None):
+    channel = channel or Channel()
+    band = channel.noise_band
+    analysis = f"""noise v(outp, outm) vsig dec 40 {band[0]:g} {band[1]:g}
 setplot noise1
 wrdata {name}.txt inoise_spectrum"""
     title = f"input noise at code {code}, input common mode vcm {offset * 1e3:+g} mV"
-    run(held_deck(settings, temp, code, rails, analysis, title, offset), name, settings)
+    # ngspice's KLU has no noise analysis, so this run takes the default solver.
+    deck = held_deck(settings, temp, code, rails, analysis, title, offset, channel=channel)
+    run(deck.replace("\n.control\n", "\n.options sparse\n.control\n", 1), name, settings)
     table = read_table(settings["dir"] / f"{name}.txt")
-    return figures.integrated_rms(column(table, "frequency"), column(table, "inoise_spectrum"), *NOISE_BAND)
+    return figures.integrated_rms(column(table, "frequency"), column(table, "inoise_spectrum"), *band)
 
 
-def distortion_and_current(settings, temp, code, rails, name, offset=0.0):
-    period = 1 / HD3_HZ
-    stop = (2 + HD3_PERIODS) * period
-    analysis = f"""tran 50n {stop:g} 0 {period / 400:g}
+def distortion_and_current(settings, temp, code, rails, name, offset=0.0, channel=None):
+    channel = channel or Channel()
+    tone = channel.tone_hz
+    period = 1 / tone
+    stop = (SETTLE_PERIODS + HD3_PERIODS) * period
+    analysis = f"""save v(outp) v(outm) i(vmeter)
+tran 50n {stop:g} 0 {period / 400:g}
 wrdata {name}.txt v(outp) v(outm) i(vmeter)"""
-    title = f"10 kHz tone and supply current at code {code}, input common mode vcm {offset * 1e3:+g} mV"
-    signal = f"sin(0 {HD3_VPP / 2:g} {HD3_HZ:g})"
-    deck = held_deck(settings, temp, code, rails, analysis, title, offset, signal)
+    title = f"{tone / 1e3:g} kHz tone and supply current at code {code}, input common mode vcm {offset * 1e3:+g} mV"
+    signal = f"sin(0 {HD3_VPP / 2:g} {tone:g})"
+    deck = held_deck(settings, temp, code, rails, analysis, title, offset, signal, channel)
     # The latch of the comparator holds the last decision after the search, so
     # the run starts with comp low rather than at its metastable point, which
     # would draw crowbar current in the logic cells.
@@ -339,8 +418,9 @@ wrdata {name}.txt v(outp) v(outm) i(vmeter)"""
     table = read_table(settings["dir"] / f"{name}.txt")
     time = column(table, "time")
     output = column(table, "v(outp)") - column(table, "v(outm)")
-    hd3 = figures.harmonic_dbc(time, output, HD3_HZ, periods=HD3_PERIODS)
-    idd = figures.average(time, column(table, "i(vmeter)"), *IDD_WINDOW)
+    hd3 = figures.harmonic_dbc(time, output, tone, periods=HD3_PERIODS)
+    # ngspice may end the run a rounding short of its stop time.
+    idd = figures.average(time, column(table, "i(vmeter)"), SETTLE_PERIODS * period, min(stop, time[-1]))
     return hd3, idd
 
 
@@ -354,14 +434,14 @@ def cm_label(offset):
     return f"cm{sign}{abs(millivolts)}mv"
 
 
-def channel(settings):
+def channel(settings, channel):
     temp = settings["temp"]
-    result = calibrate(settings, temp)
+    result = calibrate(settings, temp, channel=channel)
     code, rails = result["code"], result["rails"]
     print(f"code = {code}")
     print(f"vddf_end_v = {rails['vddf']:.4f}")
     print(f"vcm_end_v = {rails['vcm']:.4f}")
-    fc_uncal, _ = ac_response(settings, temp, RESET_CODE, rails, "ac_reset")
+    fc_uncal, _, _ = ac_response(settings, temp, RESET_CODE, rails, "ac_reset", channel=channel)
     print(f"fc_uncal_khz = {fc_uncal / 1e3:.3f}")
     if result["t_done"] is None:
         print("done_rose = 0")
@@ -371,30 +451,38 @@ def channel(settings):
     print(f"t_done_us = {(result['t_done'] - result['t_pg']) * 1e6:.3f}")
 
     # filter rows at the input common-mode limits and at vcm, worst of the three
-    cutoffs, gains, noises, distortions, currents = {}, {}, {}, {}, {}
+    cutoffs, gains, slopes, noises, distortions, currents = {}, {}, {}, {}, {}, {}
     for offset in CM_OFFSETS:
         label = cm_label(offset)
-        cutoffs[label], gains[label] = ac_response(settings, temp, code, rails, f"ac_{label}", offset)
-        noises[label] = input_noise(settings, temp, code, rails, f"noise_{label}", offset)
-        distortions[label], currents[label] = distortion_and_current(settings, temp, code, rails, f"tone_{label}", offset)
+        cutoffs[label], gains[label], slopes[label] = ac_response(settings, temp, code, rails, f"ac_{label}",
+                                                                  offset, channel)
+        noises[label] = input_noise(settings, temp, code, rails, f"noise_{label}", offset, channel)
+        distortions[label], currents[label] = distortion_and_current(settings, temp, code, rails,
+                                                                     f"tone_{label}", offset, channel)
         print(f"fc_{label}_khz = {cutoffs[label] / 1e3:.3f}")
         print(f"gain_1k_{label}_db = {gains[label]:.4f}")
+        print(f"a2fc_{label}_db = {slopes[label]:.3f}")
         print(f"noise_{label}_uvrms = {noises[label] * 1e6:.3f}")
         print(f"hd3_{label}_dbc = {distortions[label]:.2f}")
-    fc = figures.farthest(cutoffs, 100e3)[1]
+    fc = figures.farthest(cutoffs, channel.cutoff_hz)[1]
     gain = figures.farthest(gains, 0.0)[1]
     print(f"fc_khz = {fc / 1e3:.3f}")
     print(f"gain_1k_db = {gain:.4f}")
+    print(f"a2fc_db = {figures.farthest(slopes, BUTTERWORTH_A2FC_DB[channel.order])[1]:.3f}")
     print(f"noise_uvrms = {figures.largest(noises)[1] * 1e6:.3f}")
     print(f"hd3_dbc = {figures.largest(distortions)[1]:.2f}")
     print(f"idd_ua = {currents[cm_label(0.0)] * 1e6:.4f}")
-    calibrated = 0 < code < 63 and abs(gain) <= 3 and 50e3 <= fc <= 200e3
-    print(f"calibrated = {int(calibrated)}")
+    print(f"calibrated = {int(calibrated(code, gain, fc, channel))}")
 
 
-def cutoff(settings):
+def calibrated(code, gain, fc, channel):
+    """The search ended inside the code range and the filter passes and cuts near its cutoff."""
+    return 0 < code < 63 and abs(gain) <= 3 and 0.5 * channel.cutoff_hz <= fc <= 2 * channel.cutoff_hz
+
+
+def cutoff(settings, channel):
     temp = settings["temp"]
-    result = calibrate(settings, temp)
+    result = calibrate(settings, temp, channel=channel)
     code, rails = result["code"], result["rails"]
     print(f"code = {code}")
     if result["t_done"] is None:
@@ -407,32 +495,33 @@ def cutoff(settings):
     cutoffs, gains = {}, {}
     for offset in CM_OFFSETS:
         label = cm_label(offset)
-        cutoffs[label], gains[label] = ac_response(settings, temp, code, rails, f"ac_{label}", offset)
+        cutoffs[label], gains[label], _ = ac_response(settings, temp, code, rails, f"ac_{label}", offset, channel)
         print(f"fc_{label}_khz = {cutoffs[label] / 1e3:.3f}")
         print(f"gain_1k_{label}_db = {gains[label]:.4f}")
-    fc = figures.farthest(cutoffs, 100e3)[1]
+    fc = figures.farthest(cutoffs, channel.cutoff_hz)[1]
     gain = figures.farthest(gains, 0.0)[1]
     print(f"fc_khz = {fc / 1e3:.3f}")
     print(f"gain_1k_db = {gain:.4f}")
-    calibrated = 0 < code < 63 and abs(gain) <= 3 and 50e3 <= fc <= 200e3
-    print(f"calibrated = {int(calibrated)}")
+    print(f"calibrated = {int(calibrated(code, gain, fc, channel))}")
 
 
-def drift(settings):
-    result = calibrate(settings, 27.0)
+def drift(settings, channel):
+    result = calibrate(settings, 27.0, channel=channel)
     if result["t_done"] is None:
         raise BenchError("the calibration at 27 C never raised done")
     code, rails = result["code"], result["rails"]
     print(f"code = {code}")
-    fc_room, _ = ac_response(settings, 27.0, code, rails, "ac_room")
-    fc_corner, _ = ac_response(settings, settings["temp"], code, rails, "ac_corner")
+    fc_room, _, _ = ac_response(settings, 27.0, code, rails, "ac_room", channel=channel)
+    fc_corner, _, _ = ac_response(settings, settings["temp"], code, rails, "ac_corner", channel=channel)
     print(f"fc_room_khz = {fc_room / 1e3:.3f}")
     print(f"fc_corner_khz = {fc_corner / 1e3:.3f}")
     print(f"fc_drift_pct = {(fc_corner / fc_room - 1) * 100:.3f}")
 
 
-def recal(settings):
-    result = calibrate(settings, settings["temp"], request_us=REQUEST_US)
+def recal(settings, channel):
+    if channel.order != 2:
+        raise BenchError("the request bench runs on the channel alone")
+    result = calibrate(settings, settings["temp"], request_us=REQUEST_US, channel=channel)
     table = result["table"]
     bits = [column(table, f"v(code{bit})") for bit in range(6)]
     found = recal_figures(column(table, "time"), column(table, "v(pg)"), column(table, "v(done)"),
@@ -446,10 +535,11 @@ def recal(settings):
 
 def main(argv):
     benches = {"channel": channel, "drift": drift, "cutoff": cutoff, "recal": recal}
-    if len(argv) != 1 or argv[0] not in benches:
-        sys.exit(f"usage: channel.py {'|'.join(benches)}")
+    if not argv or argv[0] not in benches:
+        sys.exit(f"usage: channel.py {'|'.join(benches)} [--order 2|3]")
     try:
-        benches[argv[0]](environment())
+        chosen = channel_from(argv[1:])
+        benches[argv[0]](environment(), chosen)
     except (BenchError, MeasureError) as error:
         sys.exit(f"{argv[0]}: {error}")
 

@@ -1,0 +1,120 @@
+# ---------------------------------------------------------------------------
+# test_channel_bench.py   the channel bench's order, range and response
+# ---------------------------------------------------------------------------
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import figures
+from measure.ngspice import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = importlib.util.spec_from_file_location("channel_bench", ROOT / "benches" / "channel.py")
+channel = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(channel)
+
+FREQ = np.logspace(2, np.log10(2e6), 400)
+
+
+def butterworth_db(order, cutoff_hz, passband_db=0.0):
+    return passband_db - 10 * np.log10(1 + (FREQ / cutoff_hz) ** (2 * order))
+
+
+# ---------------------------------------------------------------------------
+# Response figures
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("order, expected", [(2, -12.30), (3, -18.13)])
+def test_butterworth_gain_at_twice_the_cutoff(order, expected):
+    fc, passband, a2fc = channel.response_figures(FREQ, butterworth_db(order, 100e3))
+    assert fc == pytest.approx(100e3, rel=0.01)
+    assert passband == pytest.approx(0.0, abs=0.01)
+    assert a2fc == pytest.approx(expected, abs=0.1)
+    assert a2fc == pytest.approx(channel.BUTTERWORTH_A2FC_DB[order], abs=0.1)
+
+
+def test_gain_at_twice_the_cutoff_is_against_the_passband():
+    fc, passband, a2fc = channel.response_figures(FREQ, butterworth_db(3, 30e3, passband_db=-0.8))
+    assert fc == pytest.approx(30e3, rel=0.01)
+    assert passband == pytest.approx(-0.8, abs=0.01)
+    assert a2fc == pytest.approx(-18.13, abs=0.1)
+
+
+def test_a_first_order_response_is_far_from_either_order():
+    _, _, a2fc = channel.response_figures(FREQ, butterworth_db(1, 100e3))
+    assert a2fc == pytest.approx(-6.99, abs=0.1)
+
+
+def test_garbled_response_fails():
+    with pytest.raises(MeasureError):
+        channel.response_figures(FREQ[::-1], butterworth_db(3, 100e3))
+
+
+# ---------------------------------------------------------------------------
+# Order and range
+# ---------------------------------------------------------------------------
+def test_the_channel_by_default():
+    chosen = channel.channel_from([])
+    assert (chosen.order, chosen.range30, chosen.core) == (2, 0, "aaf_core")
+    assert chosen.cutoff_hz == 100e3 and chosen.tone_hz == 10e3
+    assert chosen.pins() == "" and chosen.range_drive("vdd") == ""
+
+
+@pytest.mark.parametrize("text, cutoff", [("0", 100e3), ("1", 30e3), ("1.0", 30e3)])
+def test_the_variant_takes_its_range(monkeypatch, text, cutoff):
+    monkeypatch.setenv("SIGNOFF_RANGE30", text)
+    chosen = channel.channel_from(["--order", "3"])
+    assert chosen.core == "aaf3_core" and "cells/filt3.spice" in chosen.hierarchy
+    assert chosen.cutoff_hz == cutoff
+    assert chosen.tone_hz == cutoff / 10
+    assert chosen.noise_band == (channel.NOISE_FROM_HZ, cutoff)
+    assert chosen.pins() == " range30"
+    assert f"vdd_core 0 {int(cutoff == 30e3)}" in chosen.range_drive("vdd_core")
+
+
+def test_the_variant_without_a_range_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_RANGE30", raising=False)
+    with pytest.raises(channel.BenchError, match="needs SIGNOFF_RANGE30"):
+        channel.channel_from(["--order", "3"])
+
+
+@pytest.mark.parametrize("text", ["2", "-1", "0.5", "high", ""])
+def test_a_garbled_range_fails(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_RANGE30", text)
+    with pytest.raises(channel.BenchError, match="SIGNOFF_RANGE30"):
+        channel.channel_from(["--order", "3"])
+
+
+@pytest.mark.parametrize("arguments", [["--order"], ["--order", "4"], ["--range", "1"], ["--order", "3", "x"]])
+def test_garbled_options_fail(arguments):
+    with pytest.raises(channel.BenchError, match="options"):
+        channel.channel_from(arguments)
+
+
+def test_the_channel_has_no_30_khz_range():
+    with pytest.raises(channel.BenchError, match="range30"):
+        channel.Channel(2, 1)
+
+
+# ---------------------------------------------------------------------------
+# Calibrated
+# ---------------------------------------------------------------------------
+def test_calibrated_is_judged_about_the_range_cutoff():
+    variant30 = channel.Channel(3, 1)
+    assert channel.calibrated(34, -0.2, 29e3, variant30)
+    assert not channel.calibrated(34, -0.2, 100e3, variant30)
+    assert channel.calibrated(34, -0.2, 100e3, channel.Channel())
+    assert not channel.calibrated(34, -0.2, 29e3, channel.Channel())
+
+
+@pytest.mark.parametrize("code, gain", [(0, 0.0), (63, 0.0), (34, 3.5), (34, -3.5)])
+def test_calibrated_needs_a_code_inside_and_a_passband(code, gain):
+    assert not channel.calibrated(code, gain, 100e3, channel.Channel())
+
+
+def test_the_worst_slope_is_the_farthest_from_butterworth():
+    slopes = {"cm0mv": -18.0, "cmm3mv": -17.2, "cmp3mv": -18.3}
+    assert figures.farthest(slopes, channel.BUTTERWORTH_A2FC_DB[3])[1] == -17.2
+    reversed_order = dict(reversed(list(slopes.items())))
+    assert figures.farthest(reversed_order, channel.BUTTERWORTH_A2FC_DB[3])[1] == -17.2
