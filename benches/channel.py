@@ -11,13 +11,19 @@ Usage, from the project root:
     python3 benches/channel.py recal                 calibration, then a re-calibration request
 
 Order 2 is the channel, aaf_core; order 3 is the third-order variant, aaf3_core,
-whose range (SIGNOFF_RANGE30, 0 or 1) is held from the supply ramp on.
+at the range SIGNOFF_RANGE30 (0 or 1). The variant calibrates with range30 low,
+and its held-code runs take the row's range, as a range change after done does.
+So the calibration is the same at both ranges, and the run of either range
+that reaches it first leaves it for the other (SHARED_RUNS).
 
 The sign-off tool sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and
 SIGNOFF_TEMP. Run by hand, give them in the environment as well.
 """
+import fcntl
+import hashlib
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -220,6 +226,54 @@ def run(deck_text, name, settings):
 
 
 # ---------------------------------------------------------------------------
+# Runs shared between the ranges
+# ---------------------------------------------------------------------------
+# Beside the bench's run folders, one folder a deck, named by a digest of
+# the deck and of every file that it reads from the run folder and the
+# project, and so of the corner, sample, temperature and netlists.
+SHARED_RUNS = "shared_runs"
+
+
+def deck_digest(deck_text, folder, extra_files):
+    """Digest of a deck with its run folder's path taken out, and of the files it reads."""
+    digest = hashlib.sha256(deck_text.replace(str(folder), "<run>").encode())
+    included = re.findall(r'(?m)^\.include\s+"([^"]+)"', deck_text)
+    for name in sorted(set(included)) + [str(path) for path in extra_files]:
+        path = Path(name)
+        if not path.is_file():
+            raise BenchError(f"shared run: {path} is not a file")
+        if path.is_relative_to(folder) or path.is_relative_to(ROOT):
+            digest.update(path.name.encode())
+            digest.update(path.read_bytes())
+    return digest.hexdigest()[:24]
+
+
+def run_shared(deck_text, name, settings, extra_files=()):
+    """Runs a deck, or takes its outputs from the run of another range with the same deck.
+
+    The first run to take the folder's lock simulates and leaves its outputs;
+    a run that waits on the lock then copies them. A run that died leaves no
+    outputs, so the next one simulates. Returns whether the outputs were taken.
+    """
+    folder = settings["dir"]
+    shared = folder.parent / SHARED_RUNS / deck_digest(deck_text, folder, extra_files)
+    shared.mkdir(parents=True, exist_ok=True)
+    outputs = [f"{name}.txt", f"{name}.log"]
+    with open(shared / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (shared / "complete").is_file():
+            for output in outputs:
+                shutil.copyfile(shared / output, folder / output)
+            (folder / f"{name}.sp").write_text(deck_text)
+            return True
+        run(deck_text, name, settings)
+        for output in outputs:
+            shutil.copyfile(folder / output, shared / output)
+        (shared / "complete").write_text(f"{folder}\n")
+    return False
+
+
+# ---------------------------------------------------------------------------
 # Calibration from the supply ramp
 # ---------------------------------------------------------------------------
 def request_source(vdd, request_us):
@@ -236,7 +290,7 @@ rreq cal_req_drive cal_req {SOURCE_OHMS:g}
 
 
 def calibrate(settings, temp, request_us=None, channel=None):
-    channel = channel or Channel()
+    channel = Channel(channel.order) if channel else Channel()
     vdd = settings["vdd"]
     stop_us = RAMP_US + CAL_SPAN_US if request_us is None else request_us + RECAL_SPAN_US
     outputs = " ".join(f"v(code{bit})" for bit in range(6))
@@ -287,7 +341,13 @@ wrdata calibration.txt v(vdd) v(pg) v(done) v(cal_req) {outputs} v(xdut.vddf) v(
 .endc
 .end
 """
-    run(deck, "calibration", settings)
+    if channel.order == 3:
+        # The row's range30 is left out, since the calibration holds it low.
+        deck = re.sub(r"(?mi)^\.param\s+range30\s*=.*\n", "", deck)
+        shared = run_shared(deck, "calibration", settings, [controller, ROOT / "build/cosim/sar_ctrl_cosim.so"])
+        print(f"calibration_shared = {int(shared)}")
+    else:
+        run(deck, "calibration", settings)
     table = read_table(settings["dir"] / "calibration.txt")
     time = column(table, "time")
     half = vdd / 2

@@ -118,3 +118,82 @@ def test_the_worst_slope_is_the_farthest_from_butterworth():
     assert figures.farthest(slopes, channel.BUTTERWORTH_A2FC_DB[3])[1] == -17.2
     reversed_order = dict(reversed(list(slopes.items())))
     assert figures.farthest(reversed_order, channel.BUTTERWORTH_A2FC_DB[3])[1] == -17.2
+
+
+# ---------------------------------------------------------------------------
+# Runs shared between the ranges
+# ---------------------------------------------------------------------------
+def run_folders(tmp_path, netlist="x1 a b cell\n"):
+    folders = []
+    for name in ("tt_range30_0_sample_1", "tt_range30_1_sample_1"):
+        folder = tmp_path / "channel3" / name
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text(netlist)
+        folders.append(folder)
+    return folders
+
+
+def calibration_deck(folder):
+    return f'* calibration\n.include "{folder / "cells.spice"}"\n.option seed=1\n.end\n'
+
+
+def test_the_digest_ignores_the_run_folder_but_not_the_netlist(tmp_path):
+    first, second = run_folders(tmp_path)
+    assert channel.deck_digest(calibration_deck(first), first, []) == \
+        channel.deck_digest(calibration_deck(second), second, [])
+    (second / "cells.spice").write_text("x1 a b other\n")
+    assert channel.deck_digest(calibration_deck(first), first, []) != \
+        channel.deck_digest(calibration_deck(second), second, [])
+    assert channel.deck_digest(calibration_deck(first), first, []) != \
+        channel.deck_digest(calibration_deck(first).replace("seed=1", "seed=2"), first, [])
+
+
+def test_the_digest_needs_every_included_file(tmp_path):
+    first, _ = run_folders(tmp_path)
+    (first / "cells.spice").unlink()
+    with pytest.raises(channel.BenchError, match="is not a file"):
+        channel.deck_digest(calibration_deck(first), first, [])
+
+
+def fake_run(calls):
+    def run(deck_text, name, settings):
+        calls.append(settings["dir"])
+        (settings["dir"] / f"{name}.txt").write_text(f"from {settings['dir'].name}\n")
+        (settings["dir"] / f"{name}.log").write_text("log\n")
+    return run
+
+
+def test_the_second_range_takes_the_first_ones_run(tmp_path, monkeypatch):
+    first, second = run_folders(tmp_path)
+    calls = []
+    monkeypatch.setattr(channel, "run", fake_run(calls))
+    assert channel.run_shared(calibration_deck(first), "calibration", {"dir": first}) is False
+    assert channel.run_shared(calibration_deck(second), "calibration", {"dir": second}) is True
+    assert calls == [first]
+    assert (second / "calibration.txt").read_text() == f"from {first.name}\n"
+    assert (second / "calibration.sp").is_file()
+
+
+def test_a_run_that_died_is_run_again(tmp_path, monkeypatch):
+    first, second = run_folders(tmp_path)
+
+    def dying(deck_text, name, settings):
+        raise channel.BenchError("calibration: ngspice failed")
+
+    monkeypatch.setattr(channel, "run", dying)
+    with pytest.raises(channel.BenchError):
+        channel.run_shared(calibration_deck(first), "calibration", {"dir": first})
+    calls = []
+    monkeypatch.setattr(channel, "run", fake_run(calls))
+    assert channel.run_shared(calibration_deck(second), "calibration", {"dir": second}) is False
+    assert calls == [second]
+
+
+def test_another_netlist_is_not_shared(tmp_path, monkeypatch):
+    first, second = run_folders(tmp_path)
+    (second / "cells.spice").write_text("x1 a b other\n")
+    calls = []
+    monkeypatch.setattr(channel, "run", fake_run(calls))
+    channel.run_shared(calibration_deck(first), "calibration", {"dir": first})
+    assert channel.run_shared(calibration_deck(second), "calibration", {"dir": second}) is False
+    assert calls == [first, second]
