@@ -2,7 +2,8 @@
 # ---------------------------------------------------------------------------
 # netlists.py   types out the regular filter netlists
 # ---------------------------------------------------------------------------
-"""Writes cells/gm_cell.spice, cells/gm_array.spice and cells/biquad.spice.
+"""Writes cells/gm_cell.spice, cells/gm_array.spice and cells/biquad.spice, and
+the third-order variant's cells/gm_array3.spice and cells/filt3.spice.
 
 Usage: python3 scripts/netlists.py [--check]
 With --check nothing is written; the script exits 1 if a committed file differs.
@@ -29,6 +30,33 @@ DUMMY_UNITS = 4
 C1_UNITS = 19
 C2_UNITS = 10
 CAP_SIDE_UM = 20
+
+# Third-order variant
+# Each node holds the channel's whole C1 over the root of two, MIM and non-MIM
+# load together. The non-MIM shares differ from node to node, so each node
+# has its own count and trim square. Whole and non-MIM capacitances are
+# floating-equivalent values from the node_cap design bench at tt, code 34.
+ARRAY3_CELLS = 6
+CHANNEL_C1_WHOLE_PF = 17.38
+C3_UNITS = 12
+C3_TRIM_SIDE_UM = 12.8
+C3_NON_MIM_PF = 2.22
+FILT3_C1_UNITS = 12
+FILT3_C1_TRIM_SIDE_UM = 17.25
+FILT3_C1_NON_MIM_PF = 1.95
+FILT3_C2_UNITS = 12
+FILT3_C2_TRIM_SIDE_UM = 10.7
+FILT3_C2_NON_MIM_PF = 2.32
+# 30 kHz banks, 7/3 of a node's whole capacitance each
+BANK_UNITS = 35
+BANK_TRIM_SIDE_UM = 11.1
+# The series switches' on-resistance with the bank lowers the 30 kHz cutoff
+# by about the ratio of the cutoff to the zero, so the zero sits near
+# 13 MHz at ss_cold rather than just above 300 kHz. Their off-state
+# junctions add about 4 fF to a node.
+BANK_SWITCH_WIDTH_UM = 10
+HOLD_SWITCH_WIDTH_UM = 1
+SWITCH_LENGTH_UM = 0.15
 
 RULE = "* " + "-" * 75
 
@@ -126,7 +154,103 @@ def biquad():
     return lines
 
 
-FILES = {"cells/gm_cell.spice": gm_cell, "cells/gm_array.spice": gm_array, "cells/biquad.spice": biquad}
+def trimmed_caps(prefix, count, trim_side, top, bottom):
+    lines = caps(prefix, count, top, bottom)
+    index = count + 1
+    lines.append(f"x{prefix}{index:<2} {top:<5} {bottom:<5} sky130_fd_pr__cap_mim_m3_1 "
+                 f"w={trim_side:g} l={trim_side:g}")
+    return lines
+
+
+def nfet(name, drain, gate, source, width):
+    area = round(0.29 * width, 4)
+    perimeter = round(2 * width + 0.58, 4)
+    return (f"{name:<7} {drain:<5} {gate:<5} {source:<5} vss sky130_fd_pr__nfet_01v8 "
+            f"w={width:g} l={SWITCH_LENGTH_UM:g} nf=1 "
+            f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
+
+
+def bank(number, node_p, node_m):
+    plate_p, plate_m = f"b{number}p", f"b{number}m"
+    lines = [nfet(f"xs{number}p", node_p, "r30", plate_p, BANK_SWITCH_WIDTH_UM),
+             nfet(f"xs{number}m", node_m, "r30", plate_m, BANK_SWITCH_WIDTH_UM),
+             nfet(f"xh{number}p", plate_p, "r30b", "vcm", HOLD_SWITCH_WIDTH_UM),
+             nfet(f"xh{number}m", plate_m, "r30b", "vcm", HOLD_SWITCH_WIDTH_UM)]
+    return lines + trimmed_caps(f"b{number}_", BANK_UNITS, BANK_TRIM_SIDE_UM, plate_p, plate_m)
+
+
+def gm_array3():
+    lines = banner("gm_array3.spice", "six transconductors, calibration replica and dummies")
+    lines += [".subckt gm_array3 inp inm ap am xp xm yp ym rep_inp rep_inm rep_outp rep_outm vddf vss", "",
+              "* first-order section",
+              "* Gm6 has its input on its own output, a load of 1/Gm across C3.",
+              "xgm5 inp inm ap am vddf vss gm_cell",
+              "xgm6 ap  am  am ap vddf vss gm_cell",
+              "", "* biquad transconductors",
+              "* As in gm_array, with Gm1's input on node a.",
+              "xgm1 ap  am  xp xm vddf vss gm_cell",
+              "xgm2 yp  ym  xm xp vddf vss gm_cell",
+              "xgm3 xp  xm  yp ym vddf vss gm_cell",
+              "xgm4 yp  ym  ym yp vddf vss gm_cell",
+              "", "* calibration replica, one main pair"]
+    lines += units("ra", MAIN_UNITS, "rep_inp", "rep_outm")
+    lines += units("rb", MAIN_UNITS, "rep_inm", "rep_outp")
+    lines += ["", "* dummies at the array ends",
+              "* Gates sit at vddf and drains at vss, so neither device conducts."]
+    lines += units("dm", DUMMY_UNITS, "vddf", "vss")
+    lines += ["", "* wire load estimate",
+              "* Per net as extracted from the drawn four-cell gm_array, with the",
+              "* rail scaled by the cell count. Drop these once this array is drawn.",
+              "cw_inp    inp     vss  135f", "cw_inm    inm     vss  135f",
+              "cw_ap     ap      vss  370f", "cw_am     am      vss  370f", "cw_a      ap      am   120f",
+              "cw_xp     xp      vss  370f", "cw_xm     xm      vss  370f", "cw_x      xp      xm   120f",
+              "cw_yp     yp      vss  370f", "cw_ym     ym      vss  370f", "cw_y      yp      ym   130f",
+              "cw_rinp   rep_inp  vss 140f", "cw_rinm   rep_inm  vss 140f",
+              "cw_routp  rep_outp vss 145f", "cw_routm  rep_outm vss 140f",
+              "cw_vddf   vddf    vss  2.7p",
+              ".ends gm_array3", ""]
+    return lines
+
+
+def filt3():
+    lines = banner("filt3.spice", "third-order Butterworth gm-C low-pass, two ranges")
+    lines += [".subckt filt3 inp inm outp outm rep_inp rep_inm rep_outp rep_outm r30 r30b vcm vddf vss", "",
+              "xarray inp inm ap am xp xm outp outm rep_inp rep_inm rep_outp rep_outm vddf vss gm_array3",
+              "", "* C3, floating across node a",
+              f"* {C3_UNITS} units and a trim square of {C3_TRIM_SIDE_UM:g} um with {C3_NON_MIM_PF:.2f} pF of gates, junctions",
+              f"* and wires, for the channel's whole C1 of {CHANNEL_C1_WHOLE_PF:.2f} pF over the root of two"]
+    lines += trimmed_caps("c3_", C3_UNITS, C3_TRIM_SIDE_UM, "ap", "am")
+    lines += ["", "* C1, floating across the internal node",
+              f"* {FILT3_C1_UNITS} units and a trim square of {FILT3_C1_TRIM_SIDE_UM:g} um with {FILT3_C1_NON_MIM_PF:.2f} pF of gates, junctions",
+              "* and wires"]
+    lines += trimmed_caps("c1_", FILT3_C1_UNITS, FILT3_C1_TRIM_SIDE_UM, "xp", "xm")
+    lines += ["", "* C2, floating across the output",
+              f"* {FILT3_C2_UNITS} units and a trim square of {FILT3_C2_TRIM_SIDE_UM:g} um with {FILT3_C2_NON_MIM_PF:.2f} pF of gates, junctions,",
+              "* wires and the 0.2 pF output load"]
+    lines += trimmed_caps("c2_", FILT3_C2_UNITS, FILT3_C2_TRIM_SIDE_UM, "outp", "outm")
+    lines += ["", "* 30 kHz banks",
+              f"* {BANK_UNITS} units and a trim square of {BANK_TRIM_SIDE_UM:g} um each, 7/3 of a node's whole",
+              "* capacitance. Series nfets join a bank to its node while r30 is high,",
+              "* and hold nfets tie its plates to vcm while r30 is low. The nodes sit",
+              "* near vcm, so a gate at vdd keeps each switch well on without a pfet.",
+              f"* The series nfets are {BANK_SWITCH_WIDTH_UM:g} um wide because their on-resistance lowers",
+              "* the 30 kHz cutoff by about the ratio of the cutoff to the zero it makes."]
+    lines += ["", "* bank across C3"] + bank(3, "ap", "am")
+    lines += ["", "* bank across C1"] + bank(1, "xp", "xm")
+    lines += ["", "* bank across C2"] + bank(2, "outp", "outm")
+    lines += ["", "* wire load estimate",
+              "cw_ap   ap   vss 60f", "cw_am   am   vss 60f",
+              "cw_xp   xp   vss 60f", "cw_xm   xm   vss 60f",
+              "cw_outp outp vss 40f", "cw_outm outm vss 40f",
+              "cw_b3p  b3p  vss 40f", "cw_b3m  b3m  vss 40f",
+              "cw_b1p  b1p  vss 40f", "cw_b1m  b1m  vss 40f",
+              "cw_b2p  b2p  vss 40f", "cw_b2m  b2m  vss 40f",
+              ".ends filt3", ""]
+    return lines
+
+
+FILES = {"cells/gm_cell.spice": gm_cell, "cells/gm_array.spice": gm_array, "cells/biquad.spice": biquad,
+         "cells/gm_array3.spice": gm_array3, "cells/filt3.spice": filt3}
 
 
 def main(argv):
