@@ -524,3 +524,32 @@ corner is given.
    1.62 V with the attempt of note 10.1, which the bench reports as
    t_unit_us, while vddf and vcm are inside their start-up bands before the
    supply reaches 1.62 V.
+
+11 Third-order variant
+======================
+
+11.1 30 kHz cutoff lowered by the bank switches
+   Cause: with series switches of 2 µm the on-resistance and the bank made
+   a zero near 4.7 MHz at tt, far above the 300 kHz that the plan asks,
+   and yet the 30 kHz cutoff fell from 36.50 to 36.16 kHz at code 49
+   (filt3_ac at tt, nominal, schematic, with the switches replaced by
+   ideal resistors on a working copy). The resistance adds a loss that
+   grows with the square of frequency, so the cutoff falls by about the
+   ratio of the cutoff to the zero, not by the zero's phase alone.
+   Fix: series switches of 10 µm. The zero is then 25.5 MHz at tt and
+   12.9 MHz at ss_cold, and the off-state junctions still add only about
+   4 fF to a node of 12.3 pF.
+
+11.2 Range change kicks vcm
+   Cause: when range30 falls, the gate charge of the six series switches
+   lands on the nodes and, through the plates and the hold switches, on
+   vcm. vcm falls 15.1 mV within 2 ns, and the bias loop carries it to
+   vddf (15.5 mV) and the output common mode (6.8 mV), which settle
+   within 1 mV in 3.0, 5.5 and 4.3 µs (range_step at tt, nominal,
+   revision 67a130e). Half-size dummies on the plates, gated by r30b,
+   raised the vcm kick to 21.4 mV, because most of the series switch's
+   channel charge leaves by the node side and the plate-side dummies
+   overcompensate. Hold switches of 0.42 µm in place of 1 µm raised it
+   to 17.8 mV. Neither change was kept.
+   Fix: none yet. Dummies on the node side, or series switches sized
+   between the zero and the kick, are still to be tried.
