@@ -530,10 +530,11 @@ corner is given.
 
 11.1 30 kHz cutoff lowered by the bank switches
    Cause: with series switches of 2 µm the on-resistance and the bank made
-   a zero near 4.7 MHz at tt, far above the 300 kHz that the plan asks,
-   and yet the 30 kHz cutoff fell from 36.50 to 36.16 kHz at code 49
-   (filt3_ac at tt, nominal, schematic, with the switches replaced by
-   ideal resistors on a working copy). The resistance adds a loss that
+   a zero near 4.7 MHz at tt, far above the 300 kHz asked of it, and yet
+   the 30 kHz cutoff read 36.16 kHz at code 49 against 36.50 kHz with the
+   switches replaced by 1 Ω resistors (filt3_ac at tt, nominal,
+   schematic, working copies before revision fd944f3). The resistance
+   adds a loss that
    grows with the square of frequency, so the cutoff falls by about the
    ratio of the cutoff to the zero, not by the zero's phase alone.
    Fix: series switches of 10 µm. The zero is then 25.5 MHz at tt and
