@@ -534,9 +534,9 @@ corner is given.
    the 30 kHz cutoff read 36.16 kHz at code 49 against 36.50 kHz with the
    switches replaced by 1 Ω resistors (filt3_ac at tt, nominal,
    schematic, working copies before revision fd944f3). The resistance
-   adds a loss that
-   grows with the square of frequency, so the cutoff falls by about the
-   ratio of the cutoff to the zero, not by the zero's phase alone.
+   adds a loss that grows with the square of frequency, so the cutoff
+   falls by about the ratio of the cutoff to the zero, not by the zero's
+   phase alone.
    Fix: series switches of 10 µm. The zero is then 25.5 MHz at tt and
    12.9 MHz at ss_cold, and the off-state junctions still add only about
    4 fF to a node of 12.3 pF.
