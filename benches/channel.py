@@ -342,8 +342,10 @@ wrdata calibration.txt v(vdd) v(pg) v(done) v(cal_req) {outputs} v(xdut.vddf) v(
 .end
 """
     if channel.order == 3:
-        # The row's range30 is left out, since the calibration holds it low.
+        # The row's range30 is left out, parameter and title, since the
+        # calibration holds it low.
         deck = re.sub(r"(?mi)^\.param\s+range30\s*=.*\n", "", deck)
+        deck = re.sub(r"(?mi)^(\*.*?)\s+range30=\S+", r"\1", deck)
         shared = run_shared(deck, "calibration", settings, [controller, ROOT / "build/cosim/sar_ctrl_cosim.so"])
         print(f"calibration_shared = {int(shared)}")
     else:
@@ -448,7 +450,9 @@ def response_figures(freq, gain):
 def input_noise(settings, temp, code, rails, name, offset=0.0, channel=None):
     channel = channel or Channel()
     band = channel.noise_band
-    analysis = f"""noise v(outp, outm) vsig dec 40 {band[0]:g} {band[1]:g}
+    # A decade sweep ends on its last point below the stop, so it runs past
+    # the band.
+    analysis = f"""noise v(outp, outm) vsig dec 40 {band[0]:g} {band[1] * 10 ** (1.5 / 40):.6g}
 setplot noise1
 wrdata {name}.txt inoise_spectrum"""
     title = f"input noise at code {code}, input common mode vcm {offset * 1e3:+g} mV"
