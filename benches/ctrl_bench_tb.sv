@@ -66,6 +66,7 @@ module ctrl_bench_tb;
         .int_rst (int_rst),
         .chop    (chop),
         .strobe  (strobe),
+        .range30 (1'b0),
         .comp    (comp)
     );
 

@@ -7,11 +7,13 @@ sar_ctrl in Icarus, and compares its cutoff with the transistor biquad.
 
 Usage, from the project root:
     python3 benches/model.py model              the sign-off bench
+    python3 benches/model.py model3             the same for the third-order variant
     python3 benches/model.py params FILE        block runs and parameters alone
     python3 benches/model.py records            the long records, on the model
 
 The sign-off tool sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD
-and SIGNOFF_TEMP. Run by hand, give them in the environment as well.
+and SIGNOFF_TEMP, and for model3 SIGNOFF_RANGE30. Run by hand, give them in the
+environment as well.
 """
 import math
 import os
@@ -56,6 +58,53 @@ RECORD_SOURCES = ["model/aaf_core_model.sv", "model/tb_model_records.sv", "rtl/s
 
 BIAS = ["cells/bias_reg.spice", "cells/biquad.spice"]
 
+
+class Filter:
+    """The transistor filter that a bench compares with the model."""
+
+    def __init__(self, order, array, filter, instance, nodes, hierarchy, range30=0):
+        self.order = order
+        self.array = array
+        self.filter = filter
+        self.instance = instance
+        self.nodes = nodes
+        self.hierarchy = hierarchy
+        self.range30 = range30
+
+    def node_ports(self):
+        return " ".join(f"{node}p {node}m" for node in self.nodes)
+
+    def filter_ports(self):
+        """Ports of the filter between its outputs' replica pins and vddf."""
+        return "r30 r30b vcm " if self.order == 3 else ""
+
+    def range_drive(self):
+        if self.order == 2:
+            return ""
+        return f"""
+* range banks, {"in" if self.range30 else "out"}
+vr30   r30  0 {{vdd*{self.range30}}}
+vr30b  r30b 0 {{vdd*{1 - self.range30}}}
+"""
+
+
+CHANNEL = Filter(2, "gm_array", "biquad", "xbq", ("x", "y"), BIAS)
+
+
+def variant(range30):
+    return Filter(3, "gm_array3", "filt3", "xfilt", ("a", "x", "y"), ["cells/bias_reg.spice", "cells/filt3.spice"],
+                  range30)
+
+
+def range_setting(environ):
+    """The variant's range from SIGNOFF_RANGE30, which must be 0 or 1."""
+    text = environ.get("SIGNOFF_RANGE30")
+    if text is None:
+        raise BenchError("SIGNOFF_RANGE30 is not set; the variant runs at range30 0 or 1")
+    if text.strip() not in ("0", "1"):
+        raise BenchError(f"SIGNOFF_RANGE30 is {text!r}, not 0 or 1")
+    return int(text)
+
 PARKED_REPLICA = """* replica parked as the front end parks it after done
 vrip   rep_inp vddf 0
 vrim   rep_inm vddf 0
@@ -64,8 +113,8 @@ rrom   rep_outm 0 1meg
 """
 
 
-def header(settings, temp=None):
-    return channel_header(settings, temp, BIAS)
+def header(settings, temp=None, circuit=CHANNEL):
+    return channel_header(settings, temp, circuit.hierarchy)
 
 
 def code_sources():
@@ -94,7 +143,7 @@ edrv   drv 0 vcm 0 1
 # ---------------------------------------------------------------------------
 # Block runs
 # ---------------------------------------------------------------------------
-def replica_deck(settings, temp, points):
+def replica_deck(settings, temp, points, circuit=CHANNEL):
     """DAC current and replica gm at (code, vdd) points, and the filter nodes' levels."""
     loop = []
     for index, (code, vdd) in enumerate(points):
@@ -107,18 +156,18 @@ echo point{index}_code = {code}
 echo point{index}_vdd = {vdd:g}
 echo point{index}_idac_a = $&idac_a
 """)
-        for node in ("xp", "xm", "yp", "ym"):
+        for node in circuit.node_ports().split():
             loop.append(f"let level = v({node})\necho point{index}_{node}_v = $&level\n")
         loop.append(f"""ac lin 1 {REPLICA_HZ:g} {REPLICA_HZ:g}
 let gm = abs(real(i(vrop))) + abs(real(i(vrom)))
 echo point{index}_gm_s = $&gm
 """)
     return f"""* model block: DAC current and replica gm at {temp:g} C
-{header(settings, temp)}
+{header(settings, temp, circuit)}
 .param code = 32
 {bias_block()}
 * array with its inputs at vcm and the filter nodes at their own levels
-xarr   drv drv xp xm yp ym rep_inp rep_inm rep_outp rep_outm vddf 0 gm_array
+xarr   drv drv {circuit.node_ports()} rep_inp rep_inm rep_outp rep_outm vddf 0 {circuit.array}
 
 * replica gates driven about vcm, outputs held at vcm as the integrator holds them
 vrip   rip_s drv dc 0 ac 0.5
@@ -137,46 +186,39 @@ echo points = {len(points)}
 """
 
 
-def pair_deck(settings, levels):
+def pair_deck(settings, levels, circuit=CHANNEL):
     """The array's admittances at the filter nodes, driven one port at a time.
 
     The nodes are held at the levels that they take when free, so the
     sources carry no DC current."""
+    ports = ("in",) + circuit.nodes
     runs = []
-    for port in ("in", "x", "y"):
-        drives = {name: int(name == port) for name in ("in", "x", "y")}
-        runs.append(f"""alterparam drive_in = {drives['in']}
-alterparam drive_x = {drives['x']}
-alterparam drive_y = {drives['y']}
-reset
-ac lin 1 {PAIR_HZ:g} {PAIR_HZ:g}
-let ix = (i(vxp) - i(vxm)) / 2
-let iy = (i(vyp) - i(vym)) / 2
-let ix_re = real(ix)
-let ix_im = imag(ix)
-let iy_re = real(iy)
-let iy_im = imag(iy)
-echo {port}_ix_re = $&ix_re
-echo {port}_ix_im = $&ix_im
-echo {port}_iy_re = $&iy_re
-echo {port}_iy_im = $&iy_im
-""")
+    for port in ports:
+        lines = [f"alterparam drive_{name} = {int(name == port)}" for name in ports]
+        lines += ["reset", f"ac lin 1 {PAIR_HZ:g} {PAIR_HZ:g}"]
+        lines += [f"let i{node} = (i(v{node}p) - i(v{node}m)) / 2" for node in circuit.nodes]
+        for node in circuit.nodes:
+            lines += [f"let i{node}_re = real(i{node})", f"let i{node}_im = imag(i{node})"]
+        for node in circuit.nodes:
+            lines += [f"echo {port}_i{node}_re = $&i{node}_re", f"echo {port}_i{node}_im = $&i{node}_im"]
+        runs.append("\n".join(lines) + "\n")
+    drives = "\n".join(f".param drive_{name} = 0" for name in ports)
+    sources = []
+    for node in circuit.nodes:
+        for side, phase in (("p", ""), ("m", " 180")):
+            name = f"{node}{side}"
+            sources.append(f"v{name:<6}{name:<3} 0 dc {levels[name]:.6f} ac {{0.5*drive_{node}}}{phase}")
     return f"""* model block: array two-port at the filter nodes
-{header(settings)}
+{header(settings, circuit=circuit)}
 .param code = {PAIR_CODE}
-.param drive_in = 0
-.param drive_x = 0
-.param drive_y = 0
+{drives}
 {bias_block()}
-xarr   inp inm xp xm yp ym rep_inp rep_inm rep_outp rep_outm vddf 0 gm_array
+xarr   inp inm {circuit.node_ports()} rep_inp rep_inm rep_outp rep_outm vddf 0 {circuit.array}
 
 * ports held at vcm, one driven differentially with 1 V
 vinp   inp drv dc 0 ac {{0.5*drive_in}}
 vinm   inm drv dc 0 ac {{0.5*drive_in}} 180
-vxp    xp  0 dc {levels['xp']:.6f} ac {{0.5*drive_x}}
-vxm    xm  0 dc {levels['xm']:.6f} ac {{0.5*drive_x}} 180
-vyp    yp  0 dc {levels['yp']:.6f} ac {{0.5*drive_y}}
-vym    ym  0 dc {levels['ym']:.6f} ac {{0.5*drive_y}} 180
+{chr(10).join(sources)}
 
 {PARKED_REPLICA}
 .control
@@ -187,9 +229,18 @@ set num_threads=1
 """
 
 
-def capacitor_deck(settings):
-    """The MIM squares of C1, C2 and Cs, and the trim square of Cs."""
+def capacitor_sides(circuit):
+    """Every MIM square that the model counts, by the model's name for it."""
     sides = {"unit": netlists.CAP_SIDE_UM, "trim": cal_netlists.CS_TRIM_SIDE_UM}
+    if circuit.order == 3:
+        sides.update({"c1_trim": netlists.FILT3_C1_TRIM_SIDE_UM, "c2_trim": netlists.FILT3_C2_TRIM_SIDE_UM,
+                      "c3_trim": netlists.C3_TRIM_SIDE_UM, "bank_trim": netlists.BANK_TRIM_SIDE_UM})
+    return sides
+
+
+def capacitor_deck(settings, circuit=CHANNEL):
+    """The MIM squares of the filter nodes, their banks and Cs."""
+    sides = capacitor_sides(circuit)
     lines = []
     for name, side in sides.items():
         lines.append(f"v{name} {name} 0 dc 0 ac 1")
@@ -208,14 +259,14 @@ ac lin 1 {PAIR_HZ:g} {PAIR_HZ:g}
 """
 
 
-def front_end_deck(settings):
+def front_end_deck(settings, circuit=CHANNEL):
     """Test voltages of the strings, with the front end enabled and its clock stopped."""
     return f"""* model block: test voltages
-{header(settings)}
+{header(settings, circuit=circuit)}
 .include "{ROOT / 'cells/cal_int.spice'}"
 .param code = {PAIR_CODE}
 {bias_block()}
-xarr   drv drv xp xm yp ym rep_inp rep_inm rep_outp rep_outm vddf 0 gm_array
+xarr   drv drv {circuit.node_ports()} rep_inp rep_inm rep_outp rep_outm vddf 0 {circuit.array}
 xsc    cal_en chop phi1 phi1b phi2 phi2b rep_inp rep_inm sum_p sum_m vddf vdd 0 cal_sc
 
 * controls held, Cs parked between phases
@@ -246,7 +297,7 @@ echo vcm_v = $&vcm_level
 """
 
 
-def transfer_deck(settings, codes):
+def transfer_deck(settings, codes, circuit=CHANNEL):
     """One chopped decision of the transistor front end at each code, on the
     controller's schedule: reset, 2 + 2 chopped cycles, strobe."""
     runs = []
@@ -258,14 +309,14 @@ let code_column = 0 * time + {code}
 wrdata transfer_code{code}.txt v(intp) v(intm) v(comp) v(strobe) code_column
 """)
     return f"""* model block: front end at held codes
-{header(settings)}
+{header(settings, circuit=circuit)}
 .include "{ROOT / 'cells/cal_int.spice'}"
 .include "{ROOT / 'cells/aaf_core.spice'}"
 .param code = {PAIR_CODE}
 .param start = 4u
-{bias_block()}
+{bias_block()}{circuit.range_drive()}
 * The filter inputs sit at vcm, as the driving stage holds them.
-xfilter drv drv outp outm rep_inp rep_inm rep_outp rep_outm vddf 0 biquad
+xfilter drv drv outp outm rep_inp rep_inm rep_outp rep_outm {circuit.filter_ports()}vddf 0 {circuit.filter}
 xclock  phi_clk phi1 phi1b phi2 phi2b vdd 0 clkgen
 xsc     cal_en chop phi1 phi1b phi2 phi2b rep_inp rep_inm sum_p sum_m vddf vdd 0 cal_sc
 xint    sum_p sum_m sum_p sum_m intp intm int_rst chop cal_en vddf vdd 0 cal_int
@@ -300,21 +351,21 @@ save intp intm comp strobe
 """
 
 
-def biquad_deck(settings, codes):
-    """The transistor biquad's response at held codes."""
+def filter_deck(settings, codes, circuit=CHANNEL):
+    """The transistor filter's response at held codes."""
     runs = []
     for code in codes:
         runs.append(f"""alterparam code = {code}
 reset
 ac dec 40 100 2meg
 let response = v(outp) - v(outm)
-wrdata biquad_code{code}.txt response
+wrdata {circuit.filter}_code{code}.txt response
 """)
-    return f"""* model comparison: transistor biquad at held codes
-{header(settings)}
+    return f"""* model comparison: transistor {circuit.filter} at held codes
+{header(settings, circuit=circuit)}
 .param code = {PAIR_CODE}
-{bias_block()}
-xbq    inp inm outp outm rep_inp rep_inm rep_outp rep_outm vddf 0 biquad
+{bias_block()}{circuit.range_drive()}
+{circuit.instance:<6} inp inm outp outm rep_inp rep_inm rep_outp rep_outm {circuit.filter_ports()}vddf 0 {circuit.filter}
 coutp  outp 0 {OUTPUT_LOAD}
 coutm  outm 0 {OUTPUT_LOAD}
 
@@ -346,7 +397,45 @@ def spice_farads(text):
     return float(match[1]) * scale[match[2]]
 
 
-def block_parameters(settings):
+def two_port(values, gm, circuit=CHANNEL):
+    """The filter cells and node loads, relative to the replica's gm, from the
+    pair run's currents into each node with one port driven at a time."""
+    omega = 2 * math.pi * PAIR_HZ
+    first = "a" if circuit.order == 3 else "in"
+    ratios = {
+        "gm1_ratio": values[f"{first}_ix_re"] / gm,
+        "gm2_ratio": values["y_ix_re"] / gm,
+        "gm3_ratio": values["x_iy_re"] / gm,
+        "g1_ratio": -values["x_ix_re"] / gm,
+        "g4_ratio": -values["y_iy_re"] / gm,
+        "c_node1": -values["x_ix_im"] / omega,
+        "c_node2": -values["y_iy_im"] / omega,
+    }
+    if circuit.order == 3:
+        ratios.update({
+            "gm5_ratio": values["in_ia_re"] / gm,
+            "g3_ratio": -values["a_ia_re"] / gm,
+            "c_node3": -values["a_ia_im"] / omega,
+        })
+    if not ratios["g4_ratio"] > 0 or not ratios["gm1_ratio"] * ratios["gm3_ratio"] > 0 \
+            or not ratios["gm2_ratio"] * ratios["gm3_ratio"] < 0 or ratios.get("g3_ratio", 1) <= 0:
+        raise BenchError("pair: the array's two-port has a wrong sign, so a cell or node is miswired: "
+                         + ", ".join(f"{name} {value:.4g}" for name, value in ratios.items()))
+    return ratios
+
+
+def design_counts(circuit=CHANNEL):
+    """The squares of the filter nodes and Cs as the netlist scripts count them."""
+    counts = {"main_units": netlists.MAIN_UNITS, "cs_units": cal_netlists.CS_UNITS}
+    if circuit.order == 2:
+        counts.update({"c1_units": netlists.C1_UNITS, "c2_units": netlists.C2_UNITS})
+    else:
+        counts.update({"c1_units": netlists.FILT3_C1_UNITS, "c2_units": netlists.FILT3_C2_UNITS,
+                       "c3_units": netlists.C3_UNITS, "bank_units": netlists.BANK_UNITS})
+    return counts
+
+
+def block_parameters(settings, circuit=CHANNEL):
     """Runs the blocks at the corner and returns the model's parameters."""
     corner_points = [(code, settings["vdd"]) for code in FIT_CODES]
     corner_points += [(PAIR_CODE, vdd) for vdd in VDDS if vdd != settings["vdd"]]
@@ -354,20 +443,20 @@ def block_parameters(settings):
     for temp in [settings["temp"]] + [temp for temp in TEMPS if temp != settings["temp"]]:
         points = corner_points if temp == settings["temp"] else [(PAIR_CODE, settings["vdd"])]
         label = f"block_replica_{temp:+g}c".replace("+", "p").replace("-", "m")
-        values = parse_values(run(replica_deck(settings, temp, points), label, settings), label)
+        values = parse_values(run(replica_deck(settings, temp, points, circuit), label, settings), label)
         if int(values["points"]) != len(points):
             raise BenchError(f"{label}: {int(values['points'])} points printed, {len(points)} asked")
         for index in range(len(points)):
             row = {key: values[f"point{index}_{key}"] for key in ("code", "vdd", "idac_a", "gm_s")}
             row["temp"] = temp
             if temp == settings["temp"] and row["code"] == PAIR_CODE and row["vdd"] == settings["vdd"]:
-                levels = {node: values[f"point{index}_{node}_v"] for node in ("xp", "xm", "yp", "ym")}
+                levels = {node: values[f"point{index}_{node}_v"] for node in circuit.node_ports().split()}
             table.append(row)
 
     values = {}
-    for name, deck in (("pair", lambda s: pair_deck(s, levels)), ("capacitors", capacitor_deck),
-                       ("front_end", front_end_deck)):
-        values.update(parse_values(run(deck(settings), f"block_{name}", settings), name))
+    for name, deck in (("pair", pair_deck), ("capacitors", capacitor_deck), ("front_end", front_end_deck)):
+        text = deck(settings, levels, circuit) if name == "pair" else deck(settings, circuit)
+        values.update(parse_values(run(text, f"block_{name}", settings), name))
 
     corner = [row for row in table if row["temp"] == settings["temp"] and row["vdd"] == settings["vdd"]]
     reference = next(row for row in corner if row["code"] == PAIR_CODE)
@@ -394,21 +483,14 @@ def block_parameters(settings):
                                   for row in supplies]))
 
     # two-port of the array, differential, relative to the replica
-    omega = 2 * math.pi * PAIR_HZ
-    gm = reference["gm_s"]
-    gm1 = values["in_ix_re"]
-    gm2 = values["y_ix_re"]
-    gm3 = values["x_iy_re"]
-    g1 = -values["x_ix_re"]
-    g4 = -values["y_iy_re"]
-    c_node1 = -values["x_ix_im"] / omega
-    c_node2 = -values["y_iy_im"] / omega
+    ratios = two_port(values, reference["gm_s"], circuit)
+    counts = design_counts(circuit)
 
     parameters = {
         "main_units": units,
-        "c1_units": netlists.C1_UNITS,
-        "c2_units": netlists.C2_UNITS,
-        "cs_units": cal_netlists.CS_UNITS,
+        "c1_units": counts["c1_units"],
+        "c2_units": counts["c2_units"],
+        "cs_units": counts["cs_units"],
         "k_topology": 2,
         "c_unit": values["c_unit_f"],
         "c_trim": values["c_trim_f"],
@@ -420,18 +502,27 @@ def block_parameters(settings):
         "tc_slope": tc_slope,
         "fit_vdd": settings["vdd"],
         "supply_coeff": supply_coeff,
-        "gm1_ratio": gm1 / gm,
-        "gm2_ratio": gm2 / gm,
-        "gm3_ratio": gm3 / gm,
-        "g1_ratio": g1 / gm,
-        "g4_ratio": g4 / gm,
-        "c_node1": c_node1,
-        "c_node2": c_node2,
+    }
+    for name in ("gm1_ratio", "gm2_ratio", "gm3_ratio", "g1_ratio", "g4_ratio", "c_node1", "c_node2"):
+        parameters[name] = ratios[name]
+    parameters.update({
         "dv_replica": values["dv_replica_v"],
         "dv_cs": values["dv_cs_v"],
         "vcm_level": values["vcm_v"],
-    }
-    parameters["packet_transfer"], parameters["c_integrator"] = front_end_transfer(settings, parameters)
+    })
+    if circuit.order == 3:
+        parameters.update({
+            "c3_units": counts["c3_units"],
+            "c1_trim": values["c_c1_trim_f"],
+            "c2_trim": values["c_c2_trim_f"],
+            "c3_trim": values["c_c3_trim_f"],
+            "bank_units": counts["bank_units"],
+            "c_bank_trim": values["c_bank_trim_f"],
+            "gm5_ratio": ratios["gm5_ratio"],
+            "g3_ratio": ratios["g3_ratio"],
+            "c_node3": ratios["c_node3"],
+        })
+    parameters["packet_transfer"], parameters["c_integrator"] = front_end_transfer(settings, parameters, circuit)
     return parameters, residue
 
 
@@ -441,7 +532,7 @@ def replica_gm(parameters, code, temp):
     return float(fitted_gm(current, parameters["main_units"], parameters["slope_n"], parameters["ispec"], temp))
 
 
-def front_end_transfer(settings, parameters):
+def front_end_transfer(settings, parameters, circuit=CHANNEL):
     """Share of the Cs packets that the transistor front end integrates, and its
     integrating capacitance, from one decision at three codes.
 
@@ -452,7 +543,7 @@ def front_end_transfer(settings, parameters):
     target = parameters["k_topology"] * cs * parameters["dv_cs"] / (parameters["dv_replica"] * period)
     ideal = next((code for code in range(64) if replica_gm(parameters, code, temp) >= target), 63)
     codes = sorted({min(63, max(0, ideal + step)) for step in TRANSFER_STEPS})
-    run(transfer_deck(settings, codes), "block_transfer", settings)
+    run(transfer_deck(settings, codes, circuit), "block_transfer", settings)
     points = [decision(settings["dir"] / f"transfer_code{code}.txt") for code in codes]
     for point in points:
         print(f"transfer_code{point['code']}_dv_mv = {point['dv_mv']:.3f}")
@@ -474,9 +565,9 @@ def front_end_transfer(settings, parameters):
     return transfer, c_effective
 
 
-def corner_parameters(settings):
+def corner_parameters(settings, circuit=CHANNEL):
     """Block runs, and the parameters written into the run folder."""
-    parameters, residue = block_parameters(settings)
+    parameters, residue = block_parameters(settings, circuit)
     path = settings["dir"] / "model_params.txt"
     write_parameters(parameters, path, [f"model parameters at corner {os.environ.get('SIGNOFF_CORNER', '?')}"])
     print(f"fit_residue_pct = {residue * 100:.3f}")
@@ -491,35 +582,45 @@ def write_parameters(parameters, path, note):
 # ---------------------------------------------------------------------------
 # Model runs in Icarus
 # ---------------------------------------------------------------------------
-def icarus(settings, sources, top, plusargs, name):
+def icarus(settings, sources, top, plusargs, name, circuit=CHANNEL):
+    if circuit.order == 3:
+        plusargs = dict(plusargs, range30=circuit.range30)
+        parameters = {"FILTER_ORDER": 3}
+    else:
+        parameters = None
     return simulate(name, [ROOT / source for source in sources], settings["dir"],
-                    [f"+{key}={value}" for key, value in plusargs.items()], top)
+                    [f"+{key}={value}" for key, value in plusargs.items()], top, parameters)
 
 
-def model_calibration(settings, params_path):
+def model_calibration(settings, params_path, circuit=CHANNEL):
     text = icarus(settings, MODEL_SOURCES, "tb_model_cal",
                   {"model_params": params_path, "vdd": settings["vdd"], "temp": settings["temp"],
-                   "iptat": f"{iptat_amps(settings['temp']):.6e}"}, "model_calibration")
+                   "iptat": f"{iptat_amps(settings['temp']):.6e}"}, "model_calibration", circuit)
     return parse_values(text, "model_calibration")
 
 
-def model_cutoff_at(settings, params_path, code):
+def model_cutoff_at(settings, params_path, code, circuit=CHANNEL):
     text = icarus(settings, POINT_SOURCES, "tb_model_point",
                   {"model_params": params_path, "vdd": settings["vdd"], "temp": settings["temp"],
-                   "iptat": f"{iptat_amps(settings['temp']):.6e}", "code": code}, f"model_code{code}")
+                   "iptat": f"{iptat_amps(settings['temp']):.6e}", "code": code}, f"model_code{code}", circuit)
     return parse_values(text, "model_point")["fc_khz"] * 1e3
 
 
 # ---------------------------------------------------------------------------
 # Benches
 # ---------------------------------------------------------------------------
-def model(settings):
-    parameters, params_path = corner_parameters(settings)
-    for name in ("slope_n", "ispec", "dac_gain", "tc_slope", "supply_coeff", "gm2_ratio", "g1_ratio", "g4_ratio",
-                 "packet_transfer", "c_integrator"):
+def compare(settings, circuit):
+    """Calibrates the model, and compares its cutoff with the transistor filter's
+    at the code reached and at the codes of COMPARE_CODES."""
+    parameters, params_path = corner_parameters(settings, circuit)
+    names = ["slope_n", "ispec", "dac_gain", "tc_slope", "supply_coeff", "gm2_ratio", "g1_ratio", "g4_ratio",
+             "packet_transfer", "c_integrator"]
+    if circuit.order == 3:
+        names += ["gm5_ratio", "g3_ratio"]
+    for name in names:
         print(f"param_{name} = {parameters[name]:.5g}")
 
-    result = model_calibration(settings, params_path)
+    result = model_calibration(settings, params_path, circuit)
     code = int(result["code"])
     print(f"model_code = {code}")
     print(f"model_balance_code = {result['balance_code']:.3f}")
@@ -528,10 +629,10 @@ def model(settings):
     print(f"model_gain_db = {result['gain_db']:.4f}")
 
     codes = [code] + [other for other in COMPARE_CODES if other != code]
-    run(biquad_deck(settings, codes), "biquad", settings)
+    run(filter_deck(settings, codes, circuit), circuit.filter, settings)
     errors = {}
     for other in codes:
-        table = read_table(settings["dir"] / f"biquad_code{other}.txt")
+        table = read_table(settings["dir"] / f"{circuit.filter}_code{other}.txt")
         freq = column(table, "frequency").real
         gain = figures.magnitude_db(column(table, "response"))
         fc = figures.cutoff(freq, gain, 1e3)
@@ -540,12 +641,22 @@ def model(settings):
         if other == code:
             errors["reached"] = (result["fc_khz"] * 1e3 / fc - 1) * 100
         else:
-            model_fc = model_cutoff_at(settings, params_path, other)
+            model_fc = model_cutoff_at(settings, params_path, other, circuit)
             errors[f"code{other}"] = (model_fc / fc - 1) * 100
             print(f"model_fc_code{other}_khz = {model_fc / 1e3:.4f}")
             print(f"fc_error_code{other}_pct = {abs(errors[f'code{other}']):.3f}")
     print(f"fc_error_signed_pct = {errors['reached']:.3f}")
     print(f"fc_error_pct = {abs(errors['reached']):.3f}")
+
+
+def model(settings):
+    compare(settings, CHANNEL)
+
+
+def model3(settings):
+    circuit = variant(range_setting(os.environ))
+    print(f"range30 = {circuit.range30}")
+    compare(settings, circuit)
 
 
 def params(settings, path):
@@ -572,9 +683,9 @@ def records(settings):
 
 
 def main(argv):
-    benches = {"model": (model, 0), "params": (params, 1), "records": (records, 0)}
+    benches = {"model": (model, 0), "model3": (model3, 0), "params": (params, 1), "records": (records, 0)}
     if not argv or argv[0] not in benches or len(argv) != 1 + benches[argv[0]][1]:
-        sys.exit("usage: model.py model | params FILE | records")
+        sys.exit("usage: model.py model | model3 | params FILE | records")
     bench, _ = benches[argv[0]]
     try:
         settings = environment()

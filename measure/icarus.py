@@ -43,11 +43,15 @@ def read_counts(text, names, nonzero=()):
     return counts
 
 
-def simulate(name, sources, folder, plusargs=(), top=None):
-    """Compiles SystemVerilog sources with iverilog, runs vvp in folder, returns its log."""
+def simulate(name, sources, folder, plusargs=(), top=None, parameters=None):
+    """Compiles SystemVerilog sources with iverilog, runs vvp in folder, returns its log.
+
+    parameters sets the top module's own parameters, so it needs top."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise MeasureError(f"{tool} is not on the PATH")
+    if parameters and not top:
+        raise MeasureError("simulate: top-level parameters need the top module's name")
     folder = Path(folder)
     image = folder / f"{name}.vvp"
     log = folder / f"{name}.log"
@@ -56,6 +60,10 @@ def simulate(name, sources, folder, plusargs=(), top=None):
     command = ["iverilog", "-g2012", "-Wall", "-o", str(image)]
     if top:
         command += ["-s", top]
+    for key, value in (parameters or {}).items():
+        if not re.fullmatch(r"[A-Za-z_]\w*", key) or not re.fullmatch(r"-?\d+", str(value)):
+            raise MeasureError(f"simulate: parameter {key} = {value!r} is not a name and an integer")
+        command.append(f"-P{top}.{key}={value}")
     compiled = subprocess.run(command + [str(source) for source in sources],
                               capture_output=True, text=True)
     (folder / f"{name}_compile.log").write_text(compiled.stdout + compiled.stderr)

@@ -3,7 +3,11 @@
 // ---------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
-module aaf_core_model (
+// FILTER_ORDER 2 is the channel's biquad, and 3 the variant's first-order
+// section ahead of a biquad with Q = 1, whose range30 switches the banks in.
+module aaf_core_model #(
+    parameter int FILTER_ORDER = 2
+) (
     input  real        vdd,
     input  real        temp_c,
     input  real        iptat,
@@ -18,6 +22,7 @@ module aaf_core_model (
     input  logic       int_rst,
     input  logic       chop,
     input  logic       strobe,
+    input  logic       range30,
     output logic       comp
 );
 
@@ -26,6 +31,8 @@ module aaf_core_model (
     localparam real PI               = 3.14159265358979;
     localparam real STEP_NS          = 10.0;           // filter integration step
     localparam real COMP_DELAY_NS    = 300.0;          // StrongARM regeneration budget
+    localparam int  SCAN_STEPS       = 800;            // cutoff scan, 1 Hz to 100 MHz
+    localparam real SCAN_DECADES     = 8.0;
 
     // -----------------------------------------------------------------------
     // Parameters, from the block runs of the model bench
@@ -67,19 +74,36 @@ module aaf_core_model (
     real dv_cs;             // test voltage across Cs, V
     real vcm_level;         // common-mode output, V
 
+    // Third-order variant: first-order section, trim squares and range banks
+    real c3_units;          // MIM squares of C3, floating across the first node
+    real c1_trim;           // trim square of C1, F
+    real c2_trim;           // trim square of C2, F
+    real c3_trim;           // trim square of C3, F
+    real bank_units;        // MIM squares of each node's 30 kHz bank
+    real c_bank_trim;       // trim square of each bank, F
+    real gm5_ratio;         // input transconductor of the first-order section
+    real g3_ratio;          // first node conductance, Gm6 with the load residue
+    real c_node3;           // array capacitance on the first node, differential, F
+
     // Bench settings
     real comp_offset = 0.0; // comparator input offset, V
 
     // -----------------------------------------------------------------------
     // Parameter file
     // -----------------------------------------------------------------------
-    localparam int PARAMETERS = 27;
+    // The first CHANNEL_PARAMETERS names belong to both orders, the rest to
+    // the third order alone.
+    localparam int CHANNEL_PARAMETERS = 27;
+    localparam int PARAMETERS         = 36;
+    localparam int USED               = FILTER_ORDER == 3 ? PARAMETERS : CHANNEL_PARAMETERS;
     string NAMES [PARAMETERS] = '{
         "main_units", "c1_units", "c2_units", "cs_units", "k_topology",
         "c_unit", "c_trim", "c_integrator", "c_load",
         "dac_gain", "slope_n", "ispec", "fit_temp_c", "tc_slope", "fit_vdd", "supply_coeff",
         "gm1_ratio", "gm2_ratio", "gm3_ratio", "g1_ratio", "g4_ratio", "c_node1", "c_node2",
-        "dv_replica", "dv_cs", "vcm_level", "packet_transfer"
+        "dv_replica", "dv_cs", "vcm_level", "packet_transfer",
+        "c3_units", "c1_trim", "c2_trim", "c3_trim", "bank_units", "c_bank_trim",
+        "gm5_ratio", "g3_ratio", "c_node3"
     };
     bit loaded = 0;
 
@@ -112,6 +136,15 @@ module aaf_core_model (
             24: dv_cs        = value;
             25: vcm_level    = value;
             26: packet_transfer = value;
+            27: c3_units     = value;
+            28: c1_trim      = value;
+            29: c2_trim      = value;
+            30: c3_trim      = value;
+            31: bank_units   = value;
+            32: c_bank_trim  = value;
+            33: gm5_ratio    = value;
+            34: g3_ratio     = value;
+            35: c_node3      = value;
         endcase
     endtask
 
@@ -123,6 +156,8 @@ module aaf_core_model (
         bit    seen [PARAMETERS];
         real   value;
 
+        if (FILTER_ORDER != 2 && FILTER_ORDER != 3)
+            $fatal(1, "aaf_core_model: FILTER_ORDER %0d, not 2 or 3", FILTER_ORDER);
         if (!$value$plusargs("model_params=%s", path))
             $fatal(1, "aaf_core_model: no +model_params=FILE");
         file = $fopen(path, "r");
@@ -132,15 +167,16 @@ module aaf_core_model (
             count = $sscanf(line, "%s %f", name, value);
             if (count != 2) $fatal(1, "aaf_core_model: %s: unreadable line %s", path, line);
             found = -1;
-            for (int index = 0; index < PARAMETERS; index++)
+            for (int index = 0; index < USED; index++)
                 if (NAMES[index] == name) found = index;
-            if (found < 0) $fatal(1, "aaf_core_model: %s: unknown parameter %s", path, name);
+            if (found < 0)
+                $fatal(1, "aaf_core_model: %s: %s is no parameter of order %0d", path, name, FILTER_ORDER);
             if (seen[found]) $fatal(1, "aaf_core_model: %s: %s given twice", path, name);
             seen[found] = 1;
             assign_parameter(found, value);
         end
         $fclose(file);
-        for (int index = 0; index < PARAMETERS; index++)
+        for (int index = 0; index < USED; index++)
             if (!seen[index]) $fatal(1, "aaf_core_model: %s: no value for %s", path, NAMES[index]);
         loaded = 1;
     end
@@ -170,41 +206,94 @@ module aaf_core_model (
     endfunction
 
     // -----------------------------------------------------------------------
-    // Biquad
+    // Filter nodes
     // -----------------------------------------------------------------------
-    // Node equations, differential, with the cells scaled from the replica:
-    //   (C1 + Cx) dvx/dt = Gm1 vin + Gm2 vy - g1 vx
+    // Node equations, differential, with the cells scaled from the replica.
+    // The biquad's input u is vin in the channel and vw in the variant:
+    //   (C3 + Cw) dvw/dt = Gm5 vin - g3 vw
+    //   (C1 + Cx) dvx/dt = Gm1 u + Gm2 vy - g1 vx
     //   (C2 + Cy) dvy/dt = Gm3 vx - g4 vy
+    // Each node of the variant adds its own trim square, and at range30 its
+    // bank of squares with the bank's trim square.
+    function automatic real bank_cap();
+        if (range30 !== 1'b0 && range30 !== 1'b1) $fatal(1, "aaf_core_model: range30 is %b", range30);
+        return range30 ? bank_units * c_unit + c_bank_trim : 0.0;
+    endfunction
+
     function automatic real node1_cap();
-        return c1_units * c_unit + c_node1;
+        if (FILTER_ORDER == 2) return c1_units * c_unit + c_node1;
+        return c1_units * c_unit + c1_trim + bank_cap() + c_node1;
     endfunction
 
     function automatic real node2_cap();
-        return c2_units * c_unit + c_node2 + c_load / 2.0;
+        if (FILTER_ORDER == 2) return c2_units * c_unit + c_node2 + c_load / 2.0;
+        return c2_units * c_unit + c2_trim + bank_cap() + c_node2 + c_load / 2.0;
     endfunction
 
-    // |H(jw)|^2 = N^2 / ((c - a w^2)^2 + b^2 w^2), with a = C1 C2,
-    // b = C1 g4 + C2 g1 and c = g1 g4 - Gm2 Gm3
+    function automatic real node3_cap();
+        return c3_units * c_unit + c3_trim + bank_cap() + c_node3;
+    endfunction
+
+    // -----------------------------------------------------------------------
+    // Response
+    // -----------------------------------------------------------------------
     function automatic real dc_gain();
-        real gm, g1, g4;
+        real gm, g1, g4, biquad;
         gm = replica_gm(code);
         g1 = g1_ratio * gm;
         g4 = g4_ratio * gm;
-        return gm1_ratio * gm3_ratio * gm * gm / (g1 * g4 - gm2_ratio * gm3_ratio * gm * gm);
+        biquad = gm1_ratio * gm3_ratio * gm * gm / (g1 * g4 - gm2_ratio * gm3_ratio * gm * gm);
+        return FILTER_ORDER == 3 ? biquad * gm5_ratio / g3_ratio : biquad;
     endfunction
 
-    function automatic real cutoff_hz();
-        real gm, a, b, c, w2;
+    // |H(jw)|^2 over its DC value. The biquad gives c^2 / ((c - a w^2)^2 + b^2 w^2),
+    // with a = C1 C2, b = C1 g4 + C2 g1 and c = g1 g4 - Gm2 Gm3, and the
+    // first-order section 1 / (1 + (w C3 / g3)^2).
+    function automatic real relative_power(input real freq_hz);
+        real gm, w, a, b, c, first;
         gm = replica_gm(code);
+        w  = 2.0 * PI * freq_hz;
         a  = node1_cap() * node2_cap();
         b  = node1_cap() * g4_ratio * gm + node2_cap() * g1_ratio * gm;
         c  = g1_ratio * g4_ratio * gm * gm - gm2_ratio * gm3_ratio * gm * gm;
-        w2 = (2.0 * a * c - b * b + $sqrt((b * b - 2.0 * a * c) ** 2 + 4.0 * a * a * c * c)) / (2.0 * a * a);
-        return $sqrt(w2) / (2.0 * PI);
+        first = FILTER_ORDER == 3 ? 1.0 + (w * node3_cap() / (g3_ratio * gm)) ** 2 : 1.0;
+        return c * c / (((c - a * w * w) ** 2 + b * b * w * w) * first);
+    endfunction
+
+    // The biquad's -3 dB point in closed form. The third order is found as
+    // the first fall below half power on a log scan from 1 Hz, then bisected.
+    function automatic real cutoff_hz();
+        real gm, a, b, c, w2, low, high, middle;
+        if (FILTER_ORDER == 2) begin
+            gm = replica_gm(code);
+            a  = node1_cap() * node2_cap();
+            b  = node1_cap() * g4_ratio * gm + node2_cap() * g1_ratio * gm;
+            c  = g1_ratio * g4_ratio * gm * gm - gm2_ratio * gm3_ratio * gm * gm;
+            w2 = (2.0 * a * c - b * b + $sqrt((b * b - 2.0 * a * c) ** 2 + 4.0 * a * a * c * c)) / (2.0 * a * a);
+            return $sqrt(w2) / (2.0 * PI);
+        end
+        low  = 1.0;
+        high = 0.0;
+        for (int step = 1; step <= SCAN_STEPS && high == 0.0; step++) begin
+            middle = 10.0 ** (SCAN_DECADES * step / SCAN_STEPS);
+            if (relative_power(middle) < 0.5) high = middle;
+            else                              low  = middle;
+        end
+        if (high == 0.0) $fatal(1, "aaf_core_model: the response never falls 3 dB below its DC value");
+        for (int step = 0; step < 60; step++) begin
+            middle = $sqrt(low * high);
+            if (relative_power(middle) < 0.5) high = middle;
+            else                              low  = middle;
+        end
+        return $sqrt(low * high);
     endfunction
 
     function automatic real gain_db();
         return 20.0 * $log10(dc_gain());
+    endfunction
+
+    function automatic real attenuation_db(input real freq_hz);
+        return 10.0 * $log10(relative_power(freq_hz));
     endfunction
 
     // -----------------------------------------------------------------------
@@ -264,7 +353,7 @@ module aaf_core_model (
     // -----------------------------------------------------------------------
     // Filter in time
     // -----------------------------------------------------------------------
-    real vx = 0.0, vy = 0.0;
+    real vw = 0.0, vx = 0.0, vy = 0.0;
 
     initial begin
         outp = 0.0;
@@ -272,12 +361,18 @@ module aaf_core_model (
         vcm  = 0.0;
         wait (loaded);
         forever begin
-            real gm, dt, vin;
+            real gm, dt, vin, u;
             #(STEP_NS);
             dt  = STEP_NS * 1.0e-9;
             gm  = replica_gm(code);
             vin = inp - inm;
-            vx  = vx + dt * (gm1_ratio * gm * vin + gm2_ratio * gm * vy - g1_ratio * gm * vx) / node1_cap();
+            if (FILTER_ORDER == 3) begin
+                u  = vw;
+                vw = vw + dt * (gm5_ratio * gm * vin - g3_ratio * gm * vw) / node3_cap();
+            end
+            else
+                u = vin;
+            vx  = vx + dt * (gm1_ratio * gm * u + gm2_ratio * gm * vy - g1_ratio * gm * vx) / node1_cap();
             vy  = vy + dt * (gm3_ratio * gm * vx - g4_ratio * gm * vy) / node2_cap();
             vcm  = vcm_level;
             outp = vcm + vy / 2.0;

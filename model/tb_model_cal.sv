@@ -3,7 +3,9 @@
 // ---------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
-module tb_model_cal;
+module tb_model_cal #(
+    parameter int FILTER_ORDER = 2
+);
 
     localparam real CLOCK_NS   = 1000.0;
     localparam real PG_NS      = 2000.0;
@@ -15,11 +17,14 @@ module tb_model_cal;
     logic clk = 1'b0, pg = 1'b0;
     logic comp, done, cal_en, phi_clk, int_rst, chop, strobe;
     logic [5:0] code;
+    logic range30 = 1'b0;
+    int   value;
 
-    aaf_core_model channel (
+    aaf_core_model #(.FILTER_ORDER(FILTER_ORDER)) channel (
         .vdd(vdd), .temp_c(temp_c), .iptat(iptat), .inp(inp), .inm(inm),
         .outp(outp), .outm(outm), .vcm(vcm), .code(code), .cal_en(cal_en),
-        .phi_clk(phi_clk), .int_rst(int_rst), .chop(chop), .strobe(strobe), .comp(comp)
+        .phi_clk(phi_clk), .int_rst(int_rst), .chop(chop), .strobe(strobe), .range30(range30),
+        .comp(comp)
     );
 
     sar_ctrl controller (
@@ -37,6 +42,11 @@ module tb_model_cal;
         if (!$value$plusargs("vdd=%f", vdd))       $fatal(1, "tb_model_cal: no +vdd=");
         if (!$value$plusargs("temp=%f", temp_c))   $fatal(1, "tb_model_cal: no +temp=");
         if (!$value$plusargs("iptat=%f", iptat))   $fatal(1, "tb_model_cal: no +iptat=");
+        if (FILTER_ORDER == 3) begin
+            if (!$value$plusargs("range30=%d", value)) $fatal(1, "tb_model_cal: no +range30=");
+            if (value != 0 && value != 1)               $fatal(1, "tb_model_cal: +range30=%0d, not 0 or 1", value);
+            range30 = value[0];
+        end
         wait (channel.loaded);
         $display("balance_code = %0.4f", channel.balance_code());
 

@@ -20,7 +20,8 @@ module tb_model_records;
     aaf_core_model channel (
         .vdd(vdd), .temp_c(temp_c), .iptat(iptat), .inp(inp), .inm(inm),
         .outp(outp), .outm(outm), .vcm(vcm), .code(code), .cal_en(cal_en),
-        .phi_clk(phi_clk), .int_rst(int_rst), .chop(chop), .strobe(strobe), .comp(comp)
+        .phi_clk(phi_clk), .int_rst(int_rst), .chop(chop), .strobe(strobe), .range30(1'b0),
+        .comp(comp)
     );
 
     sar_ctrl controller (
