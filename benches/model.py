@@ -62,11 +62,12 @@ BIAS = ["cells/bias_reg.spice", "cells/biquad.spice"]
 class Filter:
     """The transistor filter that a bench compares with the model."""
 
-    def __init__(self, order, array, filter, instance, nodes, hierarchy, range30=0):
+    def __init__(self, order, array, filter, instance, core, nodes, hierarchy, range30=0):
         self.order = order
         self.array = array
         self.filter = filter
         self.instance = instance
+        self.core = core
         self.nodes = nodes
         self.hierarchy = hierarchy
         self.range30 = range30
@@ -88,12 +89,12 @@ vr30b  r30b 0 {{vdd*{1 - self.range30}}}
 """
 
 
-CHANNEL = Filter(2, "gm_array", "biquad", "xbq", ("x", "y"), BIAS)
+CHANNEL = Filter(2, "gm_array", "biquad", "xbq", "cells/aaf_core.spice", ("x", "y"), BIAS)
 
 
 def variant(range30):
-    return Filter(3, "gm_array3", "filt3", "xfilt", ("a", "x", "y"), ["cells/bias_reg.spice", "cells/filt3.spice"],
-                  range30)
+    return Filter(3, "gm_array3", "filt3", "xfilt", "cells/aaf3_core.spice", ("a", "x", "y"),
+                  ["cells/bias_reg.spice", "cells/filt3.spice"], range30)
 
 
 def range_setting(environ):
@@ -101,9 +102,14 @@ def range_setting(environ):
     text = environ.get("SIGNOFF_RANGE30")
     if text is None:
         raise BenchError("SIGNOFF_RANGE30 is not set; the variant runs at range30 0 or 1")
-    if text.strip() not in ("0", "1"):
+    # signoff writes a value given with --at as a float, so 1.0 stands for 1
+    try:
+        value = float(text)
+    except ValueError:
+        value = None
+    if value not in (0.0, 1.0):
         raise BenchError(f"SIGNOFF_RANGE30 is {text!r}, not 0 or 1")
-    return int(text)
+    return int(value)
 
 PARKED_REPLICA = """* replica parked as the front end parks it after done
 vrip   rep_inp vddf 0
@@ -311,7 +317,7 @@ wrdata transfer_code{code}.txt v(intp) v(intm) v(comp) v(strobe) code_column
     return f"""* model block: front end at held codes
 {header(settings, circuit=circuit)}
 .include "{ROOT / 'cells/cal_int.spice'}"
-.include "{ROOT / 'cells/aaf_core.spice'}"
+.include "{ROOT / circuit.core}"
 .param code = {PAIR_CODE}
 .param start = 4u
 {bias_block()}{circuit.range_drive()}

@@ -21,14 +21,15 @@ OMEGA = 2 * math.pi * model.PAIR_HZ
 # ---------------------------------------------------------------------------
 # Range from the environment
 # ---------------------------------------------------------------------------
-@pytest.mark.parametrize("text, expected", [("0", 0), ("1", 1), (" 1\n", 1)])
+@pytest.mark.parametrize("text, expected", [("0", 0), ("1", 1), (" 1\n", 1), ("1.0", 1), ("0.0", 0)])
 def test_range_is_read(text, expected):
     assert model.range_setting({"SIGNOFF_RANGE30": text}) == expected
 
 
 @pytest.mark.parametrize("environ", [{}, {"SIGNOFF_RANGE30": ""}, {"SIGNOFF_RANGE30": "2"},
                                      {"SIGNOFF_RANGE30": "high"}, {"SIGNOFF_RANGE30": "0.5"},
-                                     {"SIGNOFF_RANGE30": "-1"}])
+                                     {"SIGNOFF_RANGE30": "-1"}, {"SIGNOFF_RANGE30": "nan"},
+                                     {"SIGNOFF_RANGE30": "1.01"}])
 def test_missing_or_garbled_range_fails(environ):
     with pytest.raises(BenchError, match="SIGNOFF_RANGE30"):
         model.range_setting(environ)
