@@ -554,3 +554,15 @@ corner is given.
    to 17.8 mV. Neither change was kept.
    Fix: none yet. Dummies on the node side, or series switches sized
    between the zero and the kick, are still to be tried.
+
+12 Model of the third-order variant
+===================================
+
+12.1 Range refused as 1.0
+   Cause: the first run of the variant's model bench stopped before any
+   simulation, because ``signoff sim ... --at range30=1`` hands the value
+   to a command bench as SIGNOFF_RANGE30 = 1.0, and the bench took only
+   the strings 0 and 1.
+   Fix: the bench reads the value as a number and takes exactly 0 or 1,
+   so 1.0 is read as 1 and a value such as 0.5, high or an empty string
+   still stops the run.
