@@ -111,6 +111,7 @@ def range_setting(environ):
         raise BenchError(f"SIGNOFF_RANGE30 is {text!r}, not 0 or 1")
     return int(value)
 
+
 PARKED_REPLICA = """* replica parked as the front end parks it after done
 vrip   rep_inp vddf 0
 vrim   rep_inm vddf 0
