@@ -2,13 +2,16 @@
 # ---------------------------------------------------------------------------
 # datasheet_plots.py   datasheet curves from a sign-off run
 # ---------------------------------------------------------------------------
-"""Usage: python3 scripts/datasheet_plots.py RUN_FOLDER OUTPUT_FOLDER [--sample 1]
+"""Usage: python3 scripts/datasheet_plots.py RUN_FOLDER OUTPUT_FOLDER [--sample 1] [--variant RUN3_FOLDER]
 
 RUN_FOLDER is the --out folder of `signoff run signoff/channel.toml`. The
 frequency response and the code trajectory are taken from the channel
-bench's runs at tt, ss_cold and ff_hot, one mismatch sample each.
+bench's runs at tt, ss_cold and ff_hot, one mismatch sample each. With
+--variant, the variant's response at both ranges is drawn from the channel3
+bench's runs of `signoff run signoff/channel3.toml`.
 """
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -50,11 +53,45 @@ def run_folder(run, corner, sample):
     return folder
 
 
+def variant_folder(run, corner, range30, sample):
+    """The channel3 run at a corner, range and sample; the range may be written 1 or 1.0."""
+    bench = Path(run) / "spec" / "channel3"
+    pattern = re.compile(rf"{re.escape(corner)}_range30_{range30}(\.0)?_sample_{sample}")
+    found = [folder for folder in sorted(bench.glob("*")) if pattern.fullmatch(folder.name)]
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} run folders for {corner}, range30 {range30}, sample {sample} in {bench}")
+    return found[0]
+
+
+def plot_variant(plt, run, sample, output):
+    responses = {}
+    for corner in CORNERS:
+        for range30 in (0, 1):
+            table = read_table(variant_folder(run, corner, range30, sample) / "ac_cm0mv.txt")
+            responses[corner, range30] = (column(table, "frequency").real,
+                                          figures.magnitude_db(column(table, "response")))
+    figure, axes = plt.subplots(figsize=(SIZE[0] * 1.2, SIZE[1]))
+    for (corner, range30), (freq, gain) in responses.items():
+        axes.semilogx(freq, gain, color=COLOURS[corner], linestyle="--" if range30 else "-",
+                      label=f"{corner}, {'30' if range30 else '100'} kHz")
+    axes.axhline(-3, color="grey", linewidth=0.6, linestyle=":")
+    axes.set_xlim(1e3, 2e6)
+    axes.set_ylim(-80, 5)
+    axes.set_xlabel("Frequency, Hz")
+    axes.set_ylabel("Gain, dB")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(loc="lower left", fontsize="small", ncol=2)
+    figure.tight_layout()
+    figure.savefig(output / "datasheet_variant_response.png", dpi=DPI)
+    print(f"wrote {output / 'datasheet_variant_response.png'}")
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="datasheet curves from a sign-off run")
     parser.add_argument("run")
     parser.add_argument("output")
     parser.add_argument("--sample", type=int, default=1)
+    parser.add_argument("--variant", help="output folder of signoff run signoff/channel3.toml")
     options = parser.parse_args(argv)
 
     import matplotlib
@@ -107,6 +144,12 @@ def main(argv):
     figure.tight_layout()
     figure.savefig(output / "datasheet_calibration.png", dpi=DPI)
     print(f"wrote {output / 'datasheet_response.png'} and {output / 'datasheet_calibration.png'}")
+
+    if options.variant:
+        try:
+            plot_variant(plt, options.variant, options.sample, output)
+        except MeasureError as error:
+            sys.exit(f"datasheet_plots: {error}")
 
 
 if __name__ == "__main__":

@@ -51,3 +51,25 @@ def test_missing_bit_fails():
     del columns["v(code3)"]
     with pytest.raises(MeasureError):
         datasheet_plots.code_trajectory(columns, VDD)
+
+
+# ---------------------------------------------------------------------------
+# Variant run folders
+# ---------------------------------------------------------------------------
+def test_variant_folder_takes_either_way_of_writing_the_range(tmp_path):
+    bench = tmp_path / "spec" / "channel3"
+    for name in ("tt_range30_0_sample_1", "tt_range30_1.0_sample_1", "tt_range30_1.0_sample_2"):
+        (bench / name).mkdir(parents=True)
+    assert datasheet_plots.variant_folder(tmp_path, "tt", 0, 1).name == "tt_range30_0_sample_1"
+    assert datasheet_plots.variant_folder(tmp_path, "tt", 1, 1).name == "tt_range30_1.0_sample_1"
+    assert datasheet_plots.variant_folder(tmp_path, "tt", 1, 2).name == "tt_range30_1.0_sample_2"
+
+
+def test_variant_folder_missing_or_twice_fails(tmp_path):
+    bench = tmp_path / "spec" / "channel3"
+    (bench / "tt_range30_1_sample_1").mkdir(parents=True)
+    (bench / "tt_range30_1.0_sample_1").mkdir(parents=True)
+    with pytest.raises(MeasureError, match="2 run folders"):
+        datasheet_plots.variant_folder(tmp_path, "tt", 1, 1)
+    with pytest.raises(MeasureError, match="0 run folders"):
+        datasheet_plots.variant_folder(tmp_path, "ss_cold", 0, 1)
