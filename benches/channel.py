@@ -14,7 +14,8 @@ Order 2 is the channel, aaf_core; order 3 is the third-order variant, aaf3_core,
 at the range SIGNOFF_RANGE30 (0 or 1). The variant calibrates with range30 low,
 and its held-code runs take the row's range, as a range change after done does.
 So the calibration is the same at both ranges, and the run of either range
-that reaches it first leaves it for the other (SHARED_RUNS).
+that reaches it first leaves it for the other (SHARED_RUNS). With
+--range-from-ramp the range is held from the ramp on and nothing is shared.
 
 The sign-off tool sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and
 SIGNOFF_TEMP. Run by hand, give them in the environment as well.
@@ -73,12 +74,13 @@ class BenchError(Exception):
 class Channel:
     """The channel (order 2) or the third-order variant at one range."""
 
-    def __init__(self, order=2, range30=0):
+    def __init__(self, order=2, range30=0, range_from_ramp=False):
         if order not in (2, 3):
             raise BenchError(f"filter order {order}: 2 or 3")
         if range30 not in (0, 1) or (order == 2 and range30):
             raise BenchError(f"range30 {range30}: 0 or 1, and 0 for the channel")
         self.order, self.range30 = order, range30
+        self.range_from_ramp = range_from_ramp
         self.cutoff_hz = 30e3 if range30 else 100e3
         self.tone_hz = self.cutoff_hz / 10
         self.noise_band = (NOISE_FROM_HZ, self.cutoff_hz)
@@ -104,13 +106,19 @@ xrange range_in 0 0 {supply} {supply} range30 sky130_fd_sc_hd__buf_2
 
 
 def channel_from(arguments):
-    """The channel named by --order, with the range from SIGNOFF_RANGE30 for the variant."""
+    """The channel named by --order, with the range from SIGNOFF_RANGE30 for the variant.
+
+    --range-from-ramp holds the variant's range from the supply ramp on, through
+    the calibration, in place of range30 low until done."""
     if not arguments:
         return Channel()
-    if len(arguments) != 2 or arguments[0] != "--order" or arguments[1] not in ("2", "3"):
-        raise BenchError(f"options {' '.join(arguments)}: only --order 2 or --order 3")
+    ramp = arguments[2:] == ["--range-from-ramp"]
+    if (len(arguments) != 2 and not ramp) or arguments[0] != "--order" or arguments[1] not in ("2", "3"):
+        raise BenchError(f"options {' '.join(arguments)}: only --order 2, or --order 3 [--range-from-ramp]")
     order = int(arguments[1])
     if order == 2:
+        if ramp:
+            raise BenchError("--range-from-ramp: the channel has no range")
         return Channel()
     text = os.environ.get("SIGNOFF_RANGE30")
     if text is None:
@@ -121,7 +129,7 @@ def channel_from(arguments):
         raise BenchError(f"SIGNOFF_RANGE30 {text!r}: 0 or 1") from None
     if value not in (0.0, 1.0):
         raise BenchError(f"SIGNOFF_RANGE30 {text!r}: 0 or 1")
-    return Channel(3, int(value))
+    return Channel(3, int(value), ramp)
 
 
 def environment():
@@ -290,7 +298,9 @@ rreq cal_req_drive cal_req {SOURCE_OHMS:g}
 
 
 def calibrate(settings, temp, request_us=None, channel=None):
-    channel = Channel(channel.order) if channel else Channel()
+    channel = channel or Channel()
+    if not channel.range_from_ramp:
+        channel = Channel(channel.order)
     vdd = settings["vdd"]
     stop_us = RAMP_US + CAL_SPAN_US if request_us is None else request_us + RECAL_SPAN_US
     outputs = " ".join(f"v(code{bit})" for bit in range(6))
@@ -341,7 +351,7 @@ wrdata calibration.txt v(vdd) v(pg) v(done) v(cal_req) {outputs} v(xdut.vddf) v(
 .endc
 .end
 """
-    if channel.order == 3:
+    if channel.order == 3 and not channel.range_from_ramp:
         # The row's range30 is left out, parameter and title, since the
         # calibration holds it low.
         deck = re.sub(r"(?mi)^\.param\s+range30\s*=.*\n", "", deck)

@@ -3,8 +3,10 @@
 * The variant's filter at the row's range, then the shared bench
 * ---------------------------------------------------------------------------
 .include "$ROOT/cells/filt3.spice"
-vr30  r30  0 {vdd*range30}
-vr30b r30b 0 {vdd*(1 - range30)}
+* range drive through the core's kit cells, on the bench's vdd
+erange range_in 0 vdd 0 {range30}
+xr30   range_in 0 0 vdd vdd r30  sky130_fd_sc_hd__buf_2
+xr30b  range_in 0 0 vdd vdd r30b sky130_fd_sc_hd__inv_1
 * The replica drives the integrator inputs, as in the channel.
 xflt  inp inm outp outm rep_inp rep_inm sum_m sum_p r30 r30b vcm vddf 0 filt3
 

@@ -197,3 +197,13 @@ def test_another_netlist_is_not_shared(tmp_path, monkeypatch):
     channel.run_shared(calibration_deck(first), "calibration", {"dir": first})
     assert channel.run_shared(calibration_deck(second), "calibration", {"dir": second}) is False
     assert calls == [first, second]
+
+
+def test_the_range_from_the_ramp(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_RANGE30", "1")
+    assert channel.channel_from(["--order", "3", "--range-from-ramp"]).range_from_ramp
+    assert not channel.channel_from(["--order", "3"]).range_from_ramp
+    with pytest.raises(channel.BenchError, match="no range"):
+        channel.channel_from(["--order", "2", "--range-from-ramp"])
+    with pytest.raises(channel.BenchError, match="options"):
+        channel.channel_from(["--order", "3", "--ramp"])
