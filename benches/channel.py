@@ -340,6 +340,9 @@ cdone done_late 0 10p
 * controller
 xctrl clk pg comp cal_req code5 code4 code3 code2 code1 code0 done cal_en phi_clk int_rst chop strobe vdd 0 controller
 
+* KLU takes about a fifth off this transient. It is slower than the default
+* solver for AC and has no noise analysis, so only the transients take it.
+.options klu
 .control
 set num_threads=1
 set wr_singlescale
@@ -466,9 +469,7 @@ def input_noise(settings, temp, code, rails, name, offset=0.0, channel=None):
 setplot noise1
 wrdata {name}.txt inoise_spectrum"""
     title = f"input noise at code {code}, input common mode vcm {offset * 1e3:+g} mV"
-    # ngspice's KLU has no noise analysis, so this run takes the default solver.
-    deck = held_deck(settings, temp, code, rails, analysis, title, offset, channel=channel)
-    run(deck.replace("\n.control\n", "\n.options sparse\n.control\n", 1), name, settings)
+    run(held_deck(settings, temp, code, rails, analysis, title, offset, channel=channel), name, settings)
     table = read_table(settings["dir"] / f"{name}.txt")
     return figures.integrated_rms(column(table, "frequency"), column(table, "inoise_spectrum"), *band)
 
@@ -487,7 +488,7 @@ wrdata {name}.txt v(outp) v(outm) i(vmeter)"""
     # The latch of the comparator holds the last decision after the search, so
     # the run starts with comp low rather than at its metastable point, which
     # would draw crowbar current in the logic cells.
-    held = ".ic v(comp)=0\n.options reltol=1e-5 vntol=1e-8\n.control"
+    held = ".ic v(comp)=0\n.options reltol=1e-5 vntol=1e-8 klu\n.control"
     run(deck.replace(".control", held), name, settings)
     table = read_table(settings["dir"] / f"{name}.txt")
     time = column(table, "time")

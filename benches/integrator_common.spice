@@ -102,6 +102,10 @@ set wr_vecnames
 set wr_singlescale
 option numdgt = 7
 
+* Only the nets that the figures read are kept, and each case's plots are
+* dropped once written, so the 48 sweeps do not pile up every node.
+save sum_p sum_m intp intm vddf amp_p amp_m vbrkp#branch vbrkm#branch
+
 foreach code 0 32 63
   foreach chop 0 1
     alterparam code = $code
@@ -162,6 +166,7 @@ foreach code 0 32 63
       alter @iinjp[acmag] = 0
       alter @iinjm[acmag] = 0
       echo wrote $name
+      destroy all
     end
   end
 end

@@ -80,6 +80,8 @@ xcomp  intp intm strobe comp vdd 0 strongarm
 * The record ends 40 us after the ramp, past the controller's 28-cycle wait
 * after pg. Steps of up to 100 ns move the settling times by under 0.05 us
 * against 20 ns.
+* KLU takes about a quarter off the transient.
+.options klu
 .tran 20n {(ramp_us + 40) * 1u} 0 100n
 
 .control

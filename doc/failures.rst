@@ -566,3 +566,41 @@ corner is given.
    Fix: the bench reads the value as a number and takes exactly 0 or 1,
    so 1.0 is read as 1 and a value such as 0.5, high or an empty string
    still stops the run.
+
+13 Benches of the variant
+=========================
+
+13.1 KLU for every analysis
+   Cause: with KLU as the configurations' solver, which takes about a
+   fifth off the calibration transient (152 against 183 s of one thread at
+   tt, same code), the channel bench stopped at its first noise run,
+   because ngspice 45 has no noise analysis with KLU, and the variant's
+   integrator bench, 48 AC sweeps, took 6.4 minutes against 1.2 with the
+   default solver (tt, nominal, schematic).
+   Fix: only the transients take KLU (the calibration and the tone of the
+   channel bench, and the start-up bench, 64 against 84 s at tt on the
+   100 µs ramp), and every AC and noise run keeps the default solver.
+
+13.2 Filter chosen by .if in the shared decks
+   Cause: the first shared bias-loop deck picked the biquad or filt3 with
+   ``.if (filter_order == 3)``. With the kit's model files included,
+   ngspice then reported the kit's own parameters (rrdl, cp1f and more) as
+   undefined and stopped, and a filter subcircuit supplied by the
+   configuration was refused by the sign-off tool, which must see every
+   cell instantiated in the deck.
+   Fix: each bench's body is one shared file (bias_loop_common.spice,
+   startup_common.spice, integrator_common.spice), and two short decks
+   instantiate the channel's or the variant's filter and include it.
+
+13.3 30 kHz noise band past the sweep
+   Cause: a decade sweep stops on its last point below the stop, so the
+   noise sweep to 30 kHz ended at 29.85 kHz and the integration from 1 Hz
+   to 30 kHz was refused.
+   Fix: the sweep runs one and a half points past the band's end.
+
+13.4 Calibration not shared between the ranges
+   Cause: the two ranges' calibration decks differed only in the corner
+   header's title line and range30 parameter, which the sign-off tool
+   writes for each row, so each range ran its own calibration.
+   Fix: the calibration deck leaves out range30's parameter and its mention
+   in the title, since the calibration holds range30 low.

@@ -47,9 +47,12 @@ FILT3_C1_NON_MIM_PF = 1.95
 FILT3_C2_UNITS = 12
 FILT3_C2_TRIM_SIDE_UM = 10.7
 FILT3_C2_NON_MIM_PF = 2.32
-# 30 kHz banks, 7/3 of a node's whole capacitance each
-BANK_UNITS = 35
-BANK_TRIM_SIDE_UM = 11.1
+# 30 kHz banks, about 1% under 7/3 of a node's whole capacitance each.
+# The nodes' non-MIM share does not follow the MIM corners and the switches
+# lower the 30 kHz cutoff, so at exactly 7/3 (35 units and an 11.1 um trim)
+# the cutoffs' ratio was 0.2945 at ss_cold to 0.3030 at ff_hot.
+BANK_UNITS = 34
+BANK_TRIM_SIDE_UM = 19.5
 # The series switches' on-resistance with the bank lowers the 30 kHz cutoff
 # by about the ratio of the cutoff to the zero, so the zero sits near
 # 13 MHz at ss_cold rather than just above 300 kHz. Their off-state
@@ -229,8 +232,9 @@ def filt3():
               "* wires and the 0.2 pF output load"]
     lines += trimmed_caps("c2_", FILT3_C2_UNITS, FILT3_C2_TRIM_SIDE_UM, "outp", "outm")
     lines += ["", "* 30 kHz banks",
-              f"* {BANK_UNITS} units and a trim square of {BANK_TRIM_SIDE_UM:g} um each, 7/3 of a node's whole",
-              "* capacitance. Series nfets join a bank to its node while r30 is high,",
+              f"* {BANK_UNITS} units and a trim square of {BANK_TRIM_SIDE_UM:g} um each, about 1% under 7/3 of a",
+              "* node's whole capacitance, to centre the cutoffs' ratio on 0.3 over the",
+              "* MIM corners. Series nfets join a bank to its node while r30 is high,",
               "* and hold nfets tie its plates to vcm while r30 is low. The nodes sit",
               "* near vcm, so a gate at vdd keeps each switch well on without a pfet.",
               f"* The series nfets are {BANK_SWITCH_WIDTH_UM:g} um wide because their on-resistance lowers",
