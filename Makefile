@@ -113,12 +113,13 @@ flow:
 	SIGNOFF_DIR=$(FLOW_OUT) $(PYTHON) benches/ctrl_flow.py
 
 # ---------------------------------------------------------------------------
-# Datasheet curves from a sign-off run of signoff/channel.toml
+# Datasheet curves from sign-off runs of signoff/channel.toml and channel3.toml
 # ---------------------------------------------------------------------------
-RUN ?= build/signoff/channel
+RUN  ?= build/signoff/channel
+RUN3 ?= build/signoff/channel3
 
 plots:
-	$(PYTHON) scripts/datasheet_plots.py $(RUN) doc
+	$(PYTHON) scripts/datasheet_plots.py $(RUN) doc --variant $(RUN3)
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

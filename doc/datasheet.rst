@@ -219,7 +219,7 @@ clock stopped, because ngspice has no periodic noise analysis.
      - −57.8 to −56.7
      - −51.3 to −49.9
      - −59.8 to −59.2
-   * - Input noise, 1 to 100 kHz, µVrms (.noise estimate)
+   * - Input noise, 1 Hz to 100 kHz, µVrms (.noise estimate)
      - at most 200
      - extracted array
      - 43.9 to 46.2
@@ -817,7 +817,324 @@ The capacitors, the bias, the calibration front end and the controller are
 not drawn, so their figures come from the schematic with estimated wire
 loads, or for the controller from the flow's own layout.
 
-11 Open items
+11 Third-order variant
+======================
+
+11.1 Description
+----------------
+
+The variant aaf3_core is a fully differential third-order Butterworth
+gm-C low-pass filter with a cutoff of 100 kHz, or 30 kHz with range30
+high. It keeps every block of the channel except the filter, and is
+calibrated by the same front end and controller. The filter filt3 is a
+first-order section (Gm5 into C3, loaded by Gm6 with its input tied to its
+output) followed by a biquad with C1 = C2, for Q = 1, on the array
+gm_array3 of six gm_cell and the channel's replica pair. Each node's whole
+capacitance, MIM with its gates, junctions and wires, is the channel's whole
+C1 over the root of two, so at the same code the variant's cutoff is the
+channel's (within +0.01 to +1.40% over the corners, filt3_ac and
+biquad_ac at code 49, nominal, revision 67a130e, schematic).
+
+At range30 high a bank of MIM squares, about 7/3 of the node's
+capacitance, is switched across each of C1, C2 and C3, so the cutoff falls
+by the capacitance ratio. The unit current, Cs, Ci, the bias and the
+calibration are the same at both ranges, so one calibration serves both.
+The banks are joined to their nodes by 10 µm nfets with gates at vdd, and
+held at vcm by 1 µm nfets while off. The switches' zero lies at 12.9 MHz or
+above, and their off-state junctions add about 0.03% to a node. The ratio
+of the 30 kHz cutoff to the 100 kHz one is 0.3004 at tt, 0.2966 at ss_cold
+and 0.3051 at ff_hot (``signoff sim benches/design.toml filt3_ac --corner
+tt,ss_cold,ff_hot --samples 0 --at range30=0,1`` on revision e403ba1, code
+49, schematic), because the banks are pure MIM while the nodes are not.
+
+11.2 Pins
+---------
+
+The pins of aaf3_core are those of aaf_core (section 2), with the one
+below added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Description
+   * - range30
+     - in
+     - 30 kHz range when high, a logic level on vdd, buffered inside by
+       kit cells. It must be held while done is low, and may change while
+       done is high.
+
+A change of range30 falling kicks vcm by 15.1 mV and vddf by 15.5 mV at
+tt, and both return within 1 mV in 3.0 and 5.5 µs (``signoff sim
+benches/design.toml range_step --corner tt --samples 0`` on revision
+67a130e, code 34, schematic). At ff_hot the kicks are 19.3 and 22.5 mV
+(design review, item W4). The differential output after a range change
+was not run. The output should be ignored for 30 µs after a range change,
+five time constants of the 30 kHz cutoff, which is an estimate.
+
+11.3 Electrical characteristics
+-------------------------------
+
+The figures below come from one sign-off run, ``signoff run
+signoff/channel3.toml`` as ``make signoff`` runs it, on a clean clone of
+revision e403ba1, with four mismatch samples a corner (source: schematic,
+since gm_array3 is not drawn; its wire loads are estimated from the drawn
+gm_array's extraction). The drift and model rows are nominal. As for the
+channel, the filter figures are the worst of three input common-mode cases,
+and the noise is a .noise estimate with the clock stopped, integrated from
+1 Hz, so that it bounds the specification's band from 1 kHz from above.
+The bench calibrates with range30 low and holds the code while the row's
+range is taken, so the 30 kHz rows of a sample share its calibration. One
+calibration with range30 high from the supply ramp reached the same code
+(design review, item W7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 13 13 13 13
+
+   * - Parameter
+     - Limit
+     - Source
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Cutoff after calibration, kHz, 100 kHz range
+     - 90 to 110
+     - schematic
+     - 100.3 to 101.7
+     - 96.5 to 101.4
+     - 99.0 to 101.0
+   * - Cutoff after calibration, kHz, 30 kHz range
+     - 27 to 33
+     - schematic
+     - 30.1 to 30.5
+     - 28.6 to 30.1
+     - 30.2 to 30.8
+   * - Cutoff at the reset code 32, kHz, 100 kHz range
+     - reported
+     - schematic
+     - 95.0 to 102.7
+     - 74.5 to 82.4
+     - 115.1 to 122.9
+   * - Cutoff at the reset code 32, kHz, 30 kHz range
+     - reported
+     - schematic
+     - 28.5 to 30.8
+     - 22.1 to 24.4
+     - 35.1 to 37.5
+   * - Gain at twice the cutoff against 1 kHz, dB, 100 kHz range
+     - −19.13 to −17.13
+     - schematic
+     - −17.87 to −17.55
+     - −17.87 to −17.54
+     - −17.86 to −17.55
+   * - Gain at twice the cutoff against 1 kHz, dB, 30 kHz range
+     - −19.13 to −17.13
+     - schematic
+     - −17.74 to −17.42
+     - −17.75 to −17.41
+     - −17.70 to −17.40
+   * - Passband gain at 1 kHz, dB, 100 kHz range
+     - −1 to 1
+     - schematic
+     - −0.68 to −0.32
+     - −0.71 to −0.41
+     - −0.67 to −0.24
+   * - Passband gain at 1 kHz, dB, 30 kHz range
+     - −1 to 1
+     - schematic
+     - −0.69 to −0.32
+     - −0.71 to −0.41
+     - −0.67 to −0.24
+   * - HD3, 50 mVpp differential at a tenth of the cutoff, dBc, 100 kHz range
+     - at most −40
+     - schematic
+     - −54.7 to −54.2
+     - −48.9 to −47.8
+     - −57.1 to −56.8
+   * - HD3, 50 mVpp differential at a tenth of the cutoff, dBc, 30 kHz range
+     - at most −40
+     - schematic
+     - −55.8 to −55.6
+     - −51.2 to −50.6
+     - −57.7 to −57.2
+   * - Input noise, 1 Hz to the cutoff, µVrms (.noise estimate), 100 kHz range
+     - at most 200
+     - schematic
+     - 60.5 to 60.8
+     - 52.6 to 54.3
+     - 67.7 to 68.8
+   * - Input noise, 1 Hz to the cutoff, µVrms (.noise estimate), 30 kHz range
+     - at most 200
+     - schematic
+     - 39.0 to 39.1
+     - 35.2 to 36.2
+     - 42.3 to 42.8
+   * - Done after power-good, µs, 100 kHz range
+     - at most 100
+     - schematic
+     - 88.9
+     - 88.9
+     - 88.7
+   * - Done after power-good, µs, 30 kHz range
+     - at most 100
+     - schematic
+     - 88.9
+     - 88.9
+     - 88.7
+   * - Supply current, code held, µA, 100 kHz range
+     - at most 15 (stretch 8)
+     - schematic
+     - 9.56 to 9.80
+     - -
+     - -
+   * - Supply current, code held, µA, 30 kHz range
+     - at most 15 (stretch 8)
+     - schematic
+     - 9.56 to 9.80
+     - -
+     - -
+   * - Bias loop phase margin, degrees, 100 kHz range
+     - at least 55
+     - schematic
+     - 83.3 to 85.7
+     - 83.8 to 85.8
+     - 77.8 to 81.3
+   * - Bias loop phase margin, degrees, 30 kHz range
+     - at least 55
+     - schematic
+     - 81.7 to 83.8
+     - 81.8 to 83.7
+     - 77.1 to 80.1
+   * - Calibration integrator phase margin, degrees, 100 kHz range
+     - at least 55
+     - schematic
+     - 94.8 to 94.9
+     - 92.6 to 92.8
+     - 97.0 to 97.2
+   * - Calibration integrator phase margin, degrees, 30 kHz range
+     - at least 55
+     - schematic
+     - 94.7 to 94.9
+     - 92.6 to 92.8
+     - 97.0 to 97.1
+   * - Start-up after vdd reaches 1.62 V, 1 µs and 100 µs ramps, µs, 100 kHz range
+     - at most 20
+     - schematic
+     - 0.0 to 8.0
+     - 1.0 to 8.7
+     - 0.0 to 7.3
+   * - Start-up after vdd reaches 1.62 V, 1 µs and 100 µs ramps, µs, 30 kHz range
+     - at most 20
+     - schematic
+     - 0.0 to 7.4
+     - 0.8 to 8.9
+     - 0.0 to 6.9
+   * - Margin from the bias settling to the end of the start-up wait, µs, 100 kHz range
+     - at least 0
+     - schematic
+     - 8.7 to 13.5
+     - 9.9 to 14.1
+     - 2.3 to 15.9
+   * - Margin from the bias settling to the end of the start-up wait, µs, 30 kHz range
+     - at least 0
+     - schematic
+     - 9.3 to 14.0
+     - 11.0 to 14.3
+     - 2.9 to 16.4
+   * - Cutoff drift at the corner temperature after calibration at 27 C, %, 100 kHz range
+     - reported
+     - schematic, nominal
+     - -
+     - −10.2
+     - +6.2
+   * - Cutoff drift at the corner temperature after calibration at 27 C, %, 30 kHz range
+     - reported
+     - schematic, nominal
+     - -
+     - −10.1
+     - +6.4
+   * - Model cutoff against the transistor filter, %, 100 kHz range
+     - at most 5
+     - model and schematic
+     - 0.16
+     - 0.06
+     - 0.18
+   * - Model cutoff against the transistor filter, %, 30 kHz range
+     - at most 5
+     - model and schematic
+     - 0.62
+     - 0.55
+     - 0.41
+
+Every row is met at both ranges and every corner, and the run ends in
+SIGNOFF PASS. The stretch cutoffs of 95 to 105 kHz and 28.5 to 31.5 kHz
+are met (96.5 and 28.6 kHz at worst, ss_cold). The stretch supply current
+of 8 µA is missed (9.56 to 9.80 µA) and stands on signoff/pending. In the
+same run the bank laid out with 50 squares in place of its 34 and trim
+square was caught by the model3_fc row, the model against the transistor
+filter.
+
+The response at the code reached is shown below for mismatch sample 1 of
+each corner, at both ranges, with the input common mode at vcm (source:
+schematic, the same run), drawn by scripts/datasheet_plots.py (``make plots
+RUN3=FOLDER``).
+
+.. image:: datasheet_variant_response.png
+   :alt: Frequency response of the variant after calibration at both ranges
+
+11.4 Choosing between the channel and the variant
+-------------------------------------------------
+
+The two versions are compared below at tt, from the tables of section 4
+and of this section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure at tt
+     - Channel (aaf_core)
+     - Variant (aaf3_core)
+   * - Order, attenuation at twice the cutoff against 1 kHz
+     - second, 13.1 to 13.3 dB
+     - third, 17.6 to 17.9 dB (100 kHz), 17.4 to 17.7 dB (30 kHz)
+   * - Ranges
+     - 100 kHz
+     - 100 kHz and 30 kHz, by range30
+   * - Supply current of the analog core, code held
+     - 6.41 to 6.75 µA
+     - 9.56 to 9.80 µA
+   * - Input noise, 1 Hz to the cutoff
+     - 43.9 to 46.2 µVrms
+     - 60.5 to 60.9 µVrms (100 kHz), 39.0 to 39.1 µVrms (30 kHz)
+   * - HD3 at 50 mVpp and a tenth of the cutoff
+     - −57.8 to −56.7 dBc
+     - −54.7 to −54.2 dBc (100 kHz), −55.8 to −55.6 dBc (30 kHz)
+   * - Unit inverters in the array
+     - 164
+     - 236
+   * - MIM area of the filter, besides Cs (4,086 µm²)
+     - 11,600 µm²
+     - 56,917 µm², of which 41,941 µm² in the banks
+   * - Source of the figures
+     - extracted array
+     - schematic array
+
+The channel's figures are those of section 4 (revision 7b9d77b), which the
+channel's rows of the run of revision e403ba1 repeat to the digits given.
+The variant's attenuation figure is the worst of the input common-mode
+cases, and so is the channel's, from the a2fc figure that the channel
+bench prints (13.06 to 13.35 dB over the three corners in the run of
+revision e403ba1).
+
+The variant is the choice where the attenuation at twice the cutoff, or a
+30 kHz band, matters more than current and area. Its MIM area is about
+five times the channel's, and its supply current about 1.45 times.
+
+12 Open items
 =============
 
 The items below are open, each with its best figure, and stand on
@@ -838,3 +1155,10 @@ signoff/pending.
 - The front end integrates 4.2 to 5.4 mV a LSB against the 9 mV that the
   design review asks, and a 3 mV integrator offset still moves the
   integrated difference by about 2.5 LSB after chopping.
+- The variant's supply current of 9.56 to 9.80 µA at tt misses the stretch
+  goal of 8 µA, which the channel meets.
+- The variant's array gm_array3 is not drawn, so its figures come from the
+  schematic with wire loads estimated from the drawn gm_array.
+- range30 must be held while done is low, since a range change during a
+  search can move its decisions (design review, item W1), and a range
+  change kicks vcm by up to 19.3 mV.

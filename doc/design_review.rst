@@ -15,7 +15,8 @@ findings R1 to R11. The second gave four cases, listed here as S1 to S4.
 The built channel was then run at its corners and crossings (V1 to V4),
 the load resizing was read (L1 to L9), and the built channel with the
 plan's changes for the precision of the cutoff was read and disturbed
-(P1 to P7 and T1 to T5).
+(P1 to P7 and T1 to T5), and the third-order variant as built was read
+(W1 to W9).
 Each finding keeps its failing case, its severity, the fix that the design
 carries or the reason for none, and the test or run that covers it. The
 status column says what has been run so far, and at which corner.
@@ -489,20 +490,26 @@ listed below.
        integrators on vddf, and the cutoff lands near 20 kHz.
      - high
      - The range switches capacitor banks and never the current.
-     - Open with the variant, on signoff/pending as "third-order
-       variant". The run is fc3_30 at every corner.
+     - Closed. The banks switch capacitance and the current is the
+       channel's. In ``signoff run signoff/channel3.toml`` on a clean clone of revision e403ba1 (schematic, four mismatch samples a corner) the 30 kHz cutoff is 28.6 to 30.8 kHz over
+       the three corners (fc3_30, 27 to 33 kHz), and the 100 kHz one 96.5
+       to 101.7 kHz.
    * - T2
      - At 0.3 times the current the bias loop starts in about 45 µs, or
        keeps 42° of margin with the tail kept.
      - high
      - As T1.
-     - Open with the variant. The runs are bias_pm3 and startup3 at both
-       ranges.
+     - Closed. In the same run the bias loop keeps 77.1° at worst
+       (bias_pm3, ff_hot, 30 kHz range), start-up takes 8.9 µs at worst
+       (startup3, ss_cold), the bias reaches its tight bands 2.3 µs or more
+       before the controller's wait ends (startup3_wait), and done comes
+       88.9 µs after pg, at both ranges.
    * - T3
      - At 0.3 times the current HD3 lands near −38 dBc at ss_cold.
      - medium
      - As T1.
-     - Open with the variant. The run is hd3_3 at both ranges.
+     - Closed. In the same run HD3 is −47.8 dBc at worst (hd3_3, ss_cold,
+       100 kHz range) and −50.6 dBc at the 30 kHz range.
    * - T4
      - The search has judged c below and c + 1 above the balance, and the
        comparator gives only a sign, so a balance at c + 0.9 still keeps c
@@ -614,3 +621,131 @@ ff_cold_1v98). Its cases are listed below.
      - low
      - None needed for the rows.
      - Closed with B1.
+
+8 Review of the third-order variant as built
+============================================
+
+The variant as built (cells of revision 67a130e) was read by a fresh
+reviewer, given the specification, the plan's section on the variant with
+its findings T1 to T3, the netlists and the failure notes, after it was
+built. The plan's block table names transmission gates for the banks,
+while the built banks use series nfets with gates at vdd and small nfets
+that hold the off bank's plates at vcm, and the sign-off bench calibrates
+with range30 low and takes the row's range after done. The reviewer worked
+by arithmetic on the kit's model files and the runs on record, and ran
+filt3_ac at ss_cold with 8 mismatch samples (code 50, 30 kHz range) and
+range_step at ff_hot (code 22, nominal). Its cases are listed below, with
+what was done about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - W1
+     - range30 changes while done is low, in the power-up search or after
+       cal_req. A falling range30 kicks vcm by 15.1 mV and vddf by 15.5 mV
+       at tt (19.3 and 22.5 mV at ff_hot), for 3.7 to 5.6 µs, which spans
+       most of a decision. Code steps of 1 to 2.6 mV already move a
+       decision by about 1.5 steps, so a range change can leave the code
+       about ten codes off, with no sign of error (an estimate, not a
+       run).
+     - high
+     - Pass the range through sar_ctrl, from a register that changes only
+       while done is high, so that a request made during a search takes
+       effect when done rises.
+     - Open. The datasheet requires range30 to be held while done is low.
+       The controller change and a channel3 run with range30 toggled
+       during the search have not been made.
+   * - W2
+     - The passband gain at ss_cold spreads with mismatch: −0.80 to
+       +0.06 dB over 8 samples of filt3_ac, mean −0.35 dB and σ 0.26 dB,
+       so mean − 3σ is −1.12 dB, because the variant has two gain ratios
+       in series.
+     - high
+     - Centre the gain by cancelling node a's conductance (a stronger
+       cross pair in Gm6, or Gm5 slightly larger), and cut the spread
+       with larger Gm5 and Gm6 if needed.
+     - Open. The row gain3 is met at every corner and both ranges with
+       four samples (see the datasheet, section 11). No 30-sample gain
+       record has been run.
+   * - W3
+     - The banks are pure MIM while each node carries 16 to 19% of
+       non-MIM load, so the ratio of the cutoffs follows the MIM corner:
+       0.2945 at ss_cold to 0.3030 at ff_hot with banks of exactly 7/3 C.
+       With the channel's mismatch spread the 30 kHz range would reach
+       mean − 3σ near 26.8 kHz at ss_cold.
+     - medium
+     - Trim each bank about 1% under 7/3 C.
+     - Done. Banks of 34 squares and a 19.5 µm trim square: the ratio is
+       0.3004 at tt, 0.2966 at ss_cold and 0.3051 at ff_hot (``signoff sim
+       benches/design.toml filt3_ac --corner tt,ss_cold,ff_hot --samples 0
+       --at range30=0,1`` on revision e403ba1, schematic). No 30-sample
+       record of the variant has been run.
+   * - W4
+     - A range change after done is run only at tt with no input, and its
+       differential settling has no figure. At ff_hot the kick on vcm is
+       19.3 mV, so the input common mode leaves its ±3 mV window for
+       microseconds.
+     - medium
+     - Reduce the charge that reaches vcm (node-side dummies, or slowed
+       switch edges) and state when the output is valid after a range
+       change.
+     - In part. The datasheet states the kicks and their settling, and
+       asks that the output be ignored for 30 µs after a range change,
+       five time constants of the 30 kHz cutoff, which is an estimate.
+       The kick is not reduced (failure note 11.2), and range_step was
+       not run with an input or at ss_cold.
+   * - W5
+     - The kit's MIM model has no bottom-plate capacitance, and every
+       node and bank unit has its bottom plate on the m side. About
+       0.2 pF a bank bottom plate and 0.07 pF a node capacitor are
+       missing from the loads, and at the 100 kHz range about 0.6 pF of
+       bank plates hang on vcm through the hold switches.
+     - medium
+     - Alternate the units' orientation as cal_sc does, add bottom-plate
+       estimates to filt3's wire loads and retrim.
+     - Open, for the drawn capacitor array, whose extraction holds the
+       bottom plates.
+   * - W6
+     - The attenuation at twice the cutoff sits at −17.6 to −17.8 dB
+       against −18.13 dB, from a Q about 3% low, so mean + 3σ at ss_cold
+       reaches −17.20 dB against the limit of −17.13 dB.
+     - low
+     - Raise Q by about 3% (C2 up and C1 down) and retrim the cutoff.
+     - Open. The row order3 is met at every corner and both ranges with
+       four samples.
+   * - W7
+     - The variant's bias-loop, start-up and integrator benches drove the
+       banks' switches from ideal sources at the final vdd, and no run
+       calibrated with range30 high from the supply ramp.
+     - low
+     - Drive the switches through the core's kit cells on the bench's vdd,
+       and run one calibration with range30 held high.
+     - Done. The three benches drive r30 and r30b through buf_2 and inv_1
+       on their vdd (revision 24207fc). With range30 high from the ramp
+       the variant at tt reaches code 34 and 30.128 kHz, as with range30
+       low until done (``signoff sim benches/design.toml
+       cutoff3_ramp_range --corner tt --samples 0 --at range30=1`` on
+       revision d03b368, schematic).
+   * - W8
+     - The noise is integrated from 1 Hz while the row reads from 1 kHz
+       to the cutoff, which at the 30 kHz range about doubles the flicker
+       share.
+     - low
+     - Integrate from 1 kHz, or say so.
+     - Open. The figure stays integrated from 1 Hz for both channels, an
+       upper bound on the row's, and the datasheet says so.
+   * - W9
+     - A chip team choosing between the channel and the variant finds no
+       datasheet section for the variant, and its figures come from the
+       schematic array while the channel's come from the extracted one.
+     - low
+     - A datasheet section with both ranges beside the channel, each
+       figure with its source, the range rule and the settling time.
+     - Done. Datasheet section 11. gm_array3 is not drawn, and stands on
+       signoff/pending.

@@ -577,6 +577,10 @@ corner is given.
    because ngspice 45 has no noise analysis with KLU, and the variant's
    integrator bench, 48 AC sweeps, took 6.4 minutes against 1.2 with the
    default solver (tt, nominal, schematic).
+   In a sign-off run of revision d03b368, which took KLU for every
+   analysis and was stopped after its channel3 bench, one AC run gave 105.52 kHz where the default solver
+   gives 96.61 kHz for the same sample and code (ss_cold, sample 1, input
+   common mode vcm − 3 mV).
    Fix: only the transients take KLU (the calibration and the tone of the
    channel bench, and the start-up bench, 64 against 84 s at tt on the
    100 µs ramp), and every AC and noise run keeps the default solver.

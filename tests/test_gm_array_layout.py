@@ -98,7 +98,7 @@ def test_odd_load_groups_stay_near_the_centre():
 # Configurations
 # ---------------------------------------------------------------------------
 def channel_benches():
-    for path in ["signoff/channel.toml", "benches/design.toml", "benches/crossings.toml"]:
+    for path in ["signoff/channel.toml", "signoff/channel3.toml", "benches/design.toml", "benches/crossings.toml"]:
         config = tomllib.loads((ROOT / path).read_text())
         for bench in config.get("bench", []):
             if "benches/channel.py" in bench.get("command", ""):
@@ -109,4 +109,5 @@ def test_channel_benches_take_the_drawn_array():
     benches = list(channel_benches())
     assert len(benches) >= 3
     for path, bench in benches:
-        assert "gm_array" in bench["cell"], f"{path}: bench {bench['name']} leaves out gm_array"
+        array = "gm_array3" if "--order 3" in bench["command"] else "gm_array"
+        assert array in bench["cell"], f"{path}: bench {bench['name']} leaves out {array}"

@@ -1,17 +1,21 @@
 # chukar-tune
 
-chukar-tune is a self-tuning anti-alias channel for SKY130: a fully
-differential 100 kHz second-order Butterworth gm-C low-pass filter that
-calibrates its own cutoff once at power-up. Its four transconductors are Nauta
-cells built from unit inverters in weak to moderate inversion, whose PMOS
-sources sit on a regulated rail (vddf). A constant-gm loop adapted to
-inverters sets that rail so that every unit inverter with its input at vcm
-carries the DAC current. A 6-bit current DAC scales a PTAT reference, and a
+chukar-tune is a self-tuning anti-alias channel for SKY130, in two
+versions that share every block but the filter. The channel is a fully
+differential 100 kHz second-order Butterworth gm-C low-pass filter, and
+the variant a third-order Butterworth with a second range at 30 kHz,
+selected by range30. Each calibrates its own cutoff once at power-up and
+again on request. The transconductors are Nauta cells built from unit
+inverters in weak to moderate inversion, whose PMOS sources sit on a
+regulated rail (vddf). A constant-gm loop adapted to inverters sets that
+rail so that every unit inverter with its input at vcm carries the DAC
+current. A 6-bit current DAC scales a PTAT reference, and a
 successive-approximation controller searches its code until a replica
-transconductor's current balances a switched capacitor clocked at 1 MHz. The
-comparison is made in two chopped unit-inverter integrators and judged by a
-StrongARM comparator. The calibrated cutoff then rests on a capacitor ratio
-and the clock.
+transconductor's current balances a switched capacitor clocked at 1 MHz.
+The comparison is made in two chopped unit-inverter integrators and judged
+by a StrongARM comparator. The calibrated cutoff then rests on a capacitor
+ratio and the clock. The variant's range switches capacitor banks and
+never the current, so one calibration serves both of its ranges.
 
 ## 1 Block diagram
 
@@ -30,11 +34,18 @@ shown below.
    clk, pg, cal_req ►   done, cal_en, phi_clk, int_rst, chop, strobe ►
 ```
 
+The variant's core aaf3_core has the same blocks, with filt3 in place of
+the biquad: a first-order section and a biquad with Q = 1 on gm_array3 (six
+gm_cell and the same replica pair), whose three node capacitors each take a
+bank of about 7/3 of their capacitance at range30 high. Its pins are those
+of aaf_core with range30 added, a logic input that kit cells on vdd buffer
+into the banks' switch drives.
+
 Each analog block is one SPICE subcircuit under cells/. bias_reg, clkgen,
-strongarm, inv_unit and aaf_core are hand-written. The regular netlists are
-typed out by scripts and committed beside them: gm_cell, gm_array and biquad
-by scripts/netlists.py, idac6 by scripts/idac6.py, and cal_sc and cal_int by
-scripts/cal_netlists.py. The controller is synthesisable SystemVerilog in
+strongarm, inv_unit, aaf_core and aaf3_core are hand-written. The regular
+netlists are typed out by scripts and committed beside them: gm_cell,
+gm_array, biquad, gm_array3 and filt3 by scripts/netlists.py, idac6 by
+scripts/idac6.py, and cal_sc and cal_int by scripts/cal_netlists.py. The controller is synthesisable SystemVerilog in
 rtl/sar_ctrl.sv, and in ngspice it runs in d_cosim on a Verilator build.
 Design failures met so far are noted in doc/failures.rst, and the review of
 the plan in doc/design_review.rst.
@@ -101,31 +112,49 @@ the schematic", which stands on signoff/pending as a tool row.
 | Re-calibration on request at tt, code step | at most 1 | extracted array, nominal | 0 | section 5 |
 | Controller setup and hold slack, ns, 5% derate | at least 0 | flow's routed layout | 0.08 at worst (hold, fast) | section 9 |
 | Controller routing violations | 0 | flow's routed layout | 0 | section 9 |
+| Variant: cutoff after calibration, 100 kHz range, kHz | 90 to 110 | schematic | 96.5 to 101.7 | section 11 |
+| Variant: cutoff after calibration, 30 kHz range, kHz | 27 to 33 | schematic | 28.6 to 30.8 | section 11 |
+| Variant: gain at twice the cutoff against 1 kHz, dB | −19.13 to −17.13 | schematic | −17.87 to −17.40 | section 11 |
+| Variant: passband gain at 1 kHz, dB | −1 to 1 | schematic | −0.71 to −0.24 | section 11 |
+| Variant: HD3 at 50 mVpp and a tenth of the cutoff, dBc | at most −40 | schematic | −47.8 at worst | section 11 |
+| Variant: input noise, 1 Hz to the cutoff, µVrms | at most 200 | schematic | 68.8 (100 kHz), 42.8 (30 kHz) at worst | section 11 |
+| Variant: done after power-good, µs | at most 100 | schematic | 88.9 at worst | section 11 |
+| Variant: supply current at tt, µA | at most 15 (stretch 8) | schematic | 9.56 to 9.80 | section 11 |
+| Variant: bias loop and integrator phase margins, degrees | at least 55 | schematic | 77.1 and 92.6 at worst | section 11 |
+| Variant: start-up after vdd reaches 1.62 V, µs | at most 20 | schematic | 8.9 at worst | section 11 |
+| Variant: model cutoff against the transistor filter, % | at most 5 | model and schematic | 0.62 at worst | section 11 |
 
-Every row comes from the sign-off run, `signoff run signoff/channel.toml`,
+Every channel row comes from the sign-off run, `signoff run signoff/channel.toml`,
 that `make test` makes in `.ci/run` on a clean clone of revision 7b9d77b,
 with four mismatch samples a corner. Its table (build/signoff/channel/) is
-the record, and the sign-off run in CI repeats it. The stretch cutoff of
-95 to 105 kHz is missed at ss_cold (93.7 kHz in that run), and the range at
-3σ over 30 mismatch samples misses 90 to 110 kHz at ss_cold by 0.15 kHz
-(`make mismatch` on revision 774ba65, extracted array, before the rounding
-search). The bias loop's operating point without mismatch misses the
-design's own 1 mV and 1% rows at ss_cold and ff_hot (−1.13 mV and −3.04%,
-+1.05 mV and +2.21%). All three stand on signoff/pending. In that run the
-planted faults were caught as follows: the bias loop's compensation
-capacitor on the wrong node by the bias_pm row (39.76° at worst), C1 laid
-out with C2's square count by the model_fc row (35.4 to 36.4%), a missing
-gate contact in the array by LVS, and the controller's logic fault by its
-own bench (73,488 failures). The reference diode drawn at the unit pfet's
-width cannot count as caught while the operating-point row that it aims at
-fails without it, and stands on signoff/pending.
+the record, and the sign-off run in CI repeats it. The stretch cutoff of 95
+to 105 kHz is missed at ss_cold (93.7 kHz in that run), and the range at 3σ
+over 30 mismatch samples misses 90 to 110 kHz at ss_cold by 0.15 kHz (`make
+mismatch` on revision 774ba65, extracted array, before the rounding search).
+The bias loop's operating point without mismatch misses the design's own 1
+mV and 1% rows at ss_cold and ff_hot (−1.13 mV and −3.04%, +1.05 mV and
++2.21%). All three stand on signoff/pending. In that run the planted faults
+were caught as follows: the bias loop's compensation capacitor on the wrong
+node by the bias_pm row (39.76° at worst), C1 laid out with C2's square
+count by the model_fc row (35.4 to 36.4%), a missing gate contact in the
+array by LVS, and the controller's logic fault by its own bench (73,488
+failures). The reference diode drawn at the unit pfet's width cannot count
+as caught while the operating-point row that it aims at fails without it,
+and stands on signoff/pending.
+
+The variant's rows, at both ranges, come from `signoff run
+signoff/channel3.toml` as `make signoff` runs it on a clean clone of
+revision e403ba1, with four mismatch samples a corner and gm_array3 from its
+schematic, since it is not drawn. That run ends in SIGNOFF PASS, misses only
+the stretch supply current of 8 µA, and catches the planted bank of the
+wrong square count by the model3_fc row.
 
 The other records of the design are listed below. Each names the runs that
 made its figures.
 
 | Record | Contents |
 |---|---|
-| doc/datasheet.rst | The channel's datasheet |
+| doc/datasheet.rst | The datasheet of the channel and, in its section 11, of the variant |
 | doc/gm_array.rst | Layout of the transconductor array, its DRC, LVS and passband gain on the extracted array |
 | doc/crossings.rst | Every block's short bench at the six crossed corners, nominal |
 | doc/mismatch.rst | The calibrated cutoff over 30 mismatch samples at tt, ss_cold and ff_hot (`make mismatch`) |
@@ -142,7 +171,7 @@ not by this project.
 
 | Tool | Used for |
 |---|---|
-| `signoff` | The project's sign-off. It runs every bench at the corners of signoff/channel.toml and judges each figure against the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list, signoff/pending. |
+| `signoff` | The project's sign-off. It runs every bench at the corners of each configuration in signoff/ (gm_array.toml, channel.toml and channel3.toml) and judges each figure against the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list, signoff/pending. |
 | ngspice 45 | Circuit simulation, with d_cosim |
 | Verilator | The controller's cosimulation library, built through ngspice's vlnggen |
 | Magic, Netgen and KLayout | Extraction, LVS and DRC of the drawn array, run by `signoff` |
@@ -166,8 +195,10 @@ corners, written to doc/mismatch.rst, about 100 minutes on 8 cores) and
 model, `make model-records` writes doc/model_records.rst, and
 `make model-params` renews model/params_tt.txt, the parameters of the
 controller's logic benches. `make flow` takes the controller through the
-OpenROAD flow into build/flow, and `make plots RUN=FOLDER` draws the
-datasheet's curves from the output folder of a sign-off run. The tests and
+OpenROAD flow into build/flow, and `make plots RUN=FOLDER RUN3=FOLDER`
+draws the datasheet's curves from the output folders of sign-off runs of
+the channel and the variant. `make signoff` signs off every configuration
+in signoff/ at once, each with its log in build/signoff/logs. The tests and
 the whole sign-off run with:
 
 ```
