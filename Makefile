@@ -49,22 +49,32 @@ frontend: all
 # ---------------------------------------------------------------------------
 # Mismatch run of the calibrated cutoff, recorded in doc/mismatch.rst
 # ---------------------------------------------------------------------------
-MISMATCH_CORNERS := tt,ss_cold,ff_hot
-MISMATCH_SAMPLES := 30
-MISMATCH_JOBS    := 8
-MISMATCH_OUT     := build/signoff/mismatch
-MISMATCH_RECORD  := doc/mismatch.rst
+MISMATCH_CORNERS   := tt,ss_cold,ff_hot
+MISMATCH_CROSSINGS := ss_cold_rc_low,ff_hot_rc_high
+MISMATCH_SAMPLES   := 30
+MISMATCH_JOBS      := 5
+MISMATCH_JOBS_X    := 3
+MISMATCH_OUT       := build/signoff/mismatch
+MISMATCH_RECORD    := doc/mismatch.rst
 REVISION = $(shell git rev-parse --short HEAD)$(shell git status --porcelain --untracked-files=no | grep -q . && echo ", with uncommitted changes")
 
-# The record is written even when some runs fail, since failed samples
-# belong in it, and the target then exits with the status of the runs.
+# The locked corners run in the design configuration and the passive
+# crossings in the crossings configuration, side by side with the cores
+# shared three to two as their corners are. The record is written even when
+# some runs fail, since failed samples belong in it, and the target then
+# exits with the status of the runs.
 mismatch: all
+	start=$$(date +%s); \
 	signoff sim benches/design.toml cutoff --corner $(MISMATCH_CORNERS) \
-	    --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out $(MISMATCH_OUT); \
-	status=$$?; \
-	$(PYTHON) scripts/mismatch_record.py $(MISMATCH_OUT) --corners $(MISMATCH_CORNERS) \
-	    --samples $(MISMATCH_SAMPLES) --revision "$(REVISION)" --output $(MISMATCH_RECORD) \
-	    --command "make mismatch MISMATCH_CORNERS=$(MISMATCH_CORNERS) MISMATCH_SAMPLES=$(MISMATCH_SAMPLES) MISMATCH_JOBS=$(MISMATCH_JOBS)" \
+	    --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out $(MISMATCH_OUT)/locked & locked=$$!; \
+	signoff sim benches/crossings.toml cutoff --corner $(MISMATCH_CROSSINGS) \
+	    --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS_X) --out $(MISMATCH_OUT)/crossings & crossed=$$!; \
+	status=0; wait $$locked || status=1; wait $$crossed || status=1; \
+	minutes=$$(( ($$(date +%s) - start) / 60 )); \
+	$(PYTHON) scripts/mismatch_record.py $(MISMATCH_OUT)/locked $(MISMATCH_OUT)/crossings \
+	    --corners $(MISMATCH_CORNERS),$(MISMATCH_CROSSINGS) --samples $(MISMATCH_SAMPLES) \
+	    --revision "$(REVISION)" --output $(MISMATCH_RECORD) --minutes $$minutes \
+	    --command "make mismatch MISMATCH_SAMPLES=$(MISMATCH_SAMPLES)" \
 	    && exit $$status
 
 # ---------------------------------------------------------------------------

@@ -4,8 +4,12 @@
 # ---------------------------------------------------------------------------
 """Writes the record of a mismatch run of the cutoff bench.
 
-Usage: python3 scripts/mismatch_record.py RUN_FOLDER --corners tt,ss_cold,ff_hot
-           --samples 30 --command "make mismatch" --revision REV [--output doc/mismatch.rst]
+Usage: python3 scripts/mismatch_record.py RUN_FOLDER [RUN_FOLDER ...]
+           --corners tt,ss_cold,ff_hot,ss_cold_rc_low,ff_hot_rc_high --samples 30
+           --command "make mismatch" --revision REV [--output doc/mismatch.rst]
+
+Each corner is read from the one run folder that holds it, so the locked
+corners and the crossings can come from runs of different configurations.
 """
 import argparse
 import math
@@ -32,18 +36,18 @@ class RecordError(Exception):
 # ---------------------------------------------------------------------------
 # Reading the run
 # ---------------------------------------------------------------------------
-def cutoff_limits(path=LIMITS):
-    """Min and max of the specification's fc row."""
+def cutoff_limits(path=LIMITS, name="fc"):
+    """Min and max of a cutoff row of the specification: fc, or the stretch row fc_tight."""
     try:
         rows = tomllib.loads(Path(path).read_text()).get("spec", [])
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise RecordError(f"{path}: {error}") from error
     for row in rows:
-        if row.get("name") == "fc":
+        if row.get("name") == name:
             if "min" not in row or "max" not in row:
-                raise RecordError(f"{path}: row fc has no min or max")
+                raise RecordError(f"{path}: row {name} has no min or max")
             return float(row["min"]), float(row["max"])
-    raise RecordError(f"{path}: no row named fc")
+    raise RecordError(f"{path}: no row named {name}")
 
 
 def read_figures(log):
@@ -93,13 +97,29 @@ def read_sample(folder):
     return sample
 
 
-def read_run(folder, corners, samples):
-    bench = Path(folder) / "spec" / BENCH
-    if not bench.is_dir():
-        raise RecordError(f"missing run folder {bench}")
-    return {corner: {index: read_sample(bench / f"{corner}_sample_{index}")
-                     for index in range(1, samples + 1)}
-            for corner in corners}
+def corner_bench(folders, corner):
+    """The bench folder of the one run that holds a corner."""
+    benches = [Path(folder) / "spec" / BENCH for folder in folders]
+    for bench in benches:
+        if not bench.is_dir():
+            raise RecordError(f"missing run folder {bench}")
+    holding = [bench for bench in benches if any(bench.glob(f"{corner}_sample_*"))]
+    if not holding:
+        raise RecordError(f"missing sample folder for corner {corner} in {', '.join(map(str, benches))}")
+    if len(holding) > 1:
+        raise RecordError(f"corner {corner} is in more than one run: {', '.join(map(str, holding))}")
+    return holding[0]
+
+
+def read_run(folders, corners, samples):
+    if isinstance(folders, (str, Path)):
+        folders = [folders]
+    run = {}
+    for corner in corners:
+        bench = corner_bench(folders, corner)
+        run[corner] = {index: read_sample(bench / f"{corner}_sample_{index}")
+                       for index in range(1, samples + 1)}
+    return run
 
 
 # ---------------------------------------------------------------------------
@@ -133,8 +153,13 @@ def number(value, digits=2):
     return "not computed" if value is None else f"{value:.{digits}f}"
 
 
-def corner_rows(summaries, limits):
-    low, high = limits
+def within(spread, limits):
+    if spread is None:
+        return "not computed"
+    return "yes" if limits[0] <= spread[0] and spread[1] <= limits[1] else "no"
+
+
+def corner_rows(summaries, limits, goal):
     rows = []
     for corner, summary in summaries.items():
         mean, sigma = summary["mean"], summary["sigma"]
@@ -147,7 +172,8 @@ def corner_rows(summaries, limits):
             "none" if worst is None else f"{worst[2]:.2f} (sample {worst[0]}, seed {worst[1]})",
             number(None if spread is None else spread[0]),
             number(None if spread is None else spread[1]),
-            "not computed" if spread is None else "yes" if low <= spread[0] and spread[1] <= high else "no",
+            within(spread, limits),
+            within(spread, goal),
             str(len(summary["failures"])),
         ])
     return rows
@@ -161,7 +187,7 @@ def list_table(header, rows, widths):
     return lines
 
 
-def record(run, limits, command, revision):
+def record(run, limits, command, revision, goal, minutes=None):
     low, high = limits
     summaries = {corner: summarise(samples, limits) for corner, samples in run.items()}
     count = len(next(iter(run.values())))
@@ -171,7 +197,8 @@ def record(run, limits, command, revision):
              "The transconductor array is simulated from its extracted layout, and the",
              "other blocks from the schematic with estimated wire loads, with the",
              "controller cosimulated. Each sample is one run",
-             "of the cutoff bench of the design configuration: the calibration from the",
+             "of the cutoff bench (the design configuration at the locked corners, the",
+             "crossings configuration at the crossed corners): the calibration from the",
              "supply ramp, then the response at the code reached with the input common",
              "mode at vcm - 3 mV, vcm and vcm + 3 mV. The cutoff of a sample is the worst",
              "of the three cases, as in the fc row. Samples take the fixed seeds of the",
@@ -179,15 +206,18 @@ def record(run, limits, command, revision):
              "The run is identified below.", ""]
     lines += list_table(["Item", "Value"],
                         [["Command", f"``{command}``"], ["Revision", revision],
-                         ["Corners", ", ".join(run)], ["Samples a corner", str(count)]], [20, 80])
+                         ["Corners", ", ".join(run)], ["Samples a corner", str(count)]]
+                        + ([] if minutes is None else [["Wall time", f"{minutes:.0f} minutes"]]), [20, 80])
     lines += ["", "2 Cutoff", "========", "",
               f"The calibrated cutoff at each corner is summarised below in kHz against the",
-              f"specification's limit of {low:g} to {high:g} kHz. Sigma is the sample standard",
-              "deviation over the runs that gave a cutoff, and the worst sample is the one",
-              f"farthest from {TARGET_KHZ:g} kHz.", ""]
+              f"specification's limit of {low:g} to {high:g} kHz and its stretch goal of",
+              f"{goal[0]:g} to {goal[1]:g} kHz. Sigma is the sample standard deviation over the",
+              "runs that gave a cutoff, and the worst sample is the one farthest from",
+              f"{TARGET_KHZ:g} kHz.", ""]
     lines += list_table(["Corner", "Runs with a cutoff", "Mean", "Sigma", "Sigma, %", "Worst sample",
-                         "Mean - 3 sigma", "Mean + 3 sigma", "Within the limit at 3 sigma", "Failures"],
-                        corner_rows(summaries, limits), [8, 8, 7, 7, 7, 18, 9, 9, 9, 7])
+                         "Mean - 3 sigma", "Mean + 3 sigma", "Limit met at 3 sigma", "Goal met at 3 sigma",
+                         "Failures"],
+                        corner_rows(summaries, limits, goal), [8, 8, 7, 7, 7, 16, 8, 8, 8, 8, 6])
     lines += ["", "3 Failures", "==========", ""]
     failures = [(corner, *failure) for corner, summary in summaries.items() for failure in summary["failures"]]
     if failures:
@@ -215,12 +245,13 @@ def record(run, limits, command, revision):
 
 def main(argv):
     parser = argparse.ArgumentParser(description="record of a mismatch run of the cutoff")
-    parser.add_argument("run", help="the run folder of signoff sim (--out)")
+    parser.add_argument("run", nargs="+", help="the run folders of signoff sim (--out)")
     parser.add_argument("--corners", required=True)
     parser.add_argument("--samples", required=True, type=int)
     parser.add_argument("--command", required=True)
     parser.add_argument("--revision", required=True)
     parser.add_argument("--output", default=str(ROOT / "doc/mismatch.rst"))
+    parser.add_argument("--minutes", type=float, help="wall time of the runs")
     options = parser.parse_args(argv)
     corners = [corner for corner in options.corners.split(",") if corner]
     try:
@@ -229,7 +260,7 @@ def main(argv):
         if options.samples < 2:
             raise RecordError("at least 2 samples are needed for a sigma")
         text = record(read_run(options.run, corners, options.samples), cutoff_limits(),
-                      options.command, options.revision)
+                      options.command, options.revision, cutoff_limits(name="fc_tight"), options.minutes)
     except RecordError as error:
         sys.exit(f"mismatch_record: {error}")
     Path(options.output).write_text(text)

@@ -16,6 +16,8 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import mismatch_record  # noqa: E402
 
 LIMITS = (90.0, 110.0)
+GOAL = (95.0, 105.0)
+CROSSINGS = CASES / "mismatch_crossings_run"
 
 
 def corner(name):
@@ -25,6 +27,10 @@ def corner(name):
 # known answers
 def test_limits_come_from_the_fc_row():
     assert mismatch_record.cutoff_limits() == LIMITS
+
+
+def test_goal_comes_from_the_stretch_row():
+    assert mismatch_record.cutoff_limits(name="fc_tight") == GOAL
 
 
 def test_mean_and_sample_sigma():
@@ -61,7 +67,7 @@ def test_failed_and_outside_samples_are_recorded():
 
 def test_record_holds_figures_command_and_revision():
     run = mismatch_record.read_run(RUN, ["tt", "ss_cold", "ff_hot"], 3)
-    text = mismatch_record.record(run, LIMITS, "make mismatch MISMATCH_SAMPLES=3", "abc1234")
+    text = mismatch_record.record(run, LIMITS, "make mismatch MISMATCH_SAMPLES=3", "abc1234", GOAL)
     assert "``make mismatch MISMATCH_SAMPLES=3``" in text
     assert "abc1234" in text
     assert "6.24" in text
@@ -100,3 +106,41 @@ def test_bad_run_leaves_the_old_record(tmp_path):
                               "--command", "make mismatch", "--revision", "abc1234",
                               "--output", str(output)])
     assert output.read_text() == "old record\n"
+
+
+# corners from two runs
+def test_corners_are_read_from_the_run_that_holds_them():
+    run = mismatch_record.read_run([RUN, CROSSINGS], ["tt", "ss_cold_rc_low"], 3)
+    assert list(run) == ["tt", "ss_cold_rc_low"]
+    assert mismatch_record.summarise(run["ss_cold_rc_low"], LIMITS)["mean"] == pytest.approx(97.0)
+    run = mismatch_record.read_run([CROSSINGS, RUN], ["tt", "ss_cold_rc_low"], 3)
+    assert mismatch_record.summarise(run["tt"], LIMITS)["mean"] == pytest.approx(99.0)
+
+
+def test_corner_in_no_run_fails():
+    with pytest.raises(mismatch_record.RecordError, match="corner ff_hot_rc_high"):
+        mismatch_record.read_run([RUN, CROSSINGS], ["ff_hot_rc_high"], 3)
+
+
+def test_corner_in_two_runs_fails(tmp_path):
+    shutil.copytree(RUN, tmp_path / "again")
+    with pytest.raises(mismatch_record.RecordError, match="more than one run"):
+        mismatch_record.read_run([RUN, tmp_path / "again"], ["tt"], 3)
+
+
+def test_goal_is_judged_apart_from_the_limit():
+    run = mismatch_record.read_run([RUN, CROSSINGS], ["ss_cold_rc_low"], 3)
+    rows = mismatch_record.corner_rows({"ss_cold_rc_low": mismatch_record.summarise(run["ss_cold_rc_low"], LIMITS)},
+                                       LIMITS, GOAL)
+    # 97 +- 3 x 1: limit met, goal missed below
+    assert rows[0][6:10] == ["94.00", "100.00", "yes", "no"]
+    rows = mismatch_record.corner_rows({"ss_cold_rc_low": mismatch_record.summarise(run["ss_cold_rc_low"], LIMITS)},
+                                       LIMITS, (93.0, 101.0))
+    assert rows[0][8:10] == ["yes", "yes"]
+
+
+def test_record_states_the_wall_time():
+    run = mismatch_record.read_run([RUN, CROSSINGS], ["tt", "ss_cold_rc_low"], 3)
+    text = mismatch_record.record(run, LIMITS, "make mismatch", "abc1234", GOAL, minutes=41.6)
+    assert "42 minutes" in text
+    assert "stretch goal of\n95 to 105 kHz" in text

@@ -1,0 +1,2 @@
+* ss_cold_rc_low sample 2
+.option seed=22

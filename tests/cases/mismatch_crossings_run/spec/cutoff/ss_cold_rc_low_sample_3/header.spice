@@ -1,0 +1,2 @@
+* ss_cold_rc_low sample 3
+.option seed=23
