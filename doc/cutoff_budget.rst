@@ -124,3 +124,84 @@ Every sample calibrated and met the cutoff row. The spread at ss_cold, σ of
 2.47%, is smaller than the bias term alone would give, and its mean sits
 2.9% low, which is the systematic part of the design review's item V1. With
 the mean at 100 kHz the 3σ range at ss_cold would hold the limit.
+
+4 Drift after calibration
+=========================
+
+A calibration at 27 C sets the code, and with it the unit current at
+iptat·(32 + code)/64. The reference is PTAT, so the units' gm would stay
+constant only if their gm/I fell as 1/T, as in deep weak inversion. In the
+kit's model the unit's gm/I falls more slowly, because the subthreshold
+slope factor grows as the temperature falls. The figures below come from
+one unit self-biased at its trip point with the PTAT current (``signoff sim
+benches/design.toml unit_gm_temp --corner tt --samples 0``, revision
+99c5146, schematic unit). The other corners give the same figures within
+0.2%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Temperature
+     - −40 C
+     - 27 C
+     - 85 C
+   * - gm/I, V\ :sup:`−1`
+     - 54.12
+     - 46.31
+     - 41.31
+   * - gm against 27 C
+     - −9.2%
+     - 0
+     - +6.4%
+
+gm/I thus follows T to the power −0.62 at the cold end and −0.65 at the hot
+end, and the held cutoff follows the unit's gm. The held-code cutoff of the
+whole channel was run with the reference current scaled as T to the power
+0, 0.5 and 1 (``signoff sim benches/design.toml drift_slope --corner
+ss_cold,ff_hot --samples 0``, revision e1c3a6c, extracted array, code 32).
+The drift from 27 C is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Reference exponent
+     - ss, −40 C
+     - ss, 85 C
+     - ff, −40 C
+     - ff, 85 C
+   * - 0
+     - +13.63%
+     - −9.18%
+     - +14.72%
+     - −9.58%
+   * - 0.5
+     - +0.81%
+     - −1.38%
+     - +1.94%
+     - −1.96%
+   * - 1 (PTAT, the design)
+     - −10.54%
+     - +7.01%
+     - −9.40%
+     - +6.39%
+
+The drift crosses zero at an exponent of 0.54 to 0.62. Two changes were
+weighed against it.
+
+- A reference of that slope would need a temperature-flat current beside
+  the PTAT pin current, and so a reference block of its own. The
+  specification gives the DAC a PTAT reference from the bench, so this
+  block is not built, and the drift stays reported.
+- A deeper inversion level does not help. The same unit bench with both
+  devices four times wider gave −10.4% and +4.7% for the unit's gm at
+  −40 and 85 C, and a quarter of the width gave −8.0% and +6.7%, so the
+  slope factor sets the drift at any width that the array can take. These
+  two cases were run by hand on copies of the unit and are not kept as
+  benches.
+
+The system's remedy is a re-calibration request (cal_req) after the
+temperature has moved. The drift rows of the channel and the variant,
+fc_drift and fc3_drift, report the figure at ss_cold and ff_hot, and the
+datasheet states it.
