@@ -450,9 +450,16 @@ listed below.
      - medium
      - Re-calibration on request (cal_req, T5), and a reference whose
        slope follows the unit's gm/I.
-     - cal_req is built (T5). The reference slope is open, and the drift
-       figure stays a reported row at both corners. The drift has not been
-       rerun with the self-cascoded amplifier.
+     - cal_req is built (T5). The drift is set by the unit's gm/I, which
+       falls as T to the power −0.62 to −0.65 rather than 1/T (unit_gm_temp,
+       revision 99c5146, schematic unit), so the PTAT reference
+       overcorrects. The held-code cutoff crosses zero drift with a reference
+       exponent of 0.54 to 0.62 (drift_slope at ss_cold and ff_hot, revision
+       e1c3a6c, extracted array). Such a reference needs a flat current
+       beside the specification's PTAT pin, so it is not built, and a wider
+       or narrower unit does not help (Cutoff budget, section 4). The drift
+       stays a reported row at both corners, with cal_req as the remedy
+       that the datasheet gives.
    * - P5
      - With the code held, the cutoff follows the supply: calibrated at
        1.62 V and measured at 1.98 V it moves +3.03% at tt, +4.34% at
