@@ -406,10 +406,21 @@ read once a clock period, between clock edges.
 Near the balance one LSB of imbalance integrates to 4.2 to 5.4 mV at tt
 between codes 28 and 40 (the model bench's front-end run, section 8),
 against a comparator offset of at most 3 mV at 3σ. A comparator offset can
-therefore move the code reached by one LSB. The cutoff after calibration
-drifts with temperature, because the code is held: on the model, a
-calibration at 27 C is followed by −8.5% at −40 C and +9.0% at 85 C at
-tt (section 8.4).
+therefore move the code reached by one LSB.
+
+The cutoff after calibration drifts with temperature, because the code is
+held while the unit's gm/I falls more slowly than the PTAT reference
+rises. On the transistors the held cutoff moves −10.5% from 27 to −40 C at
+ss and +6.4% from 27 to 85 C at ff (``signoff sim benches/design.toml
+drift_slope --corner ss_cold,ff_hot --samples 0``, revision e1c3a6c, code
+32, extracted array), in line with the drift row of section 4. On the
+model, a calibration at 27 C is followed by −8.5% at −40 C and +9.0% at
+85 C at tt (section 8.4). A system that must hold the cutoff within its
+±10% limit over temperature must therefore assert cal_req once the die
+temperature has moved by about 40 C from the last calibration, and must
+ignore the filter's output for the 87 µs until done returns. The cause and
+the reference slope that would remove the drift are given in the cutoff
+budget, section 4.
 
 6 Supply current
 ================
