@@ -415,10 +415,11 @@ ss and +6.4% from 27 to 85 C at ff (``signoff sim benches/design.toml
 drift_slope --corner ss_cold,ff_hot --samples 0``, revision e1c3a6c, code
 32, extracted array), in line with the drift row of section 4. On the
 model, a calibration at 27 C is followed by −8.5% at −40 C and +9.0% at
-85 C at tt (section 8.4). A system that must hold the cutoff within its
-±10% limit over temperature must therefore assert cal_req once the die
-temperature has moved by about 40 C from the last calibration, and must
-ignore the filter's output for the 87 µs until done returns. The cause and
+85 C at tt (section 8.4). The held cutoff thus moves about 0.16% a kelvin
+below 27 C and 0.11% a kelvin above. A system that needs a tighter cutoff
+than that gives asserts cal_req when the die temperature has moved from
+that of the last calibration, and ignores the filter's output for the
+87 µs until done returns. The cause and
 the reference slope that would remove the drift are given in the cutoff
 budget, section 4.
 
