@@ -157,9 +157,9 @@ made its figures.
 | doc/datasheet.rst | The datasheet of the channel and, in its section 11, of the variant |
 | doc/gm_array.rst | Layout of the transconductor array, its DRC, LVS and passband gain on the extracted array |
 | doc/crossings.rst | Every block's short bench at the six crossed corners, nominal |
-| doc/mismatch.rst | The calibrated cutoff over 30 mismatch samples at tt, ss_cold and ff_hot (`make mismatch`) |
+| doc/mismatch.rst | The calibrated cutoff over mismatch samples at tt, ss_cold, ff_hot and the two passive crossings (`make mismatch`) |
 | doc/model_records.rst | The cutoff over temperature and supply after a calibration at 27 C, and the code against the reference current, on the model (`make model-records`) |
-| doc/cutoff_budget.rst | The terms of the calibrated cutoff at ss_cold, each from a short run |
+| doc/cutoff_budget.rst | The terms of the calibrated cutoff at ss_cold, each from a short run, and what sets the drift after calibration |
 | doc/common_mode.rst | The cutoff against the input common mode, and the load sizing |
 | doc/design_review.rst | Review findings with their fixes and status |
 | doc/failures.rst | Design failures met, with cause and fix |
@@ -189,8 +189,9 @@ make channel
 `make channel CORNER=ss_cold` runs another corner, and
 `make bench BENCH=bias_loop` runs one bench. `make layout` draws the array
 into build/gds, and `make picture` redraws its committed picture. The long
-design runs are `make mismatch` (30 samples of the calibration at three
-corners, written to doc/mismatch.rst, about 100 minutes on 8 cores) and
+design runs are `make mismatch` (30 samples of the calibration at tt,
+ss_cold and ff_hot and at the passive crossings ss_cold_rc_low and
+ff_hot_rc_high, written to doc/mismatch.rst with the run's wall time) and
 `make crossings` (every block's short bench at the crossed corners). On the
 model, `make model-records` writes doc/model_records.rst, and
 `make model-params` renews model/params_tt.txt, the parameters of the
