@@ -57,6 +57,7 @@ HD3_PERIODS = 2         # analysed, and the supply current averaged over them
 SETTLE_PERIODS = 1      # before them
 CM_OFFSETS = (0.0, -3e-3, 3e-3)   # input common mode about vcm
 NOISE_FROM_HZ = 1.0     # to the cutoff
+SUPPLY_ENDS_V = (1.62, 1.98)   # held-code cutoff after a supply step
 BUTTERWORTH_A2FC_DB = {2: -12.30, 3: -18.13}   # gain at twice the cutoff
 LOGIC = ["cal_en", "phi_clk", "int_rst", "chop", "strobe"]
 HELD = {"cal_en": 0, "phi_clk": 0, "int_rst": 1, "chop": 0, "strobe": 1}
@@ -422,9 +423,11 @@ def recal_figures(time, pg, done, request, bits, threshold):
 # ---------------------------------------------------------------------------
 # Held-code measurements
 # ---------------------------------------------------------------------------
-def held_deck(settings, temp, code, rails, analysis, title, offset=0.0, signal="dc 0 ac 1", channel=None):
+def held_deck(settings, temp, code, rails, analysis, title, offset=0.0, signal="dc 0 ac 1", channel=None,
+              vdd=None):
+    """A held-code deck at the corner's supply, or at vdd, with the code and controls on that supply."""
     channel = channel or Channel()
-    vdd = settings["vdd"]
+    vdd = settings["vdd"] if vdd is None else vdd
     return f"""* {title}
 {header(settings, temp, channel.hierarchy)}
 vsupply vdd 0 {vdd:g}
@@ -442,13 +445,15 @@ set wr_vecnames
 """
 
 
-def ac_response(settings, temp, code, rails, name, offset=0.0, channel=None):
+def ac_response(settings, temp, code, rails, name, offset=0.0, channel=None, vdd=None):
     """Cutoff, gain at 1 kHz and gain at twice the cutoff against it."""
     analysis = f"""ac dec 40 100 2meg
 let response = v(outp) - v(outm)
 wrdata {name}.txt response"""
     title = f"frequency response at code {code}, input common mode vcm {offset * 1e3:+g} mV"
-    run(held_deck(settings, temp, code, rails, analysis, title, offset, channel=channel), name, settings)
+    if vdd is not None:
+        title += f", supply {vdd:g} V"
+    run(held_deck(settings, temp, code, rails, analysis, title, offset, channel=channel, vdd=vdd), name, settings)
     table = read_table(settings["dir"] / f"{name}.txt")
     return response_figures(column(table, "frequency").real, figures.magnitude_db(column(table, "response")))
 
@@ -458,6 +463,18 @@ def response_figures(freq, gain):
     fc = figures.cutoff(freq, gain, 1e3)
     passband = figures.gain_at(freq, gain, 1e3)
     return fc, passband, figures.gain_at(freq, gain, 2 * fc) - passband
+
+
+def supply_step_pct(reference_hz, cutoffs_hz):
+    """The cutoff at the supply's ends farthest from the reference, in percent of it, signed."""
+    values = [reference_hz, *cutoffs_hz]
+    if not cutoffs_hz:
+        raise MeasureError("supply step: no cutoff at the supply's ends")
+    for value in values:
+        if isinstance(value, (bool, str)) or value is None or not np.isfinite(value) or value <= 0:
+            raise MeasureError(f"supply step: cutoff {value!r} is not a positive frequency")
+    steps = [(value / reference_hz - 1) * 100 for value in cutoffs_hz]
+    return max(steps, key=abs)
 
 
 def input_noise(settings, temp, code, rails, name, offset=0.0, channel=None):
@@ -547,6 +564,15 @@ def channel(settings, channel):
     print(f"noise_uvrms = {figures.largest(noises)[1] * 1e6:.3f}")
     print(f"hd3_dbc = {figures.largest(distortions)[1]:.2f}")
     print(f"idd_ua = {currents[cm_label(0.0)] * 1e6:.4f}")
+
+    # held code at either end of the supply, against the corner's own supply
+    ends = {}
+    for supply in SUPPLY_ENDS_V:
+        label = f"{supply:.2f}".replace(".", "v")
+        ends[label], _, _ = ac_response(settings, temp, code, rails, f"ac_supply_{label}", channel=channel,
+                                        vdd=supply)
+        print(f"fc_{label}_khz = {ends[label] / 1e3:.3f}")
+    print(f"supply_step_pct = {supply_step_pct(cutoffs[cm_label(0.0)], list(ends.values())):.3f}")
     print(f"calibrated = {int(calibrated(code, gain, fc, channel))}")
 
 

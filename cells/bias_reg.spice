@@ -15,19 +15,22 @@ xrep   vcm  rep  vsense vss inv_unit
 xload  rep  rep  vsense vss inv_unit
 
 * error amplifier
+* The pass gate follows vdd, 0.36 V over the supply range, and the loop
+* offset moves by that swing over the amplifier's gain. Both halves are
+* sized for drain conductance alone, within five devices.
 * The pair bulk sits on vdd. Body effect lifts the tail at ff_hot, where the
 * pass gate must rise to about 1 V, and vanishes at ss_cold, where the tail
-* is already within 0.1 V of vdd. 20/2 keeps the gate load on rep light.
-xpa    mirror rep  itail vdd   sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpb    gate   vcm  itail vdd   sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* long mirror for gain
-* 1/16 instead of 4/4, at the same area. The pass gate moves from 0.40 V at
-* ss_cold to 0.93 V at ff_hot, and through the 4/4 mirror's drain
-* conductance that gave a loop offset of -1.3 to +3.2 mV. Half of it lies
-* between vcm and the cells' trip point, which moves the calibrated cutoff
-* by about 1.4% a millivolt of offset at ss_cold.
-xna    mirror mirror vss vss  sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnb    gate   mirror vss vss  sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* is within 0.06 V of vdd at 1.62 V. L = 4 halves the drain conductance of
+* L = 2 and is the longest of its model bin; the bins above it give a pfet
+* this wide three to six times more. Wider lowers the tail no further.
+xpa    mirror rep  itail vdd   sky130_fd_pr__pfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpb    gate   vcm  itail vdd   sky130_fd_pr__pfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* long narrow mirror for gain
+* At 0.55/20 the mirror is in strong inversion and its drain conductance is
+* a third of 1/16 or 1/20. Narrower falls in the 0.42 um bin, whose
+* channel-length modulation term turns negative at ss_cold.
+xna    mirror mirror vss vss  sky130_fd_pr__nfet_01v8 w=0.55 l=20 nf=1 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xnb    gate   mirror vss vss  sky130_fd_pr__nfet_01v8 w=0.55 l=20 nf=1 ad=0.16 as=0.16 pd=1.68 ps=1.68
 
 * pass device
 * 20/1 holds the gate near 0.44 V at ss_cold, where the long mirror still

@@ -29,28 +29,47 @@ TEMPLATE = """\
 * Every unit is its own device so that it takes its own mismatch draw.
 * 1/4 gives about 8% a unit in weak inversion for a gate line that the
 * start-up kick can still pull down in a few microseconds.
-@units d 64 iptat
+@units d 64 din
+* input cascode
+* Its W/L is half that of the 64 units, as every output cascode's is of its
+* group, so all the unit drains sit at one voltage.
+xcin     iptat   iptat din   vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* output cascodes
+* Without them the unit current rose 1.4% from 1.62 to 1.98 V through the
+* units' drain conductance. Each cascode's gate is on the mirror's gate
+* line, so the unit drains sit one lvt Vsg above it and follow vdd, 0.31 V
+* under vdd at ss_cold. An svt cascode of any width leaves the units under
+* 0.3 V there. The cascodes keep 0.8 V across them at ss_cold and 1.62 V.
+xcf      iout    iptat mf    vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc5      s5      iptat m5    vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc4      s4      iptat m4    vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc3      s3      iptat m3    vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc2      s2      iptat m2    vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* the lvt pfet's least width, so the last two take length instead
+xc1      s1      iptat m1    vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.68 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc0      s0      iptat m0    vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.36 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * fixed half, 32 units
-@units f 32 iout
+@units f 32 mf
 
 * bit 5, 32 units
-@units b5_ 32 s5
+@units b5_ 32 m5
 
 * bit 4, 16 units
-@units b4_ 16 s4
+@units b4_ 16 m4
 
 * bit 3, 8 units
-@units b3_ 8 s3
+@units b3_ 8 m3
 
 * bit 2, 4 units
-@units b2_ 4 s2
+@units b2_ 4 m2
 
 * bit 1, 2 units
-@units b1_ 2 s1
+@units b1_ 2 m1
 
 * bit 0, 1 unit
-@units b0_ 1 s0
+@units b0_ 1 m0
 
 * tail copy for the error amplifier
 * About 5 iptat. The tail needs no matching, so one short device with m
@@ -93,6 +112,14 @@ cw_s3    s3    vss 4f
 cw_s2    s2    vss 3f
 cw_s1    s1    vss 2f
 cw_s0    s0    vss 2f
+cw_din   din   vss 15f
+cw_mf    mf    vss 10f
+cw_m5    m5    vss 10f
+cw_m4    m4    vss 6f
+cw_m3    m3    vss 4f
+cw_m2    m2    vss 3f
+cw_m1    m1    vss 2f
+cw_m0    m0    vss 2f
 .ends idac6
 """
 

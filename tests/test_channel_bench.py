@@ -121,6 +121,41 @@ def test_the_worst_slope_is_the_farthest_from_butterworth():
 
 
 # ---------------------------------------------------------------------------
+# Supply step
+# ---------------------------------------------------------------------------
+def test_the_supply_step_is_against_the_corner_supply():
+    assert channel.supply_step_pct(100e3, [99e3, 102e3]) == pytest.approx(2.0, abs=1e-9)
+    assert channel.supply_step_pct(50e3, [49e3, 50.5e3]) == pytest.approx(-2.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("ends, expected", [((103e3, 96e3), -4.0), ((101e3, 98.5e3), -1.5),
+                                            ((100.4e3, 100.7e3), 0.7)])
+def test_the_supply_step_takes_the_worse_end_in_either_order(ends, expected):
+    assert channel.supply_step_pct(100e3, list(ends)) == pytest.approx(expected, abs=1e-9)
+    assert channel.supply_step_pct(100e3, list(reversed(ends))) == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("reference, ends", [(100e3, []), (None, [99e3, 101e3]), (100e3, [99e3, None]),
+                                             (100e3, [float("nan"), 101e3]), (0.0, [99e3, 101e3]),
+                                             (100e3, [-99e3, 101e3]), (100e3, ["99e3", 101e3])])
+def test_a_missing_or_garbled_cutoff_fails_the_supply_step(reference, ends):
+    with pytest.raises(MeasureError):
+        channel.supply_step_pct(reference, ends)
+
+
+def test_the_held_deck_takes_the_supply_given(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    settings = {"header": header, "netlist": header, "vdd": 1.8}
+    rails = {"vddf": 1.2, "vcm": 0.41}
+    deck = channel.held_deck(settings, 27.0, 0b100001, rails, "op", "held", vdd=1.98)
+    assert "vsupply vdd 0 1.98\n" in deck
+    assert "vcode0 code0_drive 0 1.98\n" in deck and "vcode5 code5_drive 0 1.98\n" in deck
+    assert "vcode1 code1_drive 0 0\n" in deck
+    assert "vsupply vdd 0 1.8\n" in channel.held_deck(settings, 27.0, 1, rails, "op", "held")
+
+
+# ---------------------------------------------------------------------------
 # Runs shared between the ranges
 # ---------------------------------------------------------------------------
 def run_folders(tmp_path, netlist="x1 a b cell\n"):
