@@ -20,14 +20,14 @@ xload  rep  rep  vsense vss inv_unit
 * sized for drain conductance alone, within five devices.
 * The pair bulk sits on vdd. Body effect lifts the tail at ff_hot, where the
 * pass gate must rise to about 1 V, and vanishes at ss_cold, where the tail
-* is within 0.06 V of vdd at 1.62 V. L = 4 halves the drain conductance of
-* L = 2 and is the longest of its model bin; the bins above it give a pfet
-* this wide three to six times more. Wider lowers the tail no further.
+* is within 0.05 V of vdd at 1.62 V. L = 4 halves the drain conductance of
+* L = 2 and is the longest of its model bin, as the bins above it give a
+* pfet this wide five to seven times more.
 xpa    mirror rep  itail vdd   sky130_fd_pr__pfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xpb    gate   vcm  itail vdd   sky130_fd_pr__pfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * long narrow mirror for gain
 * At 0.55/20 the mirror is in strong inversion and its drain conductance is
-* a third of 1/16 or 1/20. Narrower falls in the 0.42 um bin, whose
+* under half that of 1/16 or 1/20. Narrower falls in the 0.42 um bin, whose
 * channel-length modulation term turns negative at ss_cold.
 xna    mirror mirror vss vss  sky130_fd_pr__nfet_01v8 w=0.55 l=20 nf=1 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xnb    gate   mirror vss vss  sky130_fd_pr__nfet_01v8 w=0.55 l=20 nf=1 ad=0.16 as=0.16 pd=1.68 ps=1.68
