@@ -1,6 +1,6 @@
-node_cap: whole capacitance of each integrating node, channel and variant
+node_cap: whole capacitance of each integrating node and of Cs, channel and variant
 * ---------------------------------------------------------------------------
-* node_cap.sp   whole capacitance of each integrating node
+* node_cap.sp   whole capacitance of each integrating node and of Cs
 * ---------------------------------------------------------------------------
 .include "$ROOT/cells/bias_reg.spice"
 .include "$ROOT/cells/gm_cell.spice"
@@ -40,6 +40,9 @@ coutm1 outm1 0 0.2p
 einp1 inp1 0 vcm1 0 1
 einm1 inm1 0 vcm1 0 1
 
+* Cs between its switches, both phases off, on the channel's rail
+xsc   vdd 0 0 vdd 0 vdd rep_inp1 rep_inm1 vcm1 vcm1 vddf1 vdd 0 cal_sc
+
 xdac3 iptat3 code5 code4 code3 code2 code1 code0 idac3 itail3 vdd 0 idac6
 xreg3 idac3 itail3 vcm3 vddf3 vddf3 vdd 0 bias_reg
 xf    inp3 inm3 outp3 outm3 vcm3 vcm3 vcm3 vcm3 r30 r30b vcm3 vddf3 0 filt3
@@ -76,6 +79,13 @@ vhm_y3 hm_y3 0 dc 0 ac 0
 rhp_y3 hp_y3 outp3 1t
 rhm_y3 hm_y3 outm3 1t
 
+* Cs floats with both phases off, so its holds take vcm, the trip point at
+* which its plates sit during a transfer.
+vhp_cs hp_cs 0 dc 0 ac 0
+vhm_cs hm_cs 0 dc 0 ac 0
+rhp_cs hp_cs xsc.csx 1t
+rhm_cs hm_cs xsc.csy 1t
+
 * one MIM unit alone
 vunit unit 0 dc 0 ac 1
 xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -107,11 +117,14 @@ let vp = v(outp3)
 alter @vhp_y3[dc] = $&vp
 let vm = v(outm3)
 alter @vhm_y3[dc] = $&vm
-foreach node x1 y1 a3 x3 y3
+let vp = v(vcm1)
+alter @vhp_cs[dc] = $&vp
+alter @vhm_cs[dc] = $&vp
+foreach node x1 y1 a3 x3 y3 cs
   alter @rhp_{$node}[resistance] = 1m
   alter @rhm_{$node}[resistance] = 1m
 end
-foreach node x1 y1 a3 x3 y3
+foreach node x1 y1 a3 x3 y3 cs
   alter @vhp_{$node}[acmag] = 0.5
   alter @vhm_{$node}[acmag] = 0.5
   alter @vhm_{$node}[acphase] = 180
@@ -119,9 +132,13 @@ foreach node x1 y1 a3 x3 y3
   let c_pf = imag(i(vhm_{$node}) - i(vhp_{$node})) / (4*pi*$&fprobe) * 1e12
   let unit_pf = imag(-i(vunit)) / (2*pi*$&fprobe) * 1e12
   echo c_{$node}_pf = $&c_pf
+  set c_{$node} = "$&c_pf"
   alter @vhp_{$node}[acmag] = 0
   alter @vhm_{$node}[acmag] = 0
 end
 echo unit_pf = $&unit_pf
+* C1 over Cs sets the calibrated cutoff, so it must hold over the corners.
+let ratio = $c_x1 / $c_cs
+echo c1_over_cs = $&ratio
 .endc
 .end

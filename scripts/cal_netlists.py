@@ -15,10 +15,18 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 from generated import write_or_check  # noqa: E402
 
-# Cs trim, ten C1 units and one small square, set so that the calibrated
-# cutoff at vcm sits near 100 kHz over the corners and crossings
-CS_UNITS = 10
-CS_TRIM_SIDE_UM = 9.3
+# Cs trim, nine C1 units and one small square with the replica load below,
+# so that C1 over Cs is 2.096 at tt and the calibrated cutoff at vcm sits
+# near 100 kHz there
+CS_UNITS = 9
+CS_TRIM_SIDE_UM = 5.6
+
+# Replica of C1's device and wire load on each plate of Cs. C1's node holds
+# 28 unit gates and 36 unit drains a side besides its MIM, so each plate takes
+# the same mix in proportion to its MIM.
+LOAD_GATE_UNITS = 14
+LOAD_DRAIN_UNITS = 18
+PLATE_WIRE_FF = 15
 
 CAP_SIDE_UM = 20
 INTEGRATOR_UNITS = 42
@@ -67,6 +75,20 @@ def cs_units():
         top, bottom = ("csx", "csy") if index % 2 else ("csy", "csx")
         lines.append(f"xcs{index:<3} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 "
                      f"w={side} l={side}")
+    return lines
+
+
+def plate_load(plate):
+    """Unit gates and unit drains on one plate, none of which conducts."""
+    side = plate[-1]
+    lines = [f"* {LOAD_GATE_UNITS} unit gates on {plate}"]
+    for index in range(1, LOAD_GATE_UNITS + 1):
+        lines += [nfet(f"xgn{side}{index}", "vss", plate, "vss", 10, 1),
+                  pfet(f"xgp{side}{index}", "vddf", plate, "vddf", "vddf", 20, 1)]
+    lines += [f"* {LOAD_DRAIN_UNITS} unit drains on {plate}"]
+    for index in range(1, LOAD_DRAIN_UNITS + 1):
+        lines += [nfet(f"xdn{side}{index}", plate, "vss", "vss", 10, 1),
+                  pfet(f"xdp{side}{index}", plate, "vddf", "vddf", "vddf", 20, 1)]
     return lines
 
 
@@ -119,13 +141,21 @@ def cal_sc():
     lines += gate("y1", "sm", "csy", "phi1", "phi1b", 4)
     lines += gate("x2", "csx", "sum_p", "phi2", "phi2b")
     lines += gate("y2", "csy", "sum_m", "phi2", "phi2b")
-    lines += ["", "* Cs", f"* {CS_UNITS} units of the C1 unit and one trim square, so the cutoff rests on a MIM ratio"]
+    lines += ["", "* Cs", f"* {CS_UNITS} units of the C1 unit and one trim square"]
     lines += cs_units()
+    lines += ["", "* replica load",
+              "* C1 holds gate, junction and wire load besides its MIM, which follow the",
+              "* transistor corner and not the MIM one. Each plate carries the same kinds",
+              "* in the same proportion to its MIM, so C1 over Cs holds at every corner.",
+              "* Gates sit at the trip point with their channel ends on their own rail,",
+              "* and drains face gates held off, so the load draws no current."]
+    lines += plate_load("csx")
+    lines += plate_load("csy")
     lines += ["", "* wire load estimate",
               "cw_top   top   vss 5f", "cw_mid   mid   vss 5f", "cw_low   low   vss 5f",
               "cw_cmid  cmid  vss 3f", "cw_bot   bot   vss 5f", "cw_tail  tail  vss 2f",
               "cw_chopb chopb vss 5f", "cw_sp    sp    vss 5f", "cw_sm    sm    vss 5f",
-              "cw_csx   csx   vss 15f", "cw_csy   csy   vss 15f",
+              f"cw_csx   csx   vss {PLATE_WIRE_FF}f", f"cw_csy   csy   vss {PLATE_WIRE_FF}f",
               ".ends cal_sc", ""]
     return lines
 

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import subprocess
 import sys
+from collections import Counter
 from pathlib import Path
 
 import pytest
@@ -10,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import cal_netlists  # noqa: E402
 import netlists  # noqa: E402
 
 
@@ -64,3 +66,37 @@ def test_other_generators_match_their_netlists():
         done = subprocess.run([sys.executable, str(ROOT / script), "--check"],
                               capture_output=True, text=True)
         assert done.returncode == 0, f"{script}: {done.stderr}"
+
+
+def plate_devices(text, plate):
+    """Each device on a Cs plate, as its model, width and the pins that it puts there."""
+    found = Counter()
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or not fields[0].startswith("x") or "cap_mim" in line:
+            continue
+        pins = [index for index, node in enumerate(fields[1:4]) if node == plate]
+        if pins:
+            width = next(field for field in fields if field.startswith("w="))
+            found[(fields[5], width, tuple(pins))] += 1
+    return found
+
+
+def test_cs_plates_carry_the_same_load():
+    text = (ROOT / "cells/cal_sc.spice").read_text()
+    x_side, y_side = plate_devices(text, "csx"), plate_devices(text, "csy")
+    assert x_side == y_side
+    gates = sum(count for (model, _, pins), count in x_side.items() if pins == (1,))
+    assert gates >= 2 * cal_netlists.LOAD_GATE_UNITS
+
+
+def test_plate_load_keeps_the_node_proportion():
+    # 28 unit gates and 36 unit drains a side on C1's node
+    ratio = cal_netlists.LOAD_GATE_UNITS / cal_netlists.LOAD_DRAIN_UNITS
+    assert ratio == pytest.approx(28 / 36, rel=0.1)
+
+
+def test_plate_counter_sees_a_lopsided_load():
+    text = (ROOT / "cells/cal_sc.spice").read_text()
+    extra = "xgnx99 vss csx vss vss sky130_fd_pr__nfet_01v8 w=10 l=1"
+    assert plate_devices(text + "\n" + extra, "csx") != plate_devices(text, "csy")
