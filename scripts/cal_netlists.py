@@ -15,11 +15,11 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 from generated import write_or_check  # noqa: E402
 
-# Cs trim, nine C1 units and one small square with the replica load below,
-# so that C1 over Cs is 2.096 at tt and the calibrated cutoff at vcm sits
-# near 100 kHz there
-CS_UNITS = 9
-CS_TRIM_SIDE_UM = 5.6
+# Cs trim, eight C1 units and one trim square with the replica load below.
+# C1 over Cs is 2.125 at tt, which centres the rounded search's cutoff at vcm
+# on 100 kHz there.
+CS_UNITS = 8
+CS_TRIM_SIDE_UM = 19.4
 
 # Replica of C1's device and wire load on each plate of Cs. C1's node holds
 # 28 unit gates and 36 unit drains a side besides its MIM, so each plate takes
