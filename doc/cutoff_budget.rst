@@ -18,6 +18,15 @@ temperature there. The terms below were each measured by a short run, and
 the calibrated cutoff with every term at once is recorded over 30 mismatch
 samples a corner in Calibrated cutoff with mismatch.
 
+C1 holds gate, junction and wire load besides its 19 MIM units: 28 unit
+gates and 36 unit drains a side, about 11% of its whole capacitance at tt.
+The device part follows the transistor corner and the bias, not the MIM
+corner, so Cs carries unit gates and drains in the same proportion to its
+MIM (a replica load, Architecture, section 6). Each plate of Cs holds 14 unit
+gates, whose channel ends sit on their own rail, and 18 unit drains facing
+gates held off, so the load draws no current and both plates stay alike for
+the chopper. Cs is eight MIM units and a 19.4 µm trim square with this load.
+
 2 Terms at ss_cold
 ==================
 
@@ -31,14 +40,22 @@ as 1σ. Terms that overlap are said to.
    * - Term
      - Share
      - Run
+   * - C1's gate, junction and wire load against Cs
+     - C1 over Cs within 0.25% over the nine corners (3.2% with a pure-MIM
+       Cs)
+     - ``signoff sim benches/design.toml node_cap --corner C --samples 0``
+       and the same bench in benches/crossings.toml, revision 0527bcf
+       (section 3).
    * - Bias loop offset (replica output against vcm)
-     - about 3.5% (σ)
+     - 0.19% a millivolt, inside one code step
      - The offset has σ = 2.5 mV over 15 samples (``signoff sim
        signoff/channel.toml bias_loop --corner ss_cold --samples 15``,
-       revision 50ed54e, the bias regulator of the design). A 3 mV source at
-       the error amplifier's vcm input moved the calibrated cutoff from
-       95.66 to 99.62 kHz (cutoff bench, nominal, revision 98b0b45), so
-       1.4% a millivolt. The share is the product of the two.
+       revision 50ed54e, the bias regulator of the design). A 3 mV source in
+       series with the error amplifier's vcm input moved the code at ss_cold
+       from 50 to 46 and the calibrated cutoff at vcm from 97.41 to
+       97.97 kHz (cutoff bench, nominal, revision 1f06fad, schematic with
+       the extracted array). On revision 98b0b45 the same source had moved
+       the cutoff from 95.66 to 99.62 kHz, 1.4% a millivolt.
    * - Filter cells against the replica, fc/Gm of the replica
      - 2.35% (σ), schematic; 1.74%, extracted array
      - ``signoff sim benches/design.toml biquad_ac --corner ss_cold
@@ -70,21 +87,149 @@ as 1σ. Terms that overlap are said to.
      - not run
      - No short run was made. The 30-sample record holds the term.
 
-The bias loop's offset is the largest term measured alone, but the product
-of its spread and its sensitivity overstates it, because the record of the
-calibrated cutoff at ss_cold, with every term at once, has a smaller σ
-(section 3). The 3 mV source moves only the amplifier, while the sampled
-offset also holds the mismatch of bias_reg's replica and load, and the two
-were not separated. Half of the offset lies between vcm, at
-which the front end judges the replica, and the trip point at which the
-filter cells sit, and the replica and the cells do not move alike with it.
-Larger devices in the error amplifier with a four-unit replica and load,
-which would cut the random offset, lowered the loop's phase margin to 50.6°
-at ss, 1.62 V, −40 C with res and cap low, so they were not kept (failure
-notes, section 6). Main inverters of 12 units lowered the filter term but left the bias
-term (design review, item L1).
+The replica is judged where the filter cells sit. Its gates take the test
+voltage about the centre of the upper string, which is the gate of a
+self-biased inverter of unit devices, and its outputs drive the
+integrators' summing nodes, which sit at the trip point of their own unit
+inverters. An offset of the bias loop therefore moves the replica and the
+cells alike, and the search takes it out with the code (four codes, 8% of
+the unit current, for 3 mV at ss_cold). What is left, 0.57%, is smaller than
+one code step at code 46 (2.2%), so this run cannot tell it from the
+rounding. Larger devices in the error amplifier with a four-unit replica
+and load, which would cut the random offset, lowered the loop's phase
+margin to 50.6° at ss, 1.62 V, −40 C with res and cap low, so they were not
+kept (failure notes, section 6). Main inverters of 12 units lowered the
+filter term but left the bias term (design review, item L1).
 
-3 Record
+3 Cutoff at vcm over the corners
+================================
+
+C1 over Cs and the calibrated cutoff at vcm are given below at the locked
+corners and the crossings, without mismatch. C1 over Cs comes from the
+node_cap bench on revision 462dc35 (pure-MIM Cs) and on revision 0527bcf
+(``signoff sim benches/design.toml node_cap --corner C --samples 0``, and
+benches/crossings.toml for the crossings). The cutoff comes from the cutoff
+bench on revision 0527bcf (``signoff sim benches/design.toml cutoff --corner
+C --samples 0``, and ``signoff sim benches/crossings.toml cutoff`` for the
+crossings), schematic with the extracted array. The last column is the
+cutoff before the replica load and the rounding search (revision 23a4e2e).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 14 10 14 14
+
+   * - Corner
+     - C1 over Cs, pure-MIM Cs
+     - C1 over Cs
+     - Code
+     - Cutoff at vcm, kHz
+     - Before, kHz
+   * - tt
+     - 2.0909
+     - 2.1252
+     - 34
+     - 100.34
+     - 100.34
+   * - ss_cold
+     - 2.0608
+     - 2.1266
+     - 49
+     - 96.29
+     - 98.55
+   * - ff_hot
+     - 2.1279
+     - 2.1225
+     - 23
+     - 102.45
+     - 99.01
+   * - ss_cold_rc_low
+     - 2.1176
+     - 2.1272
+     - 33
+     - 96.97
+     - 95.59
+   * - ff_hot_rc_high
+     - 2.0689
+     - 2.1229
+     - 37
+     - 101.96
+     - 101.96
+   * - ss_cold_1v98
+     - 2.0684
+     - 2.1226
+     - 49
+     - 100.54
+     - 100.54
+   * - ss_hot_1v62
+     - 2.0670
+     - 2.1255
+     - 36
+     - 97.47
+     - 97.47
+   * - ff_hot_1v62
+     - 2.1215
+     - 2.1260
+     - 24
+     - 101.57
+     - 98.16
+   * - ff_cold_1v98
+     - 2.1248
+     - 2.1218
+     - 33
+     - 101.92
+     - 100.49
+
+The replica load holds C1 over Cs within 0.25% over the nine corners,
+against 3.2% with a pure-MIM Cs. Each passive crossing now lies within one
+code step of its locked neighbour (ss_cold_rc_low 96.97 against ss_cold
+96.29 kHz, ff_hot_rc_high 101.96 against ff_hot 102.45 kHz), where they lay
+about 3% apart before. What is left follows the supply most of all. At
+ss, −40 C the search reaches code 49 at both 1.62 and 1.98 V, and the
+cutoff is 96.29 kHz at 1.62 V against 100.54 kHz at 1.98 V, so the filter
+cells and the replica as the front end judges it do not move alike with the
+supply (design review, item P5). One code moves the cutoff by 1.3 to 1.5% at
+these codes, so the rounded search alone leaves up to about 0.7%. The
+cutoff at vcm lies between 96.29 and 102.45 kHz and within 1% of 100 kHz
+at tt and ss_cold_1v98 only, so the goal stands on signoff/pending under
+"V1 cutoff offset".
+
+The variant calibrates through the same front end, so it was run with the
+same Cs at tt and at the two passive crossings (``signoff sim
+benches/design.toml cutoff3 --corner tt --samples 0 --at range30=0,1``, and
+benches/crossings.toml for the crossings, revision 0527bcf, schematic).
+Its banks were not retrimmed, because their ratio to the nodes does not
+involve Cs. The results are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 22 22 20
+
+   * - Corner
+     - Code
+     - Cutoff at vcm, 100 kHz range, kHz
+     - Cutoff at vcm, 30 kHz range, kHz
+     - Ratio of the cutoffs
+   * - tt
+     - 34
+     - 101.05
+     - 30.33
+     - 0.3001
+   * - ss_cold_rc_low
+     - 33
+     - 97.27
+     - 29.65
+     - 0.3048
+   * - ff_hot_rc_high
+     - 37
+     - 103.06
+     - 30.58
+     - 0.2967
+
+The variant's nodes hold a non-MIM share of 16 to 19% against the 11% of
+the channel's C1 that Cs follows, so the MIM corner still moves its cutoff
+by part of that difference.
+
+4 Record
 ========
 
 The record was made with ``make mismatch`` on revision 774ba65, the

@@ -21,12 +21,11 @@ from generated import write_or_check  # noqa: E402
 CS_UNITS = 8
 CS_TRIM_SIDE_UM = 19.4
 
-# Replica of C1's device and wire load on each plate of Cs. C1's node holds
-# 28 unit gates and 36 unit drains a side besides its MIM, so each plate takes
-# the same mix in proportion to its MIM.
+# Replica of C1's device load on each plate of Cs. C1's node holds 28 unit
+# gates and 36 unit drains a side besides its MIM, so each plate takes the
+# same mix in proportion to its MIM.
 LOAD_GATE_UNITS = 14
 LOAD_DRAIN_UNITS = 18
-PLATE_WIRE_FF = 15
 
 CAP_SIDE_UM = 20
 INTEGRATOR_UNITS = 42
@@ -144,9 +143,9 @@ def cal_sc():
     lines += ["", "* Cs", f"* {CS_UNITS} units of the C1 unit and one trim square"]
     lines += cs_units()
     lines += ["", "* replica load",
-              "* C1 holds gate, junction and wire load besides its MIM, which follow the",
-              "* transistor corner and not the MIM one. Each plate carries the same kinds",
-              "* in the same proportion to its MIM, so C1 over Cs holds at every corner.",
+              "* C1 holds gate and junction load besides its MIM, which follows the",
+              "* transistor corner and not the MIM one. Each plate carries unit gates and",
+              "* drains in C1's proportion to its MIM, so C1 over Cs holds at every corner.",
               "* Gates sit at the trip point with their channel ends on their own rail,",
               "* and drains face gates held off, so the load draws no current."]
     lines += plate_load("csx")
@@ -155,7 +154,7 @@ def cal_sc():
               "cw_top   top   vss 5f", "cw_mid   mid   vss 5f", "cw_low   low   vss 5f",
               "cw_cmid  cmid  vss 3f", "cw_bot   bot   vss 5f", "cw_tail  tail  vss 2f",
               "cw_chopb chopb vss 5f", "cw_sp    sp    vss 5f", "cw_sm    sm    vss 5f",
-              f"cw_csx   csx   vss {PLATE_WIRE_FF}f", f"cw_csy   csy   vss {PLATE_WIRE_FF}f",
+              "cw_csx   csx   vss 15f", "cw_csy   csy   vss 15f",
               ".ends cal_sc", ""]
     return lines
 

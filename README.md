@@ -159,7 +159,7 @@ made its figures.
 | doc/crossings.rst | Every block's short bench at the six crossed corners, nominal |
 | doc/mismatch.rst | The calibrated cutoff over 30 mismatch samples at tt, ss_cold and ff_hot (`make mismatch`) |
 | doc/model_records.rst | The cutoff over temperature and supply after a calibration at 27 C, and the code against the reference current, on the model (`make model-records`) |
-| doc/cutoff_budget.rst | The terms of the calibrated cutoff at ss_cold, each from a short run |
+| doc/cutoff_budget.rst | The terms of the calibrated cutoff at ss_cold, each from a short run, and the cutoff at vcm over the corners and crossings |
 | doc/common_mode.rst | The cutoff against the input common mode, and the load sizing |
 | doc/design_review.rst | Review findings with their fixes and status |
 | doc/failures.rst | Design failures met, with cause and fix |
