@@ -290,6 +290,12 @@ vsumm  sum_m    drv 0
 vrop   rep_outp drv 0
 vrom   rep_outm drv 0
 
+* Cs plate holds, open for the operating point
+vholdp holdp 0 dc 0 ac 0
+vholdm holdm 0 dc 0 ac 0
+rholdp holdp xsc.csx 1t
+rholdm holdm xsc.csy 1t
+
 .control
 set num_threads=1
 op
@@ -299,6 +305,18 @@ let vcm_level = v(vcm)
 echo dv_replica_v = $&dv_replica
 echo dv_cs_v = $&dv_cs
 echo vcm_v = $&vcm_level
+
+* whole Cs with its plate load, plates held at vcm
+alter @vholdp[dc] = $&vcm_level
+alter @vholdm[dc] = $&vcm_level
+alter @rholdp[resistance] = 1m
+alter @rholdm[resistance] = 1m
+alter @vholdp[acmag] = 0.5
+alter @vholdm[acmag] = 0.5
+alter @vholdm[acphase] = 180
+ac lin 1 {PAIR_HZ:g} {PAIR_HZ:g}
+let cs_whole = imag(i(vholdm) - i(vholdp)) / (4*pi*{PAIR_HZ:g})
+echo cs_whole_f = $&cs_whole
 .endc
 .end
 """
@@ -442,6 +460,19 @@ def design_counts(circuit=CHANNEL):
     return counts
 
 
+def cs_beyond_units(values, units):
+    """Cs besides its whole units, the trim square and the plate load together,
+    so that the model's Cs is the whole Cs."""
+    missing = [name for name in ("cs_whole_f", "c_unit_f") if name not in values]
+    if missing:
+        raise BenchError(f"front end: {', '.join(missing)} not printed")
+    rest = values["cs_whole_f"] - units * values["c_unit_f"]
+    if not 0 < rest < 3 * values["c_unit_f"]:
+        raise BenchError(f"front end: Cs beyond its {units} units is {rest:.4g} F, "
+                         f"outside 0 to three units")
+    return rest
+
+
 def block_parameters(settings, circuit=CHANNEL):
     """Runs the blocks at the corner and returns the model's parameters."""
     corner_points = [(code, settings["vdd"]) for code in FIT_CODES]
@@ -500,7 +531,7 @@ def block_parameters(settings, circuit=CHANNEL):
         "cs_units": counts["cs_units"],
         "k_topology": 2,
         "c_unit": values["c_unit_f"],
-        "c_trim": values["c_trim_f"],
+        "c_trim": cs_beyond_units(values, counts["cs_units"]),
         "c_load": spice_farads(OUTPUT_LOAD),
         "dac_gain": dac_gain,
         "slope_n": slope,

@@ -54,8 +54,10 @@ as 1σ. Terms that overlap are said to.
        series with the error amplifier's vcm input moved the code at ss_cold
        from 50 to 46 and the calibrated cutoff at vcm from 97.41 to
        97.97 kHz (cutoff bench, nominal, revision 1f06fad, schematic with
-       the extracted array). On revision 98b0b45 the same source had moved
-       the cutoff from 95.66 to 99.62 kHz, 1.4% a millivolt.
+       the extracted array). −3 mV moved the code from 49 to 53 and the
+       cutoff from 96.29 to 95.69 kHz (revision 0527bcf). On revision
+       98b0b45 the +3 mV source had moved the cutoff from 95.66 to
+       99.62 kHz, 1.4% a millivolt.
    * - Filter cells against the replica, fc/Gm of the replica
      - 2.35% (σ), schematic; 1.74%, extracted array
      - ``signoff sim benches/design.toml biquad_ac --corner ss_cold
@@ -92,10 +94,10 @@ voltage about the centre of the upper string, which is the gate of a
 self-biased inverter of unit devices, and its outputs drive the
 integrators' summing nodes, which sit at the trip point of their own unit
 inverters. An offset of the bias loop therefore moves the replica and the
-cells alike, and the search takes it out with the code (four codes, 8% of
-the unit current, for 3 mV at ss_cold). What is left, 0.57%, is smaller than
-one code step at code 46 (2.2%), so this run cannot tell it from the
-rounding. Larger devices in the error amplifier with a four-unit replica
+cells alike, and the search takes it out with the code (four codes, about
+8% of the unit current, for 3 mV at ss_cold). What is left, +0.57% and
+−0.62%, is smaller than one code step at these codes (1.2 to 1.5% of
+cutoff), so these runs cannot tell it from the rounding. Larger devices in the error amplifier with a four-unit replica
 and load, which would cut the random offset, lowered the loop's phase
 margin to 50.6° at ss, 1.62 V, −40 C with res and cap low, so they were not
 kept (failure notes, section 6). Main inverters of 12 units lowered the
@@ -187,7 +189,7 @@ about 3% apart before. What is left follows the supply most of all. At
 ss, −40 C the search reaches code 49 at both 1.62 and 1.98 V, and the
 cutoff is 96.29 kHz at 1.62 V against 100.54 kHz at 1.98 V, so the filter
 cells and the replica as the front end judges it do not move alike with the
-supply (design review, item P5). One code moves the cutoff by 1.3 to 1.5% at
+supply (design review, item P5). One code moves the cutoff by 1.2 to 1.5% at
 these codes, so the rounded search alone leaves up to about 0.7%. The
 cutoff at vcm lies between 96.29 and 102.45 kHz and within 1% of 100 kHz
 at tt and ss_cold_1v98 only, so the goal stands on signoff/pending under

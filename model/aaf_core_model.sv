@@ -47,7 +47,7 @@ module aaf_core_model #(
 
     // Capacitors, from single squares of the kit's MIM
     real c_unit;            // one square of C1, C2 and Cs, F
-    real c_trim;            // trim square of Cs, F
+    real c_trim;            // trim square and plate load of Cs, F
     real c_integrator;      // integrating capacitance seen by the difference, F
     real c_load;            // output load, each side, F
 

@@ -100,3 +100,23 @@ def test_range_drives_the_banks():
 def test_bad_top_level_parameters_fail(tmp_path, parameters, top):
     with pytest.raises(MeasureError):
         simulate("bad", [ROOT / "model" / "aaf_core_model.sv"], tmp_path, (), top, parameters)
+
+
+# ---------------------------------------------------------------------------
+# Cs besides its whole units
+# ---------------------------------------------------------------------------
+def test_cs_beyond_units_holds_trim_and_plate_load():
+    values = {"cs_whole_f": 8.1761e-12, "c_unit_f": 0.81205e-12}
+    assert model.cs_beyond_units(values, 8) == pytest.approx(1.6797e-12, rel=1e-3)
+
+
+@pytest.mark.parametrize("whole", [-8.1761e-12, 4.0e-12, 2 * 8.1761e-12])
+def test_cs_beyond_units_refuses_a_wrong_sign_or_scale(whole):
+    with pytest.raises(BenchError, match="beyond its 8 units"):
+        model.cs_beyond_units({"cs_whole_f": whole, "c_unit_f": 0.81205e-12}, 8)
+
+
+def test_cs_beyond_units_without_the_whole_cs_fails():
+    with pytest.raises(BenchError, match="cs_whole_f not printed"):
+        model.cs_beyond_units({"c_unit_f": 0.81205e-12}, 8)
+
