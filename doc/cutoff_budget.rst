@@ -1,5 +1,5 @@
 .. ---------------------------------------------------------------------------
-.. cutoff_budget.rst   terms of the calibrated cutoff at ss_cold
+.. cutoff_budget.rst   terms of the calibrated cutoff over the corners
 .. ---------------------------------------------------------------------------
 
 ==============================
@@ -82,9 +82,10 @@ as 1σ. Terms that overlap are said to.
        review, item S1). The integrators' own offset spread was not run
        separately.
    * - DAC quantisation
-     - 0 to −2.0%
-     - The search keeps the last code below balance, and one code is 2.0%
-       at code 49.
+     - about ±0.6%
+     - The rounded search keeps the nearest code, and one code moves the
+       cutoff by 1.16% from code 49 to 50 (96.29 and 97.41 kHz, section 3
+       and the bias loop row).
    * - DAC steps at the codes reached (41 to 56)
      - not run
      - No short run was made. The 30-sample record holds the term.
@@ -97,11 +98,12 @@ inverters. An offset of the bias loop therefore moves the replica and the
 cells alike, and the search takes it out with the code (four codes, about
 8% of the unit current, for 3 mV at ss_cold). What is left, +0.57% and
 −0.62%, is smaller than one code step at these codes (1.2 to 1.5% of
-cutoff), so these runs cannot tell it from the rounding. Larger devices in the error amplifier with a four-unit replica
-and load, which would cut the random offset, lowered the loop's phase
-margin to 50.6° at ss, 1.62 V, −40 C with res and cap low, so they were not
-kept (failure notes, section 6). Main inverters of 12 units lowered the
-filter term but left the bias term (design review, item L1).
+cutoff), so these runs cannot tell it from the rounding. Larger devices in
+the error amplifier with a four-unit replica and load, which would cut the
+random offset, lowered the loop's phase margin to 50.6° at ss, 1.62 V, −40
+C with res and cap low, so they were not kept (failure notes, section 6).
+Main inverters of 12 units lowered the filter term but left the bias term
+(design review, item L1).
 
 3 Cutoff at vcm over the corners
 ================================
