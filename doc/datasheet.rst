@@ -421,7 +421,7 @@ than that gives asserts cal_req when the die temperature has moved from
 that of the last calibration, and ignores the filter's output for the
 87 µs until done returns. The cause and
 the reference slope that would remove the drift are given in the cutoff
-budget, section 4.
+budget, section 5.
 
 6 Supply current
 ================

@@ -457,7 +457,7 @@ listed below.
        exponent of 0.54 to 0.62 (drift_slope at ss_cold and ff_hot, revision
        e1c3a6c, extracted array). Such a reference needs a flat current
        beside the specification's PTAT pin, so it is not built, and a wider
-       or narrower unit does not help (Cutoff budget, section 4). The drift
+       or narrower unit does not help (Cutoff budget, section 5). The drift
        stays a reported row at both corners, with cal_req as the remedy
        that the datasheet gives.
    * - P5
