@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/channel.toml
 CORNER  ?= tt
 
-.PHONY: all netlists layout picture channel bench frontend mismatch crossings model-params model-records flow plots test signoff clean
+.PHONY: all netlists layout picture channel bench frontend mismatch disturbances crossings model-params model-records flow plots test signoff clean
 
 all: netlists cosim layout
 
@@ -65,6 +65,30 @@ mismatch: all
 	$(PYTHON) scripts/mismatch_record.py $(MISMATCH_OUT) --corners $(MISMATCH_CORNERS) \
 	    --samples $(MISMATCH_SAMPLES) --revision "$(REVISION)" --output $(MISMATCH_RECORD) \
 	    --command "make mismatch MISMATCH_CORNERS=$(MISMATCH_CORNERS) MISMATCH_SAMPLES=$(MISMATCH_SAMPLES) MISMATCH_JOBS=$(MISMATCH_JOBS)" \
+	    && exit $$status
+
+# ---------------------------------------------------------------------------
+# Supply and input disturbances, recorded in doc/disturbances.rst
+# ---------------------------------------------------------------------------
+# The supply cases run at three corners, the input tones and the brown-out
+# at the typical corner alone. Each group keeps its own run folder.
+DISTURB_CORNERS       := tt,ss_cold,ff_hot
+DISTURB_CASES         := ripple_100k,ripple_997k,step_up,step_down
+DISTURB_TYPICAL_CASES := tone_10k,tone_95k,brownout
+DISTURB_JOBS          := 2
+DISTURB_OUT           := build/signoff/disturbances
+DISTURB_RECORD        := doc/disturbances.rst
+
+disturbances: all
+	status=0; \
+	signoff sim benches/design.toml disturb --corner $(DISTURB_CORNERS) --samples 0 \
+	    --at case=$(DISTURB_CASES) -j $(DISTURB_JOBS) --out $(DISTURB_OUT)/corners || status=1; \
+	signoff sim benches/design.toml disturb --corner tt --samples 0 \
+	    --at case=$(DISTURB_TYPICAL_CASES) -j $(DISTURB_JOBS) --out $(DISTURB_OUT)/typical || status=1; \
+	$(PYTHON) scripts/disturbance_record.py \
+	    --group $(DISTURB_OUT)/corners $(DISTURB_CORNERS) $(DISTURB_CASES) \
+	    --group $(DISTURB_OUT)/typical tt $(DISTURB_TYPICAL_CASES) --revision "$(REVISION)" --output $(DISTURB_RECORD) \
+	    --command "make disturbances DISTURB_JOBS=$(DISTURB_JOBS)" \
 	    && exit $$status
 
 # ---------------------------------------------------------------------------

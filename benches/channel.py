@@ -9,6 +9,7 @@ Usage, from the project root:
     python3 benches/channel.py drift [--order 3]     calibration at 27 C, cutoff at the corner
     python3 benches/channel.py cutoff [--order 3]    calibration and the calibrated cutoff alone
     python3 benches/channel.py recal                 calibration, then a re-calibration request
+    python3 benches/channel.py disturb               one disturbance case, SIGNOFF_CASE
 
 Order 2 is the channel, aaf_core; order 3 is the third-order variant, aaf3_core,
 at the range SIGNOFF_RANGE30 (0 or 1). The variant calibrates with range30 low,
@@ -17,9 +18,15 @@ So the calibration is the same at both ranges, and the run of either range
 that reaches it first leaves it for the other (SHARED_RUNS). With
 --range-from-ramp the range is held from the ramp on and nothing is shared.
 
+disturb takes its case from SIGNOFF_CASE, the parameter case of signoff sim
+(--at case=NAME): ripple_100k, ripple_997k, tone_10k, tone_95k, step_up,
+step_down or brownout. The clean calibration of the ripple and tone cases is
+shared between the cases of one corner in the same way.
+
 The sign-off tool sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and
 SIGNOFF_TEMP. Run by hand, give them in the environment as well.
 """
+import dataclasses
 import fcntl
 import hashlib
 import os
@@ -297,12 +304,21 @@ rreq cal_req_drive cal_req {SOURCE_OHMS:g}
 """
 
 
-def calibrate(settings, temp, request_us=None, channel=None):
+def calibrate(settings, temp, request_us=None, channel=None, supply=None, signal="dc 0 ac 1",
+              name="calibration", share=False):
+    """The calibration from the supply ramp, or a disturbed one.
+
+    supply, when given, is a Supply that replaces the plain ramp: its deck text,
+    its stop, and the time before which a done does not end the run. share
+    takes the outputs of the same deck from another case's run (SHARED_RUNS)."""
     channel = channel or Channel()
     if not channel.range_from_ramp:
         channel = Channel(channel.order)
     vdd = settings["vdd"]
     stop_us = RAMP_US + CAL_SPAN_US if request_us is None else request_us + RECAL_SPAN_US
+    masked_us = None if request_us is None else request_us + 2
+    if supply is not None:
+        stop_us, masked_us = supply.stop_us, supply.masked_us
     outputs = " ".join(f"v(code{bit})" for bit in range(6))
     # ngspice lowercases the library path of a .param, so the run gets a copy
     # of the controller with the project's path written out.
@@ -312,15 +328,15 @@ def calibrate(settings, temp, request_us=None, channel=None):
     # The run stops about 0.7 us after the done that ends it, when the code
     # has settled. After a request that is the second done, so the first one
     # is masked until the request has been taken.
-    if request_us is None:
+    if masked_us is None:
         ending = "bend done_end 0 v = v(done)"
     else:
-        ending = f"bend done_end 0 v = v(done) * (time > {(request_us + 2) * 1e-6:g} ? 1 : 0)"
+        ending = f"bend done_end 0 v = v(done) * (time > {masked_us * 1e-6:g} ? 1 : 0)"
     deck = f"""* channel calibration from the supply ramp
 {header(settings, temp, channel.hierarchy)}
 .include "{controller}"
-{supply_ramp(vdd)}
-{core(temp, 'vdd_core', channel=channel)}
+{supply_ramp(vdd) if supply is None else supply.text}
+{core(temp, 'vdd_core', signal, channel=channel)}
 * power-good at {PG_VOLTS} V, a bench detector with a real edge
 bpg pg_ideal 0 v = {{ {vdd:g} * 0.5 * (1 + tanh((v(vdd) - {PG_VOLTS}) / 0.002)) }}
 rpg pg_ideal pg {SOURCE_OHMS:g}
@@ -350,7 +366,7 @@ set wr_vecnames
 save v(vdd) v(pg) v(done) v(done_late) v(cal_req) {outputs} v(xdut.vddf) v(vcm)
 stop when v(done_late) gt {vdd / 2:g}
 tran 100n {stop_us:g}u
-wrdata calibration.txt v(vdd) v(pg) v(done) v(cal_req) {outputs} v(xdut.vddf) v(vcm)
+wrdata {name}.txt v(vdd) v(pg) v(done) v(cal_req) {outputs} v(xdut.vddf) v(vcm)
 .endc
 .end
 """
@@ -361,9 +377,11 @@ wrdata calibration.txt v(vdd) v(pg) v(done) v(cal_req) {outputs} v(xdut.vddf) v(
         deck = re.sub(r"(?mi)^(\*.*?)\s+range30=\S+", r"\1", deck)
         shared = run_shared(deck, "calibration", settings, [controller, ROOT / "build/cosim/sar_ctrl_cosim.so"])
         print(f"calibration_shared = {int(shared)}")
+    elif share:
+        run_shared(deck, name, settings, [controller, ROOT / "build/cosim/sar_ctrl_cosim.so"])
     else:
-        run(deck, "calibration", settings)
-    table = read_table(settings["dir"] / "calibration.txt")
+        run(deck, name, settings)
+    table = read_table(settings["dir"] / f"{name}.txt")
     time = column(table, "time")
     half = vdd / 2
     t_pg = figures.first_rise(time, column(table, "v(pg)"), half)
@@ -608,8 +626,170 @@ def recal(settings, channel):
     print(f"t_recal_done_us = {found['t_recal_done_us']:.3f}")
 
 
+# ---------------------------------------------------------------------------
+# Disturbances during and after the calibration
+# ---------------------------------------------------------------------------
+DISTURBANCE_VPP = 0.05
+STEP_VOLTS = {"step_up": (1.62, 1.98), "step_down": (1.98, 1.62)}
+BROWNOUT_VOLTS = 1.2
+BROWNOUT_US = 20
+BROWNOUT_EDGE_US = 1
+BROWNOUT_AT_US = RAMP_US + CAL_SPAN_US   # after the first done at every corner
+RIPPLE_HZ = {"ripple_100k": 100e3, "ripple_997k": 997e3}
+TONE_HZ = {"tone_10k": 10e3, "tone_95k": 95e3}
+DISTURBANCES = (*RIPPLE_HZ, *TONE_HZ, *STEP_VOLTS, "brownout")
+
+
+@dataclasses.dataclass
+class Supply:
+    text: str
+    stop_us: float
+    masked_us: float = None
+
+
+def disturbance_from(text):
+    """The case named by SIGNOFF_CASE."""
+    if text is None or not text.strip():
+        raise BenchError(f"the disturbance bench needs SIGNOFF_CASE, one of {', '.join(DISTURBANCES)}")
+    case = text.strip()
+    if case not in DISTURBANCES:
+        raise BenchError(f"SIGNOFF_CASE {text!r}: unknown case, not one of {', '.join(DISTURBANCES)}")
+    return case
+
+
+def ripple_supply(vdd, hertz, vpp=DISTURBANCE_VPP):
+    """The supply ramp, with a sine on it from power-good to done."""
+    gate = (f"0.5 * (1 + tanh((v(pg) - {vdd / 2:g}) / 0.01)) "
+            f"* 0.5 * (1 - tanh((v(done) - {vdd / 2:g}) / 0.01))")
+    text = f"""
+* supply ramp through the source resistance, with ripple from power-good to done
+vsupply supply_ramp 0 pwl(0 0 {RAMP_US}u {vdd:g})
+bripple supply supply_ramp v = {vpp / 2:g} * sin({2 * np.pi * hertz:.8g} * time) * {gate}
+rsupply supply vdd {SUPPLY_OHMS:g}
+vmeter vdd vdd_core 0
+"""
+    return Supply(text, RAMP_US + CAL_SPAN_US)
+
+
+def brownout_supply(vdd):
+    """The supply ramp, and a dip after done, long and deep enough to drop power-good."""
+    down = BROWNOUT_AT_US + BROWNOUT_EDGE_US
+    up = down + BROWNOUT_US
+    back = up + BROWNOUT_EDGE_US
+    text = f"""
+* supply ramp through the source resistance, and a brown-out after done
+vsupply supply 0 pwl(0 0 {RAMP_US}u {vdd:g} {BROWNOUT_AT_US}u {vdd:g} {down}u {BROWNOUT_VOLTS:g} {up}u {BROWNOUT_VOLTS:g} {back}u {vdd:g})
+rsupply supply vdd {SUPPLY_OHMS:g}
+vmeter vdd vdd_core 0
+"""
+    return Supply(text, back + RECAL_SPAN_US, back)
+
+
+def brownout_figures(time, pg, done, bits, threshold):
+    """Codes before and after a brown-out that drops power-good after done, and the
+    time from power-good's return to the second done."""
+    t_pg = figures.first_rise(time, pg, threshold)
+    try:
+        t_done = figures.first_rise(time, done, threshold, after=t_pg)
+    except MeasureError:
+        raise BenchError("done never rose after power-good") from None
+    try:
+        t_drop = first_fall(time, pg, threshold, after=t_done)
+    except MeasureError:
+        raise BenchError("power-good never fell after done") from None
+    try:
+        t_back = figures.first_rise(time, pg, threshold, after=t_drop)
+    except MeasureError:
+        raise BenchError("power-good never returned after the brown-out") from None
+    try:
+        t_cleared = first_fall(time, done, threshold, after=t_done)
+    except MeasureError:
+        raise BenchError("done never fell in the brown-out") from None
+    if t_cleared > t_back:
+        raise BenchError("done fell only after power-good had returned")
+    try:
+        t_again = figures.first_rise(time, done, threshold, after=t_back)
+    except MeasureError:
+        raise BenchError("done never rose again after the brown-out") from None
+    return {"code_before": code_at(time, bits, threshold, t_drop),
+            "code_after": code_at(time, bits, threshold, time[-1] + 1.0),
+            "t_done_us": (t_done - t_pg) * 1e6, "t_recover_us": (t_again - t_back) * 1e6}
+
+
+def shift_pct(clean, disturbed):
+    if not clean > 0 or not disturbed > 0:
+        raise BenchError(f"cutoffs {clean:g} and {disturbed:g}: both must be positive")
+    return (disturbed / clean - 1) * 100
+
+
+def plain_header(settings, folder):
+    """The corner's header without the case, which is no number for ngspice."""
+    text = Path(settings["header"]).read_text()
+    text = re.sub(r"(?mi)^\.param\s+case\s*=.*\n", "", text)
+    text = re.sub(r"(?mi)^(\*.*?)\s+case=\S+", r"\1", text)
+    path = folder / "header_plain.spice"
+    path.write_text(text)
+    return dict(settings, header=str(path))
+
+
+def disturb(settings, channel):
+    if channel.order != 2:
+        raise BenchError("the disturbance bench runs on the channel alone")
+    case = disturbance_from(os.environ.get("SIGNOFF_CASE"))
+    settings = plain_header(settings, settings["dir"])
+    temp, vdd = settings["temp"], settings["vdd"]
+    print(f"# case {case}")
+
+    if case in STEP_VOLTS:
+        calibrated_at, measured_at = STEP_VOLTS[case]
+        result = calibrate(dict(settings, vdd=calibrated_at), temp)
+        if result["t_done"] is None:
+            raise BenchError(f"the calibration at {calibrated_at:g} V never raised done")
+        code = clean_code = result["code"]
+        clean, _, _ = ac_response(dict(settings, vdd=calibrated_at), temp, code, result["rails"], "ac_clean")
+        disturbed, _, _ = ac_response(dict(settings, vdd=measured_at), temp, code, result["rails"], "ac_disturbed")
+        print(f"vdd_calibration_v = {calibrated_at:g}")
+        print(f"vdd_measured_v = {measured_at:g}")
+    else:
+        if case == "brownout":
+            result = calibrate(settings, temp, supply=brownout_supply(vdd), name="disturbed")
+            table = result["table"]
+            found = brownout_figures(column(table, "time"), column(table, "v(pg)"), column(table, "v(done)"),
+                                     [column(table, f"v(code{bit})") for bit in range(6)], vdd / 2)
+            clean_code, code = found["code_before"], found["code_after"]
+            print(f"t_done_us = {found['t_done_us']:.3f}")
+            print(f"t_recover_us = {found['t_recover_us']:.3f}")
+        else:
+            plain = calibrate(settings, temp, share=True)
+            if plain["t_done"] is None:
+                raise BenchError("the clean calibration never raised done")
+            if case in RIPPLE_HZ:
+                result = calibrate(settings, temp, supply=ripple_supply(vdd, RIPPLE_HZ[case]), name="disturbed")
+            else:
+                tone = f"sin(0 {DISTURBANCE_VPP / 2:g} {TONE_HZ[case]:g})"
+                result = calibrate(settings, temp, signal=tone, name="disturbed")
+            if result["t_done"] is None:
+                raise BenchError("the disturbed calibration never raised done")
+            clean_code, code = plain["code"], result["code"]
+            print(f"t_done_clean_us = {(plain['t_done'] - plain['t_pg']) * 1e6:.3f}")
+            print(f"t_done_us = {(result['t_done'] - result['t_pg']) * 1e6:.3f}")
+        rails = result["rails"]
+        clean, _, _ = ac_response(settings, temp, clean_code, rails, "ac_clean")
+        if code == clean_code:
+            disturbed = clean
+        else:
+            disturbed, _, _ = ac_response(settings, temp, code, rails, "ac_disturbed")
+
+    print(f"code_clean = {clean_code}")
+    print(f"code_disturbed = {code}")
+    print(f"code_step = {code - clean_code}")
+    print(f"fc_clean_khz = {clean / 1e3:.3f}")
+    print(f"fc_disturbed_khz = {disturbed / 1e3:.3f}")
+    print(f"fc_shift_pct = {shift_pct(clean, disturbed):.3f}")
+
+
 def main(argv):
-    benches = {"channel": channel, "drift": drift, "cutoff": cutoff, "recal": recal}
+    benches = {"channel": channel, "drift": drift, "cutoff": cutoff, "recal": recal, "disturb": disturb}
     if not argv or argv[0] not in benches:
         sys.exit(f"usage: channel.py {'|'.join(benches)} [--order 2|3]")
     try:

@@ -158,6 +158,7 @@ made its figures.
 | doc/gm_array.rst | Layout of the transconductor array, its DRC, LVS and passband gain on the extracted array |
 | doc/crossings.rst | Every block's short bench at the six crossed corners, nominal |
 | doc/mismatch.rst | The calibrated cutoff over 30 mismatch samples at tt, ss_cold and ff_hot (`make mismatch`) |
+| doc/disturbances.rst | The code and cutoff under supply ripple, input tones, supply steps and a brown-out (`make disturbances`) |
 | doc/model_records.rst | The cutoff over temperature and supply after a calibration at 27 C, and the code against the reference current, on the model (`make model-records`) |
 | doc/cutoff_budget.rst | The terms of the calibrated cutoff at ss_cold, each from a short run |
 | doc/common_mode.rst | The cutoff against the input common mode, and the load sizing |
@@ -190,8 +191,10 @@ make channel
 `make bench BENCH=bias_loop` runs one bench. `make layout` draws the array
 into build/gds, and `make picture` redraws its committed picture. The long
 design runs are `make mismatch` (30 samples of the calibration at three
-corners, written to doc/mismatch.rst, about 100 minutes on 8 cores) and
-`make crossings` (every block's short bench at the crossed corners). On the
+corners, written to doc/mismatch.rst, about 100 minutes on 8 cores),
+`make crossings` (every block's short bench at the crossed corners) and
+`make disturbances` (supply and input disturbances of the calibration,
+written to doc/disturbances.rst). On the
 model, `make model-records` writes doc/model_records.rst, and
 `make model-params` renews model/params_tt.txt, the parameters of the
 controller's logic benches. `make flow` takes the controller through the
