@@ -70,24 +70,33 @@ mismatch: all
 # ---------------------------------------------------------------------------
 # Supply and input disturbances, recorded in doc/disturbances.rst
 # ---------------------------------------------------------------------------
-# The supply cases run at three corners, the input tones and the brown-out
-# at the typical corner alone. Each group keeps its own run folder.
-DISTURB_CORNERS       := tt,ss_cold,ff_hot
-DISTURB_CASES         := ripple_100k,ripple_997k,step_up,step_down
-DISTURB_TYPICAL_CASES := tone_10k,tone_95k,brownout
-DISTURB_JOBS          := 2
-DISTURB_OUT           := build/signoff/disturbances
-DISTURB_RECORD        := doc/disturbances.rst
+# The ripple and step cases run at three corners, the input tones and the
+# brown-out at the typical corner alone. Each group keeps its own run folder,
+# and the ripple or tone cases of one corner in a group share their clean
+# calibration.
+DISTURB_CORNERS := tt,ss_cold,ff_hot
+DISTURB_RIPPLE  := ripple_100k,ripple_997k
+DISTURB_STEPS   := step_up,step_down
+DISTURB_TYPICAL := tone_10k,tone_95k,brownout
+DISTURB_JOBS    := 2
+DISTURB_OUT     := build/signoff/disturbances
+DISTURB_RECORD  := doc/disturbances.rst
 
+# The record is written even when some runs fail, and the target then exits
+# with the status of the runs.
 disturbances: all
 	status=0; \
 	signoff sim benches/design.toml disturb --corner $(DISTURB_CORNERS) --samples 0 \
-	    --at case=$(DISTURB_CASES) -j $(DISTURB_JOBS) --out $(DISTURB_OUT)/corners || status=1; \
+	    --at case=$(DISTURB_RIPPLE) -j $(DISTURB_JOBS) --out $(DISTURB_OUT)/ripple || status=1; \
+	signoff sim benches/design.toml disturb --corner $(DISTURB_CORNERS) --samples 0 \
+	    --at case=$(DISTURB_STEPS) -j $(DISTURB_JOBS) --out $(DISTURB_OUT)/steps || status=1; \
 	signoff sim benches/design.toml disturb --corner tt --samples 0 \
-	    --at case=$(DISTURB_TYPICAL_CASES) -j $(DISTURB_JOBS) --out $(DISTURB_OUT)/typical || status=1; \
+	    --at case=$(DISTURB_TYPICAL) -j $(DISTURB_JOBS) --out $(DISTURB_OUT)/typical || status=1; \
 	$(PYTHON) scripts/disturbance_record.py \
-	    --group $(DISTURB_OUT)/corners $(DISTURB_CORNERS) $(DISTURB_CASES) \
-	    --group $(DISTURB_OUT)/typical tt $(DISTURB_TYPICAL_CASES) --revision "$(REVISION)" --output $(DISTURB_RECORD) \
+	    --group $(DISTURB_OUT)/ripple $(DISTURB_CORNERS) $(DISTURB_RIPPLE) \
+	    --group $(DISTURB_OUT)/steps $(DISTURB_CORNERS) $(DISTURB_STEPS) \
+	    --group $(DISTURB_OUT)/typical tt $(DISTURB_TYPICAL) \
+	    --revision "$(REVISION)" --output $(DISTURB_RECORD) \
 	    --command "make disturbances DISTURB_JOBS=$(DISTURB_JOBS)" \
 	    && exit $$status
 
