@@ -124,6 +124,11 @@ def within_one_code(point):
     return "yes" if abs(point["figures"]["code_step"]) <= 1 else "no"
 
 
+def signed(value, digits):
+    text = f"{value:.{digits}f}"
+    return text if float(text) == 0 or text.startswith("-") else "+" + text
+
+
 def result_rows(points):
     rows = []
     for point in points:
@@ -133,8 +138,8 @@ def result_rows(points):
             continue
         rows.append([point["case"], point["corner"],
                      f"{figures['code_clean']:.0f}", f"{figures['code_disturbed']:.0f}",
-                     f"{figures['code_step']:+.0f}", f"{figures['fc_clean_khz']:.2f}",
-                     f"{figures['fc_disturbed_khz']:.2f}", f"{figures['fc_shift_pct']:+.2f}",
+                     signed(figures["code_step"], 0), f"{figures['fc_clean_khz']:.2f}",
+                     f"{figures['fc_disturbed_khz']:.2f}", signed(figures["fc_shift_pct"], 2),
                      within_one_code(point)])
     return rows
 
@@ -164,7 +169,8 @@ def record(points, groups, command, revision):
               "The cases are defined below. In the search cases the clean figures come",
               "from the plain calibration at the same corner, in the step cases from the",
               "supply of the calibration, and in the brown-out from the first calibration",
-              "of the same run.", ""]
+              "of the same run. The ripple's phase is zero at the start of the supply",
+              "ramp, and the ripple stops when done rises.", ""]
     used = list(dict.fromkeys(point["case"] for point in points))
     lines += list_table(["Case", "Disturbance"], [[name, CASES[name]] for name in used], [20, 80])
     lines += ["", "3 Codes and cutoffs", "===================", "",
