@@ -63,10 +63,7 @@ ren    en_s  cal_en  1k
 * Blocks
 * ---------------------------------------------------------------------------
 vdd vdd 0 {vdd}
-* DAC on its low-pass copy of vdd, as in aaf_core
-xrdac vdd     vdd_dac 0 sky130_fd_pr__res_high_po w=0.35 l=196
-xcdac vdd_dac 0       sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xdac    iptat code5 code4 code3 code2 code1 code0 idac itail vdd_dac 0 idac6
+xdac    iptat code5 code4 code3 code2 code1 code0 idac itail vdd 0 idac6
 xreg    idac itail vcm vddf vddf vdd 0 bias_reg
 * The filter inputs sit at vcm, as the driving stage holds them.
 xfilter vcm vcm outp outm rep_inp rep_inm rep_outp rep_outm vddf 0 biquad

@@ -34,10 +34,7 @@ rinp  drv  inp     1k
 rinm  drv  inm     1k
 
 * blocks and their loads
-* DAC on its low-pass copy of vdd, as in aaf_core
-xrdac vdd     vdd_dac 0 sky130_fd_pr__res_high_po w=0.35 l=196
-xcdac vdd_dac 0       sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xdac  iptat code5 code4 code3 code2 code1 code0 idac itail vdd_dac 0 idac6
+xdac  iptat code5 code4 code3 code2 code1 code0 idac itail vdd 0 idac6
 viu   idac  iout 0
 xreg  iout itail vcm vddf vddf vdd 0 bias_reg
 * filter from the including deck

@@ -5,14 +5,7 @@
 + code1 code0 cal_en phi_clk int_rst chop strobe comp range30
 
 * bias
-* The DAC runs from a low-pass copy of vdd. Its mirrors couple supply ripple
-* into iout and itail, and so into vcm, vddf and the replica's Gm, which a
-* ripple near the clock frequency turns into a code error.
-* 196 kohm drops about 60 mV at the DAC's 0.3 uA, and with 9.8 pF sets a
-* 2 us time constant that still follows the supply ramp.
-xrdac   vdd     vdd_dac vss sky130_fd_pr__res_high_po w=0.35 l=196
-xcdac   vdd_dac vss     sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xdac    iptat code5 code4 code3 code2 code1 code0 idac itail vdd_dac vss idac6
+xdac    iptat code5 code4 code3 code2 code1 code0 idac itail vdd vss idac6
 * The replica senses the rail at the array, so vsense joins vddf here.
 xreg    idac itail vcm vddf vddf vdd vss bias_reg
 
@@ -33,7 +26,6 @@ xint    sum_p sum_m sum_p sum_m intp intm int_rst chop cal_en vddf vdd vss cal_i
 xcomp   intp intm strobe comp vdd vss strongarm
 
 * wire load estimate
-cw_vdd_dac vdd_dac vss 5f
 cw_idac    idac    vss 10f
 cw_itail   itail   vss 10f
 cw_vddf    vddf    vss 80f
