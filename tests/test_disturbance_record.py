@@ -60,6 +60,11 @@ def test_the_record_names_its_run_and_figures():
 
 
 # failures
+def test_each_command_is_named():
+    text = disturbance_record.record(points(), GROUPS, ["signoff sim A", "signoff sim B"], "abc1234")
+    assert "``signoff sim A``" in text and "``signoff sim B``" in text
+
+
 def test_a_run_without_figures_is_recorded_as_failed():
     point = find("ff_hot", "ripple_997k")
     assert "never raised done" in point["failure"]
