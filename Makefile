@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/channel.toml
 CORNER  ?= tt
 
-.PHONY: all netlists layout picture channel bench frontend mismatch crossings model-params model-records flow plots test signoff clean
+.PHONY: all netlists layout picture channel bench frontend mismatch disturbances crossings model-params model-records flow plots test signoff clean
 
 all: netlists cosim layout
 
@@ -75,6 +75,39 @@ mismatch: all
 	    --corners $(MISMATCH_CORNERS),$(MISMATCH_CROSSINGS) --samples $(MISMATCH_SAMPLES) \
 	    --revision "$(REVISION)" --output $(MISMATCH_RECORD) --minutes $$minutes \
 	    --command "make mismatch MISMATCH_SAMPLES=$(MISMATCH_SAMPLES)" \
+	    && exit $$status
+
+# ---------------------------------------------------------------------------
+# Supply and input disturbances, recorded in doc/disturbances.rst
+# ---------------------------------------------------------------------------
+# The ripple and step cases run at three corners, the input tones and the
+# brown-out at the typical corner alone. Each group keeps its own run folder,
+# and the ripple or tone cases of one corner in a group share their clean
+# calibration.
+DISTURB_CORNERS := tt,ss_cold,ff_hot
+DISTURB_RIPPLE  := ripple_100k,ripple_997k
+DISTURB_STEPS   := step_up,step_down
+DISTURB_TYPICAL := tone_10k,tone_95k,brownout
+DISTURB_JOBS    := 2
+DISTURB_OUT     := build/signoff/disturbances
+DISTURB_RECORD  := doc/disturbances.rst
+
+# The record is written even when some runs fail, and the target then exits
+# with the status of the runs.
+disturbances: all
+	status=0; \
+	signoff sim benches/design.toml disturb --corner $(DISTURB_CORNERS) --samples 0 \
+	    --at case=$(DISTURB_RIPPLE) -j $(DISTURB_JOBS) --out $(DISTURB_OUT)/ripple || status=1; \
+	signoff sim benches/design.toml disturb --corner $(DISTURB_CORNERS) --samples 0 \
+	    --at case=$(DISTURB_STEPS) -j $(DISTURB_JOBS) --out $(DISTURB_OUT)/steps || status=1; \
+	signoff sim benches/design.toml disturb --corner tt --samples 0 \
+	    --at case=$(DISTURB_TYPICAL) -j $(DISTURB_JOBS) --out $(DISTURB_OUT)/typical || status=1; \
+	$(PYTHON) scripts/disturbance_record.py \
+	    --group $(DISTURB_OUT)/ripple $(DISTURB_CORNERS) $(DISTURB_RIPPLE) \
+	    --group $(DISTURB_OUT)/steps $(DISTURB_CORNERS) $(DISTURB_STEPS) \
+	    --group $(DISTURB_OUT)/typical tt $(DISTURB_TYPICAL) \
+	    --revision "$(REVISION)" --output $(DISTURB_RECORD) \
+	    --command "make disturbances DISTURB_JOBS=$(DISTURB_JOBS)" \
 	    && exit $$status
 
 # ---------------------------------------------------------------------------
