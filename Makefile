@@ -81,27 +81,27 @@ mismatch: all
 # Supply and input disturbances, recorded in doc/disturbances.rst
 # ---------------------------------------------------------------------------
 # The ripple and step cases run at three corners, the input tones and the
-# brown-out at the typical corner alone. Each group keeps its own run folder,
-# and the ripple or tone cases of one corner in a group share their clean
-# calibration.
+# brown-out at the typical corner alone. The three groups run side by side,
+# each in its own run folder, and the ripple or tone cases of one corner in a
+# group share their clean calibration.
 DISTURB_CORNERS := tt,ss_cold,ff_hot
 DISTURB_RIPPLE  := ripple_100k,ripple_997k
 DISTURB_STEPS   := step_up,step_down
 DISTURB_TYPICAL := tone_10k,tone_95k,brownout
-DISTURB_JOBS    := 2
+DISTURB_JOBS    := 3
 DISTURB_OUT     := build/signoff/disturbances
 DISTURB_RECORD  := doc/disturbances.rst
 
 # The record is written even when some runs fail, and the target then exits
 # with the status of the runs.
 disturbances: all
-	status=0; \
 	signoff sim benches/design.toml disturb --corner $(DISTURB_CORNERS) --samples 0 \
-	    --at case=$(DISTURB_RIPPLE) -j $(DISTURB_JOBS) --out $(DISTURB_OUT)/ripple || status=1; \
+	    --at case=$(DISTURB_RIPPLE) -j $(DISTURB_JOBS) --out $(DISTURB_OUT)/ripple & ripple=$$!; \
 	signoff sim benches/design.toml disturb --corner $(DISTURB_CORNERS) --samples 0 \
-	    --at case=$(DISTURB_STEPS) -j $(DISTURB_JOBS) --out $(DISTURB_OUT)/steps || status=1; \
+	    --at case=$(DISTURB_STEPS) -j $(DISTURB_JOBS) --out $(DISTURB_OUT)/steps & steps=$$!; \
 	signoff sim benches/design.toml disturb --corner tt --samples 0 \
-	    --at case=$(DISTURB_TYPICAL) -j $(DISTURB_JOBS) --out $(DISTURB_OUT)/typical || status=1; \
+	    --at case=$(DISTURB_TYPICAL) -j $(DISTURB_JOBS) --out $(DISTURB_OUT)/typical & typical=$$!; \
+	status=0; wait $$ripple || status=1; wait $$steps || status=1; wait $$typical || status=1; \
 	$(PYTHON) scripts/disturbance_record.py \
 	    --group $(DISTURB_OUT)/ripple $(DISTURB_CORNERS) $(DISTURB_RIPPLE) \
 	    --group $(DISTURB_OUT)/steps $(DISTURB_CORNERS) $(DISTURB_STEPS) \
