@@ -525,6 +525,25 @@ corner is given.
    t_unit_us, while vddf and vcm are inside their start-up bands before the
    supply reaches 1.62 V.
 
+10.4 Held cutoff following the supply
+   Cause: with the code held, the cutoff followed vdd by +4.34% from 1.62
+   to 1.98 V at ss_cold and −2.60% the other way at ff_hot (channel bench
+   with the supply-step runs, circuits of revision 462dc35, nominal,
+   extracted array). The DAC's units had their drains at vdd − 0.41 V, so
+   their channel-length modulation lifted the DAC current by 1.41% over the
+   range. The pass gate follows vdd by 0.36 V, and the amplifier's gain of
+   about 290 turned that into a loop offset that moved by 1.27 mV at tt.
+   Fix: lvt cascodes with their gates on the mirror's gate line, on every
+   output group and on the input diode, each at half its group's W/L, take
+   the DAC's step to 0.03%. In the amplifier the pair went from 20/2 to
+   20/4 and the mirror from 1/16 to 0.55/20, which about doubles the gain
+   within five devices. Longer pfets at this width fall in model bins with
+   five to seven times the drain conductance, and a 0.42 µm nfet at
+   L = 20 µm stops ngspice at ss_cold on a negative channel-length
+   modulation term. The bias loop gave up about 7° of margin (64.6° at
+   worst, ff_hot, four samples), and the amplifier's tail source keeps
+   43 mV at ss_cold, 1.62 V, code 63 (revision bdcdcd0).
+
 11 Third-order variant
 ======================
 
@@ -608,3 +627,35 @@ corner is given.
    writes for each row, so each range ran its own calibration.
    Fix: the calibration deck leaves out range30's parameter and its mention
    in the title, since the calibration holds range30 low.
+
+14 Precision of the cutoff
+==========================
+
+14.1 Cs trim kept from the floor search
+   Cause: with the replica load on Cs and a trim that kept C1 over Cs at
+   2.096, the rounded search reached code 35 and 101.69 kHz at tt, and seven
+   corners averaged 100.97 kHz (revision 1f06fad). The old trim had made up
+   for a search that kept the code half a step low.
+   Fix: Cs of eight units and a 19.4 µm square (C1 over Cs 2.125), giving
+   code 34 and 100.34 kHz at tt (revision 0527bcf).
+
+14.2 Model's Cs without the plate load
+   Cause: the model counted Cs as its MIM squares, 11% below the loaded Cs,
+   so the model's parameter run at tt found no balance between codes 18 and
+   30 (revision 0527bcf).
+   Fix: the front-end block run measures the whole Cs with its plates held
+   at vcm, and the model's trim term carries the plate load (model_fc
+   0.008% and model3_fc 0.159% at tt, revision 1a7cb10).
+
+14.3 Supply ripple near the clock frequency
+   Cause: 50 mVpp at 997 kHz beats with the 1 MHz clock at 3 kHz, so within
+   a decision it acts as an error fixed by its phase. Single-decision runs
+   with one block at a time on a clean supply put it in the DAC's mirrors at
+   tt and in bias_reg's rejection near 1 MHz at ss_cold. The clock
+   generator, the Cs switches and their bulks, the integrators and the
+   comparator each carry under 0.3 mV of the ±4.6 mV error at tt.
+   Fix tried: a 196 kΩ, 9.8 pF low-pass on the DAC's supply (revision
+   4494560). It held tt and ff_hot at the clean code, but left ss_cold at −3
+   codes and held the bias start-up at ss_cold off to 18.7 µs, because the
+   start-up kick draws the DAC's supply down through the resistor. It was
+   taken out (revision c375a2a), and the finding stays open.
