@@ -650,7 +650,9 @@ corner is given.
 14.3 Supply ripple near the clock frequency
    Cause: 50 mVpp at 997 kHz beats with the 1 MHz clock at 3 kHz, so within
    a decision it acts as an error fixed by its phase. Single-decision runs
-   with one block at a time on a clean supply put it in the DAC's mirrors at
+   by hand at the balance code (25 mV of ripple at two phases, revision
+   4494560, not kept as benches), with one block at a time on a clean
+   supply, put it in the DAC's mirrors at
    tt and in bias_reg's rejection near 1 MHz at ss_cold. The clock
    generator, the Cs switches and their bulks, the integrators and the
    comparator each carry under 0.3 mV of the ±4.6 mV error at tt.
