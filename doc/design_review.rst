@@ -467,11 +467,22 @@ listed below.
        channel-length modulation and the regulator's offset.
      - high
      - Cascoded DAC outputs and more loop gain in the regulator.
-     - Open. A self-cascoded error amplifier held rep − vcm within −0.04
-       to +0.04 mV from 1.62 to 1.98 V at tt without mismatch (startup
-       bench, revision 0972a17) but was not kept (item B1). The DAC's
-       channel-length modulation is not changed, and the supply-step bench
-       is not built.
+     - Partly done. lvt cascodes on the DAC's output groups and input
+       diode take the DAC's step over the supply range from 1.41% to 0.03%,
+       and a 20/4 pair with a 0.55/20 mirror in the plain five-transistor
+       amplifier cut the loop offset's move over the range from 1.39 to
+       0.50 mV at ss_cold (supply_point bench, revision bdcdcd0). The
+       channel bench now holds the code after its calibration and runs the
+       cutoff at vcm at 1.62 and 1.98 V, and the row supply_step of the
+       project's configurations reports the larger step. Without mismatch
+       it gives −0.364% at tt, +0.989% at ss_cold and −0.785% at ff_hot on
+       revision bdcdcd0, against −1.531%, +4.341% and −2.596% on the
+       circuits of revision 462dc35 (``signoff sim signoff/channel.toml
+       channel --corner C --samples 0``, extracted array). With four
+       mismatch samples at ss_cold it reaches 1.447%, so the row stands on
+       signoff/pending. The remainder is the regulator's offset, which
+       still moves 0.50 to 0.67 mV because the pass gate follows vdd
+       (failure note 10.4).
    * - P6
      - The test-voltage string's source and sink in cal_sc are single
        devices with m = 56, which share one mismatch draw.
@@ -490,8 +501,15 @@ listed below.
      - medium
      - The test voltage and Cs are fed from a node that does not follow
        vdd.
-     - Open. The run is the ripple cases at tt and ss_cold, each within
-       one code of the clean search.
+     - Open. The disturb bench and ``make disturbances`` record every case
+       in Calibration under disturbances. Single-decision runs by hand put
+       the 997 kHz error in the DAC's mirrors at tt and in the regulator's
+       rejection near 1 MHz at ss_cold, while the clock generator, the Cs
+       switches and their bulks carry under 0.3 mV of ±4.6 mV, so the
+       planned move of the switches and test string to a quiet node would
+       not remove it. A low-pass on the DAC's supply held tt and ff_hot but
+       not ss_cold, and delayed the start-up to 18.7 µs, so it was taken out
+       (failure note 14.3).
    * - T1
      - A 30 kHz range made by 0.3 times the current starves the
        integrators on vddf, and the cutoff lands near 20 kHz.
