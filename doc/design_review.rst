@@ -230,13 +230,15 @@ at crossed corners, and four cases were found. They are listed below.
        loop its phase margin at a crossing. Each attempt is noted in the
        failure notes (Calibrated cutoff over supply).
      - Partly fixed, on signoff/pending as "V1 cutoff offset". Without
-       mismatch on revision 23a4e2e, the cutoff bench gives 100.34 kHz at vcm
-       at tt, and the channel bench at the crossings gives 100.54
-       (ss_cold_1v98), 97.47 (ss_hot_1v62), 98.16 (ff_hot_1v62), 100.49
-       (ff_cold_1v98), 95.59 (ss_cold_rc_low) and 101.96 kHz
-       (ff_hot_rc_high), as recorded in Crossed corners. The cutoff bench
-       gives 98.55 kHz at ss_cold and 99.01 kHz at ff_hot. The goal is met
-       at four of nine corners.
+       mismatch on revision 343812c, with the replica load on Cs (P1) and the
+       supply fixes (P5), the cutoff bench gives at vcm 100.50 kHz at tt,
+       96.25 at ss_cold, 101.91 at ff_hot, 100.62 at ss_cold_1v98, 98.28 at
+       ss_hot_1v62, 101.16 at ff_hot_1v62, 102.60 at ff_cold_1v98, 98.25 at
+       ss_cold_rc_low and 102.13 kHz at ff_hot_rc_high (``signoff sim
+       benches/design.toml cutoff`` and ``benches/crossings.toml cutoff``,
+       extracted array). The goal is met at two of nine corners. The largest
+       term left is the calibration's own supply term at ss and −40 C: code
+       49 at 1.62 V against 52 at 1.98 V.
    * - V2
      - The input common mode moves the calibrated cutoff by about 0.9% a
        millivolt at ss_cold.
@@ -404,9 +406,21 @@ listed below.
        corners).
      - high
      - Cs carries the same share of non-MIM load as C1.
-     - Open, on signoff/pending as "V1 cutoff offset". The run that must
-       show it is the nominal channel at both passive crossings within 1%
-       of 100 kHz, and both crossings in the 30-sample record.
+     - Fixed for the MIM term. Each plate of Cs carries 14 unit gates and
+       18 unit drains, C1's proportion to its MIM, and Cs is eight units and
+       a 19.4 µm square. C1 over Cs holds within 2.1218 to 2.1272 over the
+       nine corners, against 2.0608 to 2.1279 with a pure-MIM Cs (node_cap
+       bench, revision 0527bcf). On revision 343812c the nominal cutoff is
+       98.25 kHz at ss_cold_rc_low and 102.13 kHz at ff_hot_rc_high, each
+       within 2.1% of its locked neighbour (ss_cold 96.25, ff_hot 101.91
+       kHz). Neither is within 1% of 100 kHz, because of the calibration's
+       supply term and the trend from ss to ff, so both stay under "V1
+       cutoff offset". A 3 mV source at the error amplifier's input now moves
+       the cutoff at ss_cold by +0.57% and −0.62% (codes 50 to 46 and 49 to
+       53, revisions 1f06fad and 0527bcf, by hand on patched copies), where
+       it moved it 4.1% on revision 98b0b45: the replica's gates take the
+       test voltage about the self-biased string inverter's trip point, so
+       the search takes the offset up as about four codes.
    * - P2
      - The array's replica sits at the centre of one row of 164 units, so
        a quadratic gradient weighs it at about 12 µm from the centre
