@@ -597,7 +597,8 @@ follows.
   integrated in 10 ns steps.
 - Balance: each clock period the integrated difference moves by
   (k · transfer · Cs · ΔVcs − gm · ΔVrep · T) / Ci, where k = 2 and Cs is its
-  square count times one square plus the trim square. The comparator
+  square count times one square plus the trim term, which holds the trim
+  square and the plates' replica load. The comparator
   decides the sign of the difference plus its offset on the strobe's fall.
 
 8.2 Parameters
@@ -622,8 +623,8 @@ scripts/cal_netlists.py).
      - The same at code 32 at the other supply ends of 1.62 and 1.98 V
    * - Gm1 to Gm3, g1, g4, Cx, Cy
      - The array's two-port at 100 kHz, one port driven at a time, at code 32
-   * - One square, trim square
-     - The kit's MIM capacitor, 20 µm and 9.3 µm square
+   * - One square, trim term
+     - The kit's MIM capacitor, 20 µm square; the whole Cs with its plates held at vcm, less its whole units, from the front-end block run
    * - ΔVrep, ΔVcs, vcm
      - cal_sc's strings at the operating point, front end enabled
    * - transfer, Ci
