@@ -423,6 +423,57 @@ that of the last calibration, and ignores the filter's output for the
 the reference slope that would remove the drift are given in the cutoff
 budget, section 5.
 
+The calibration and the held cutoff were also run under disturbances at
+the locked corners without mismatch (``make disturbances`` on revision
+343812c, extracted array, the record in doc/disturbances.rst). Each case
+is given below as the code step and the cutoff's move at vcm against the
+clean run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Case
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 50 mVpp supply ripple at 100 kHz from pg to done
+     - 0, 0%
+     - 0, 0%
+     - +1, +1.63%
+   * - 50 mVpp supply ripple at 997 kHz from pg to done
+     - +2, +2.67%
+     - +2, +2.36%
+     - +2, +3.32%
+   * - 50 mVpp input tone at 10 kHz or 95 kHz through the calibration
+     - 0, 0%
+     - not run
+     - not run
+   * - Calibrated at 1.62 V, code held, measured at 1.98 V
+     - +0.72%
+     - +0.93%
+     - +0.74%
+   * - Calibrated at 1.98 V, code held, measured at 1.62 V
+     - −0.72%
+     - −0.93%
+     - −0.74%
+   * - Brown-out after done, vdd to 1.2 V for 20 µs with pg following
+     - 0, 0%
+     - not run
+     - not run
+
+A supply that settles anywhere in its range after power-up thus moves the
+held cutoff by less than 1% without mismatch. The supply_step row of
+section 4 takes the same step on every mismatch sample. Supply ripple near
+the clock frequency beats with the clock and moves the code by up to two
+steps, so a system with such ripple on vdd must filter it during the
+calibration, since the design review's item P7 is still open.
+
+After a brown-out that drops pg, the controller resets and calibrates again
+from code 32. At tt done returns 88.9 µs after pg returns, with the same
+code as before. From the fall of pg until done returns, the filter runs on
+the search's codes, and its output must be ignored.
+
 6 Supply current
 ================
 
