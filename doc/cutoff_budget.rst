@@ -113,89 +113,94 @@ corners and the crossings, without mismatch. C1 over Cs comes from the
 node_cap bench on revision 462dc35 (pure-MIM Cs) and on revision 0527bcf
 (``signoff sim benches/design.toml node_cap --corner C --samples 0``, and
 benches/crossings.toml for the crossings). The cutoff comes from the cutoff
-bench on revision 0527bcf (``signoff sim benches/design.toml cutoff --corner
-C --samples 0``, and ``signoff sim benches/crossings.toml cutoff`` for the
-crossings), schematic with the extracted array. The last column is the
-cutoff before the replica load and the rounding search (revision 23a4e2e).
+bench (``signoff sim benches/design.toml cutoff --corner C --samples 0``,
+and ``signoff sim benches/crossings.toml cutoff`` for the crossings),
+schematic with the extracted array, on revision 0527bcf with the replica
+load alone and on revision 343812c with the supply fixes of the design
+review's item P5 as well. The last column is the cutoff before the replica
+load and the rounding search (revision 23a4e2e).
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 14 14 10 14 14
+   :widths: 18 12 12 18 18 12
 
    * - Corner
      - C1 over Cs, pure-MIM Cs
      - C1 over Cs
-     - Code
-     - Cutoff at vcm, kHz
+     - Code and cutoff, 0527bcf, kHz
+     - Code and cutoff, 343812c, kHz
      - Before, kHz
    * - tt
      - 2.0909
      - 2.1252
-     - 34
-     - 100.34
+     - 34, 100.34
+     - 36, 100.50
      - 100.34
    * - ss_cold
      - 2.0608
      - 2.1266
-     - 49
-     - 96.29
+     - 49, 96.29
+     - 49, 96.25
      - 98.55
    * - ff_hot
      - 2.1279
      - 2.1225
-     - 23
-     - 102.45
+     - 23, 102.45
+     - 25, 101.91
      - 99.01
    * - ss_cold_rc_low
      - 2.1176
      - 2.1272
-     - 33
-     - 96.97
+     - 33, 96.97
+     - 34, 98.25
      - 95.59
    * - ff_hot_rc_high
      - 2.0689
      - 2.1229
-     - 37
-     - 101.96
+     - 37, 101.96
+     - 40, 102.13
      - 101.96
    * - ss_cold_1v98
      - 2.0684
      - 2.1226
-     - 49
-     - 100.54
+     - 49, 100.54
+     - 52, 100.62
      - 100.54
    * - ss_hot_1v62
      - 2.0670
      - 2.1255
-     - 36
-     - 97.47
+     - 36, 97.47
+     - 38, 98.28
      - 97.47
    * - ff_hot_1v62
      - 2.1215
      - 2.1260
-     - 24
-     - 101.57
+     - 24, 101.57
+     - 25, 101.16
      - 98.16
    * - ff_cold_1v98
      - 2.1248
      - 2.1218
-     - 33
-     - 101.92
+     - 33, 101.92
+     - 36, 102.60
      - 100.49
 
 The replica load holds C1 over Cs within 0.25% over the nine corners,
-against 3.2% with a pure-MIM Cs. Each passive crossing now lies within one
-code step of its locked neighbour (ss_cold_rc_low 96.97 against ss_cold
-96.29 kHz, ff_hot_rc_high 101.96 against ff_hot 102.45 kHz), where they lay
-about 3% apart before. What is left follows the supply most of all. At
-ss, −40 C the search reaches code 49 at both 1.62 and 1.98 V, and the
-cutoff is 96.29 kHz at 1.62 V against 100.54 kHz at 1.98 V, so the filter
-cells and the replica as the front end judges it do not move alike with the
-supply (design review, item P5). One code moves the cutoff by 1.2 to 1.5% at
-these codes, so the rounded search alone leaves up to about 0.7%. The
-cutoff at vcm lies between 96.29 and 102.45 kHz and within 1% of 100 kHz
-at tt and ss_cold_1v98 only, so the goal stands on signoff/pending under
-"V1 cutoff offset".
+against 3.2% with a pure-MIM Cs. On revision 0527bcf each passive crossing
+lay within one code step of its locked neighbour (ss_cold_rc_low 96.97
+against ss_cold 96.29 kHz, ff_hot_rc_high 101.96 against ff_hot 102.45
+kHz), where they lay about 3% apart before. What is left follows the supply
+during the calibration. At ss, −40 C the search on revision 343812c reaches
+code 49 at 1.62 V and 52 at 1.98 V, with cutoffs of 96.25 and 100.62 kHz,
+while the held cutoff moves only 0.93% between the two supplies (Calibration
+under disturbances). The front end thus judges the balance differently at
+the two supplies, which the packet left on Cs at low supply and the test
+voltage's dependence on vddf would both explain, but no short run has
+separated them. One code moves the cutoff by 1.2 to 1.5% at these codes, so
+the rounded search alone leaves up to about 0.7%. On revision 343812c the
+cutoff at vcm lies between 96.25 and 102.60 kHz and within 1% of 100 kHz at
+tt and ss_cold_1v98 only, so the goal stands on signoff/pending under "V1
+cutoff offset".
 
 The variant calibrates through the same front end, so it was run with the
 same Cs at tt and at the two passive crossings (``signoff sim
