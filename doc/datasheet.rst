@@ -171,7 +171,7 @@ and high resistors and capacitors (ss_cold), and the fast process with
 
 The figures below come from one sign-off run, ``signoff run
 signoff/channel.toml`` as ``make test`` runs it in .ci/run on a clean clone
-of revision 7b9d77b, with the array from its extracted layout (source:
+of revision 4c115ba, with the array from its extracted layout (source:
 extracted array). For the channel, bias_loop and
 startup benches each corner holds four mismatch samples with fixed seeds,
 and the range over them is given. The drift row is taken on the nominal
@@ -192,39 +192,39 @@ clock stopped, because ngspice has no periodic noise analysis.
    * - Cutoff after calibration, kHz
      - 90 to 110
      - extracted array
-     - 96.1 to 103.9
-     - 93.7 to 101.6
-     - 96.5 to 103.7
+     - 98.0 to 102.8
+     - 92.1 to 96.9
+     - 99.4 to 103.5
    * - Cutoff at the reset code 32, kHz
      - reported
      - extracted array
-     - 95.2 to 101.8
-     - 74.3 to 82.4
-     - 115.8 to 121.6
+     - 96.7 to 100.7
+     - 78.6 to 83.6
+     - 115.0 to 118.8
    * - Code reached
      -
      - extracted array
-     - 30 to 38
-     - 45 to 56
-     - 19 to 25
+     - 33 to 36
+     - 43 to 48
+     - 23 to 24
    * - Passband gain at 1 kHz, dB
      - −1 to 1
      - extracted array
-     - −0.32 to −0.19
-     - −0.43 to 0.36
-     - −0.29 to −0.17
+     - −0.43 to −0.29
+     - −0.54 to −0.40
+     - −0.37 to −0.23
    * - HD3, 50 mVpp differential at 10 kHz, dBc
      - at most −40
      - extracted array
-     - −57.8 to −56.7
-     - −51.3 to −49.9
-     - −59.8 to −59.2
+     - −58.1 to −57.3
+     - −51.6 to −50.8
+     - −60.3 to −59.7
    * - Input noise, 1 Hz to 100 kHz, µVrms (.noise estimate)
      - at most 200
      - extracted array
-     - 43.9 to 46.2
-     - 38.4 to 40.5
-     - 49.6 to 52.0
+     - 45.0 to 46.0
+     - 40.1 to 41.6
+     - 50.2 to 51.2
    * - Done after power-good, µs
      - at most 100
      - extracted array
@@ -234,39 +234,39 @@ clock stopped, because ngspice has no periodic noise analysis.
    * - Supply current of the analog core, code held, µA
      - at most 15 (stretch 8)
      - extracted array
-     - 6.41 to 6.75
+     - 6.51 to 6.70
      -
      -
    * - Bias loop phase margin, degrees
      - at least 55
      - extracted array
-     - 76.0 to 78.7
-     - 75.8 to 79.0
-     - 72.8 to 75.4
+     - 65.4 to 66.8
+     - 66.4 to 67.9
+     - 61.7 to 63.4
    * - Calibration integrator phase margin, degrees (a)
      - at least 55
      - extracted array
-     - 95.2 to 95.4
-     - 93.0 to 93.3
-     - 97.5 to 97.7
+     - 98.3 to 98.5
+     - 96.2
+     - 100.7 to 100.9
    * - Start-up after vdd reaches 1.62 V, 1 µs and 100 µs ramps, µs
      - at most 20
      - extracted array
-     - 0 to 7.3
-     - 0.2 to 11.3
-     - 0 to 6.9
+     - 0 to 7.6
+     - 1.6 to 11.3
+     - 0 to 6.8
    * - Cutoff drift at the corner temperature after calibration at 27 C, %
      - reported
      - extracted array, nominal
      -
-     - −10.2
-     - +6.3
+     - −9.1
+     - +6.2
    * - Model cutoff against the transistor biquad, %
      - at most 5
      - model and extracted array
-     - 0.01
      - 0.05
-     - 0.33
+     - 0.02
+     - 0.28
 
 (a) The integrator bench opens each
 integrator's loop between its summing node and the units' gates by double
@@ -277,15 +277,18 @@ together in differential and in common mode. The worst margin, common mode
 at code 63, is given.
 
 The cutoff meets its limit at every corner. The stretch goal of 95 to
-105 kHz is missed at ss_cold, where mismatch sample 4 reaches 93.7 kHz. A
+105 kHz is missed at ss_cold, where mismatch sample 3 reaches 92.1 kHz. A
 start-up of 0 µs means that vddf and vcm were within 10 mV of their
 operating point before vdd reached 1.62 V. The start-up bench also judges
 the end of every run within 1 mV of rep − vcm and 1% of the unit current of
 the sample's own operating point, which every sample meets.
 
 The same run gives the figures of the project's own rows, listed below.
-The two rows on the operating point without mismatch are missed at ss_cold
-and ff_hot and stand on signoff/pending. The calibration takes up a static
+The unit current without mismatch misses its 1% at ss_cold, and the held
+cutoff after a supply step misses its 1% at ss_cold in one sample. Both
+stand on signoff/pending. The supply step holds the code reached and runs
+the cutoff at vcm at 1.62 V and at 1.98 V, and the larger move from the
+cutoff at the corner's own supply is given. The calibration takes up a static
 loop offset, because its replica is judged at the trip point of the
 self-biased test-voltage string as the cells sit (design review, item B3).
 
@@ -302,27 +305,33 @@ self-biased test-voltage string as the cells sit (design review, item B3).
    * - Replica output against vcm without mismatch, mV
      - −1 to 1
      - extracted array
-     - +0.05
-     - −1.13
-     - +1.05
+     - −0.08
+     - −0.49
+     - +0.39
    * - Unit current against the DAC current without mismatch, %
      - −1 to 1
      - extracted array
-     - +0.12
-     - −3.04
-     - +2.21
+     - −0.19
+     - −1.33
+     - +0.83
    * - Margin from the bias settling to the end of the start-up wait, µs
      - at least 0
      - extracted array
-     - 9.0 to 13.7
-     - 7.4 to 14.6
-     - 2.7 to 16.2
+     - 9.1 to 14.5
+     - 7.8 to 14.1
+     - 2.7 to 16.8
    * - Code step after a re-calibration request, nominal
      - at most 1
      - extracted array
      - 0
      -
      -
+   * - Held cutoff after a supply step across 1.62 to 1.98 V, %
+     - −1 to 1
+     - extracted array
+     - −0.36 to +0.40
+     - +0.74 to +1.02
+     - −0.81 to −0.73
 
 The frequency response at the code reached is shown below for mismatch
 sample 1 of each corner, with the input common mode at vcm (source:

@@ -99,17 +99,18 @@ the schematic", which stands on signoff/pending as a tool row.
 
 | Row | Limit | Source | Result over tt, ss_cold and ff_hot | Datasheet |
 |---|---|---|---|---|
-| Cutoff after calibration, kHz | 90 to 110 | extracted array | 93.7 to 103.9 | section 4 |
-| Passband gain at 1 kHz, dB | −1 to 1 | extracted array | −0.43 to 0.36 | section 4 |
-| HD3 at 50 mVpp and 10 kHz, dBc | at most −40 | extracted array | −49.9 at worst | section 4 |
-| Input noise, 1 to 100 kHz, µVrms (.noise estimate) | at most 200 | extracted array | 52.0 at worst | section 4 |
+| Cutoff after calibration, kHz | 90 to 110 | extracted array | 92.1 to 103.5 | section 4 |
+| Passband gain at 1 kHz, dB | −1 to 1 | extracted array | −0.54 to −0.23 | section 4 |
+| HD3 at 50 mVpp and 10 kHz, dBc | at most −40 | extracted array | −50.8 at worst | section 4 |
+| Input noise, 1 to 100 kHz, µVrms (.noise estimate) | at most 200 | extracted array | 51.2 at worst | section 4 |
 | Done after power-good, µs | at most 100 | extracted array | 88.9 at worst | section 5 |
-| Supply current of the analog core at tt, µA | at most 15 (stretch 8) | extracted array | 6.41 to 6.75 | section 6 |
-| Bias loop phase margin, degrees | at least 55 | extracted array | 72.8 at worst | section 4 |
-| Calibration integrator phase margin, degrees | at least 55 | extracted array | 93.0 at worst | section 4 |
+| Supply current of the analog core at tt, µA | at most 15 (stretch 8) | extracted array | 6.51 to 6.70 | section 6 |
+| Bias loop phase margin, degrees | at least 55 | extracted array | 61.7 at worst | section 4 |
+| Calibration integrator phase margin, degrees | at least 55 | extracted array | 96.2 at worst | section 4 |
 | Start-up after vdd reaches 1.62 V, µs | at most 20 | extracted array | 11.3 at worst | section 4 |
-| Model cutoff against the transistor biquad, % | at most 5 | model and extracted array | 0.33 at worst | section 8 |
+| Model cutoff against the transistor biquad, % | at most 5 | model and extracted array | 0.28 at worst | section 8 |
 | Re-calibration on request at tt, code step | at most 1 | extracted array, nominal | 0 | section 5 |
+| Held cutoff after a supply step across 1.62 to 1.98 V, % (project row) | −1 to 1 | extracted array | +1.02 at worst (ss_cold), on signoff/pending | section 4 |
 | Controller setup and hold slack, ns, 5% derate | at least 0 | flow's routed layout | 0.08 at worst (hold, fast) | section 9 |
 | Controller routing violations | 0 | flow's routed layout | 0 | section 9 |
 | Variant: cutoff after calibration, 100 kHz range, kHz | 90 to 110 | schematic | 96.5 to 101.7 | section 11 |
@@ -125,22 +126,20 @@ the schematic", which stands on signoff/pending as a tool row.
 | Variant: model cutoff against the transistor filter, % | at most 5 | model and schematic | 0.62 at worst | section 11 |
 
 Every channel row comes from the sign-off run, `signoff run signoff/channel.toml`,
-that `make test` makes in `.ci/run` on a clean clone of revision 7b9d77b,
+that `make test` makes in `.ci/run` on a clean clone of revision 4c115ba,
 with four mismatch samples a corner. Its table (build/signoff/channel/) is
 the record, and the sign-off run in CI repeats it. The stretch cutoff of 95
-to 105 kHz is missed at ss_cold (93.7 kHz in that run), and the range at 3σ
-over 30 mismatch samples misses 90 to 110 kHz at ss_cold by 0.15 kHz (`make
-mismatch` on revision 774ba65, extracted array, before the rounding search).
-The bias loop's operating point without mismatch misses the design's own 1
-mV and 1% rows at ss_cold and ff_hot (−1.13 mV and −3.04%, +1.05 mV and
-+2.21%). All three stand on signoff/pending. In that run the planted faults
-were caught as follows: the bias loop's compensation capacitor on the wrong
-node by the bias_pm row (39.76° at worst), C1 laid out with C2's square
-count by the model_fc row (35.4 to 36.4%), a missing gate contact in the
-array by LVS, and the controller's logic fault by its own bench (73,488
-failures). The reference diode drawn at the unit pfet's width cannot count
-as caught while the operating-point row that it aims at fails without it,
-and stands on signoff/pending.
+to 105 kHz is missed at ss_cold (92.1 kHz in that run). The unit current
+without mismatch misses the design's own 1% row at ss_cold (−1.33%), and
+the held cutoff after a supply step misses its 1% row at ss_cold in one
+sample (+1.02%). Both stand on signoff/pending with the other open items.
+In that run the planted faults were caught as follows: the bias loop's
+compensation capacitor on the wrong node by the bias_pm row (29.9 to
+44.2° over the samples), C1 laid out with C2's square count by the model_fc row (35.4 to
+36.3%), a missing gate contact in the array by LVS, and the controller's
+logic fault by its own bench (73,488 failures). The reference diode drawn
+at the unit pfet's width cannot count as caught while the operating-point
+row that it aims at fails without it, and stands on signoff/pending.
 
 The variant's rows, at both ranges, come from `signoff run
 signoff/channel3.toml` as `make signoff` runs it on a clean clone of
