@@ -51,6 +51,13 @@ lbreak vddf   vsense 1G
 cinj   vsense inj    1
 vinj   inj    0      dc 0 ac 1
 
+* operating point guess
+* With cal_en high at ss_cold the DC solution can fail every stepping
+* method and fall back on the transient operating point, which settles the
+* broken loop with the amplifier railed and a loop gain near zero. A guess
+* on the regulated side keeps the solver on the live branch.
+.nodeset v(vddf)=1.2 v(vcm)=0.42
+
 * calibration front end
 * cal_en high with the integrators in reset is the largest static load that
 * the calibration puts on vddf. With cal_en low the front end is parked, as

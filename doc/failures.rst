@@ -544,6 +544,21 @@ corner is given.
    worst, ff_hot, four samples), and the amplifier's tail source keeps
    43 mV at ss_cold, 1.62 V, code 63 (revision bdcdcd0).
 
+10.5 Bias loop bench on a dead operating point
+   Cause: in the sign-off run of .ci/run on a clean clone of revision
+   4c115ba, the variant's bias loop bench at ss_cold, 30 kHz range, sample 1
+   failed its case at code 32 with cal_en high: every DC stepping method
+   failed, ngspice fell back on its transient operating point, and that
+   settled the broken loop with a loop gain near zero, so the phase margin
+   could not be read. The same deck run alone converged by gmin stepping,
+   so the fallback depends on the solver's path, and the larger amplifier
+   of note 10.4 left less room for it.
+   Fix: the bench gives the solver a guess on the regulated side (vddf
+   1.2 V, vcm 0.42 V). That sample then reads 72.96°, and the channel's
+   twelve samples read 61.69 to 67.87° as before (``signoff sim
+   signoff/channel.toml bias_loop --corner tt,ss_cold,ff_hot --samples 4``,
+   and bias_loop3 of signoff/channel3.toml at both ranges).
+
 11 Third-order variant
 ======================
 
