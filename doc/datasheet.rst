@@ -951,8 +951,8 @@ five time constants of the 30 kHz cutoff, which is an estimate.
 -------------------------------
 
 The figures below come from one sign-off run, ``signoff run
-signoff/channel3.toml`` as ``make signoff`` runs it, on a clean clone of
-revision e403ba1, with four mismatch samples a corner (source: schematic,
+signoff/channel3.toml`` as ``make test`` runs it in .ci/run, on a clean
+clone of revision 4c115ba, with four mismatch samples a corner (source: schematic,
 since gm_array3 is not drawn; its wire loads are estimated from the drawn
 gm_array's extraction). The drift and model rows are nominal. As for the
 channel, the filter figures are the worst of three input common-mode cases,
@@ -976,75 +976,75 @@ calibration with range30 high from the supply ramp reached the same code
    * - Cutoff after calibration, kHz, 100 kHz range
      - 90 to 110
      - schematic
-     - 100.3 to 101.7
-     - 96.5 to 101.4
-     - 99.0 to 101.0
+     - 99.0 to 102.7
+     - 95.8 to 98.4
+     - 100.9 to 103.8
    * - Cutoff after calibration, kHz, 30 kHz range
      - 27 to 33
      - schematic
-     - 30.1 to 30.5
-     - 28.6 to 30.1
-     - 30.2 to 30.8
+     - 29.7 to 30.8
+     - 28.4 to 29.2
+     - 30.7 to 31.7
    * - Cutoff at the reset code 32, kHz, 100 kHz range
      - reported
      - schematic
-     - 95.0 to 102.7
-     - 74.5 to 82.4
-     - 115.1 to 122.9
+     - 97.0 to 100.5
+     - 79.3 to 83.5
+     - 115.0 to 118.0
    * - Cutoff at the reset code 32, kHz, 30 kHz range
      - reported
      - schematic
-     - 28.5 to 30.8
-     - 22.1 to 24.4
-     - 35.1 to 37.5
+     - 29.1 to 30.2
+     - 23.5 to 24.7
+     - 35.1 to 36.0
    * - Gain at twice the cutoff against 1 kHz, dB, 100 kHz range
      - −19.13 to −17.13
      - schematic
-     - −17.87 to −17.55
-     - −17.87 to −17.54
-     - −17.86 to −17.55
+     - −17.89 to −17.59
+     - −17.94 to −17.54
+     - −17.84 to −17.61
    * - Gain at twice the cutoff against 1 kHz, dB, 30 kHz range
      - −19.13 to −17.13
      - schematic
-     - −17.74 to −17.42
-     - −17.75 to −17.41
-     - −17.70 to −17.40
+     - −17.77 to −17.48
+     - −17.82 to −17.43
+     - −17.70 to −17.45
    * - Passband gain at 1 kHz, dB, 100 kHz range
      - −1 to 1
      - schematic
-     - −0.68 to −0.32
-     - −0.71 to −0.41
-     - −0.67 to −0.24
+     - −0.68 to −0.42
+     - −0.90 to −0.50
+     - −0.59 to −0.38
    * - Passband gain at 1 kHz, dB, 30 kHz range
      - −1 to 1
      - schematic
-     - −0.69 to −0.32
-     - −0.71 to −0.41
-     - −0.67 to −0.24
+     - −0.68 to −0.42
+     - −0.90 to −0.50
+     - −0.59 to −0.38
    * - HD3, 50 mVpp differential at a tenth of the cutoff, dBc, 100 kHz range
      - at most −40
      - schematic
-     - −54.7 to −54.2
-     - −48.9 to −47.8
-     - −57.1 to −56.8
+     - −54.9 to −54.7
+     - −48.7 to −48.4
+     - −57.5 to −57.2
    * - HD3, 50 mVpp differential at a tenth of the cutoff, dBc, 30 kHz range
      - at most −40
      - schematic
-     - −55.8 to −55.6
+     - −56.1 to −55.8
      - −51.2 to −50.6
-     - −57.7 to −57.2
+     - −58.1 to −57.7
    * - Input noise, 1 Hz to the cutoff, µVrms (.noise estimate), 100 kHz range
      - at most 200
      - schematic
-     - 60.5 to 60.8
-     - 52.6 to 54.3
-     - 67.7 to 68.8
+     - 60.1 to 62.2
+     - 54.1 to 56.1
+     - 66.6 to 68.2
    * - Input noise, 1 Hz to the cutoff, µVrms (.noise estimate), 30 kHz range
      - at most 200
      - schematic
-     - 39.0 to 39.1
-     - 35.2 to 36.2
-     - 42.3 to 42.8
+     - 38.9 to 40.0
+     - 36.0 to 37.3
+     - 41.8 to 42.6
    * - Done after power-good, µs, 100 kHz range
      - at most 100
      - schematic
@@ -1060,95 +1060,102 @@ calibration with range30 high from the supply ramp reached the same code
    * - Supply current, code held, µA, 100 kHz range
      - at most 15 (stretch 8)
      - schematic
-     - 9.56 to 9.80
+     - 9.58 to 9.92
      - -
      - -
    * - Supply current, code held, µA, 30 kHz range
      - at most 15 (stretch 8)
      - schematic
-     - 9.56 to 9.80
+     - 9.58 to 9.92
      - -
      - -
    * - Bias loop phase margin, degrees, 100 kHz range
      - at least 55
      - schematic
-     - 83.3 to 85.7
-     - 83.8 to 85.8
-     - 77.8 to 81.3
+     - 71.1 to 75.3
+     - 72.7 to 76.7
+     - 65.9 to 70.2
    * - Bias loop phase margin, degrees, 30 kHz range
      - at least 55
      - schematic
-     - 81.7 to 83.8
-     - 81.8 to 83.7
-     - 77.1 to 80.1
+     - 69.6 to 73.3
+     - 70.5 to 74.5
+     - 65.3 to 69.1
    * - Calibration integrator phase margin, degrees, 100 kHz range
      - at least 55
      - schematic
-     - 94.8 to 94.9
-     - 92.6 to 92.8
-     - 97.0 to 97.2
+     - 97.7 to 98.0
+     - 95.7 to 95.8
+     - 100.0 to 100.3
    * - Calibration integrator phase margin, degrees, 30 kHz range
      - at least 55
      - schematic
-     - 94.7 to 94.9
-     - 92.6 to 92.8
-     - 97.0 to 97.1
+     - 97.7 to 98.0
+     - 95.7 to 95.8
+     - 100.0 to 100.2
    * - Start-up after vdd reaches 1.62 V, 1 µs and 100 µs ramps, µs, 100 kHz range
      - at most 20
      - schematic
-     - 0.0 to 8.0
-     - 1.0 to 8.7
-     - 0.0 to 7.3
+     - 0 to 8.2
+     - 2.0 to 11.2
+     - 0 to 7.3
    * - Start-up after vdd reaches 1.62 V, 1 µs and 100 µs ramps, µs, 30 kHz range
      - at most 20
      - schematic
-     - 0.0 to 7.4
-     - 0.8 to 8.9
-     - 0.0 to 6.9
+     - 0 to 7.6
+     - 1.8 to 10.4
+     - 0 to 6.9
    * - Margin from the bias settling to the end of the start-up wait, µs, 100 kHz range
      - at least 0
      - schematic
-     - 8.7 to 13.5
-     - 9.9 to 14.1
-     - 2.3 to 15.9
+     - 8.6 to 14.1
+     - 7.4 to 14.0
+     - 2.0 to 16.3
    * - Margin from the bias settling to the end of the start-up wait, µs, 30 kHz range
      - at least 0
      - schematic
-     - 9.3 to 14.0
-     - 11.0 to 14.3
-     - 2.9 to 16.4
+     - 9.1 to 14.7
+     - 8.2 to 14.4
+     - 2.7 to 16.9
    * - Cutoff drift at the corner temperature after calibration at 27 C, %, 100 kHz range
      - reported
      - schematic, nominal
      - -
-     - −10.2
-     - +6.2
+     - −9.1
+     - +6.1
    * - Cutoff drift at the corner temperature after calibration at 27 C, %, 30 kHz range
      - reported
      - schematic, nominal
      - -
-     - −10.1
-     - +6.4
+     - −9.0
+     - +6.3
    * - Model cutoff against the transistor filter, %, 100 kHz range
      - at most 5
      - model and schematic
-     - 0.16
-     - 0.06
-     - 0.18
+     - 0.12
+     - 0.14
+     - 0.10
    * - Model cutoff against the transistor filter, %, 30 kHz range
      - at most 5
      - model and schematic
-     - 0.62
-     - 0.55
-     - 0.41
+     - 0.59
+     - 0.61
+     - 0.38
 
-Every row is met at both ranges and every corner, and the run ends in
-SIGNOFF PASS. The stretch cutoffs of 95 to 105 kHz and 28.5 to 31.5 kHz
-are met (96.5 and 28.6 kHz at worst, ss_cold). The stretch supply current
-of 8 µA is missed (9.56 to 9.80 µA) and stands on signoff/pending. In the
-same run the bank laid out with 50 squares in place of its 34 and trim
-square was caught by the model3_fc row, the model against the transistor
-filter.
+In that run the bias loop bench failed to read one sample (ss_cold, 30 kHz
+range, sample 1), because its DC solution fell back on ngspice's transient
+operating point (failure note 10.5). The bias loop margins above therefore
+come from the bench with that fixed, ``signoff sim signoff/channel3.toml
+bias_loop3 --corner C --samples 4 --at range30=0,1`` on revision 5bdfdc7,
+and every other row from the sign-off run. Every row is met at both ranges
+and every corner. The stretch cutoff of 95 to 105 kHz is met (95.8 kHz at
+worst, ss_cold), and that of 28.5 to 31.5 kHz is missed at ff_hot (31.67
+kHz in sample 2) and at ss_cold (28.43 kHz in sample 1). The stretch supply current of 8 µA is missed (9.58 to
+9.92 µA) and stands on signoff/pending. The held cutoff after a supply step
+(row supply_step) moves −0.41 to −0.33% at tt, +0.64 to +1.00% at ss_cold
+and −0.81 to −0.65% at ff_hot over both ranges, within its 1%. In the same
+run the bank laid out with 50 squares in place of its 34 and trim square was
+caught by the model3_fc row, the model against the transistor filter.
 
 The response at the code reached is shown below for mismatch sample 1 of
 each corner, at both ranges, with the input common mode at vcm (source:
