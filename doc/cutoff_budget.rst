@@ -233,8 +233,22 @@ involve Cs. The results are given below.
      - 103.06
      - 30.58
      - 0.2967
+   * - ss_cold_rc_low, revision efd2fdc
+     - 33
+     - 97.11
+     - 29.60
+     - 0.3048
+   * - ff_hot_rc_high, revision efd2fdc
+     - 40
+     - 103.37
+     - 30.67
+     - 0.2967
 
-The variant's nodes hold a non-MIM share of 16 to 19% against the 11% of
+The last two rows were run on revision efd2fdc, whose circuits carry the
+supply fixes of item P5 as well (``signoff sim benches/crossings.toml
+cutoff3 --corner ss_cold_rc_low,ff_hot_rc_high --samples 0 --at
+range30=0,1``), beside the channel's 98.25 and 102.13 kHz at the same
+crossings. The variant's nodes hold a non-MIM share of 16 to 19% against the 11% of
 the channel's C1 that Cs follows, so the MIM corner still moves its cutoff
 by part of that difference.
 
