@@ -113,17 +113,17 @@ the schematic", which stands on signoff/pending as a tool row.
 | Held cutoff after a supply step across 1.62 to 1.98 V, % (project row) | −1 to 1 | extracted array | +1.02 at worst (ss_cold), on signoff/pending | section 4 |
 | Controller setup and hold slack, ns, 5% derate | at least 0 | flow's routed layout | 0.08 at worst (hold, fast) | section 9 |
 | Controller routing violations | 0 | flow's routed layout | 0 | section 9 |
-| Variant: cutoff after calibration, 100 kHz range, kHz | 90 to 110 | schematic | 96.5 to 101.7 | section 11 |
-| Variant: cutoff after calibration, 30 kHz range, kHz | 27 to 33 | schematic | 28.6 to 30.8 | section 11 |
-| Variant: gain at twice the cutoff against 1 kHz, dB | −19.13 to −17.13 | schematic | −17.87 to −17.40 | section 11 |
-| Variant: passband gain at 1 kHz, dB | −1 to 1 | schematic | −0.71 to −0.24 | section 11 |
-| Variant: HD3 at 50 mVpp and a tenth of the cutoff, dBc | at most −40 | schematic | −47.8 at worst | section 11 |
-| Variant: input noise, 1 Hz to the cutoff, µVrms | at most 200 | schematic | 68.8 (100 kHz), 42.8 (30 kHz) at worst | section 11 |
+| Variant: cutoff after calibration, 100 kHz range, kHz | 90 to 110 | schematic | 95.8 to 103.8 | section 11 |
+| Variant: cutoff after calibration, 30 kHz range, kHz | 27 to 33 | schematic | 28.4 to 31.7 | section 11 |
+| Variant: gain at twice the cutoff against 1 kHz, dB | −19.13 to −17.13 | schematic | −17.94 to −17.43 | section 11 |
+| Variant: passband gain at 1 kHz, dB | −1 to 1 | schematic | −0.90 to −0.38 | section 11 |
+| Variant: HD3 at 50 mVpp and a tenth of the cutoff, dBc | at most −40 | schematic | −48.4 at worst | section 11 |
+| Variant: input noise, 1 Hz to the cutoff, µVrms | at most 200 | schematic | 68.2 (100 kHz), 42.6 (30 kHz) at worst | section 11 |
 | Variant: done after power-good, µs | at most 100 | schematic | 88.9 at worst | section 11 |
-| Variant: supply current at tt, µA | at most 15 (stretch 8) | schematic | 9.56 to 9.80 | section 11 |
-| Variant: bias loop and integrator phase margins, degrees | at least 55 | schematic | 77.1 and 92.6 at worst | section 11 |
-| Variant: start-up after vdd reaches 1.62 V, µs | at most 20 | schematic | 8.9 at worst | section 11 |
-| Variant: model cutoff against the transistor filter, % | at most 5 | model and schematic | 0.62 at worst | section 11 |
+| Variant: supply current at tt, µA | at most 15 (stretch 8) | schematic | 9.58 to 9.92 | section 11 |
+| Variant: bias loop and integrator phase margins, degrees | at least 55 | schematic | 65.3 and 95.7 at worst | section 11 |
+| Variant: start-up after vdd reaches 1.62 V, µs | at most 20 | schematic | 11.2 at worst | section 11 |
+| Variant: model cutoff against the transistor filter, % | at most 5 | model and schematic | 0.61 at worst | section 11 |
 
 Every channel row comes from the sign-off run, `signoff run signoff/channel.toml`,
 that `make test` makes in `.ci/run` on a clean clone of revision 4c115ba,
@@ -142,11 +142,15 @@ at the unit pfet's width cannot count as caught while the operating-point
 row that it aims at fails without it, and stands on signoff/pending.
 
 The variant's rows, at both ranges, come from `signoff run
-signoff/channel3.toml` as `make signoff` runs it on a clean clone of
-revision e403ba1, with four mismatch samples a corner and gm_array3 from its
-schematic, since it is not drawn. That run ends in SIGNOFF PASS, misses only
-the stretch supply current of 8 µA, and catches the planted bank of the
-wrong square count by the model3_fc row.
+signoff/channel3.toml` as `make test` runs it in `.ci/run` on a clean clone
+of revision 4c115ba, with four mismatch samples a corner and gm_array3 from
+its schematic, since it is not drawn. Every row is met, and the run caught
+the planted bank of the wrong square count by the model3_fc row. Its bias
+loop bench failed to read one sample through a DC fallback that the bench
+now avoids (failure note 10.5), so the bias loop margins come from that
+bench's rerun on revision 5bdfdc7. The stretch supply current of 8 µA and
+the stretch 30 kHz cutoff of 28.5 to 31.5 kHz are missed and stand on
+signoff/pending.
 
 The other records of the design are listed below. Each names the runs that
 made its figures.
