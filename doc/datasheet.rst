@@ -1180,35 +1180,33 @@ and of this section.
      - Variant (aaf3_core)
    * - Order, attenuation at twice the cutoff against 1 kHz
      - second, 13.1 to 13.3 dB
-     - third, 17.6 to 17.9 dB (100 kHz), 17.4 to 17.7 dB (30 kHz)
+     - third, 17.6 to 17.9 dB (100 kHz), 17.5 to 17.8 dB (30 kHz)
    * - Ranges
      - 100 kHz
      - 100 kHz and 30 kHz, by range30
    * - Supply current of the analog core, code held
-     - 6.41 to 6.75 µA
-     - 9.56 to 9.80 µA
+     - 6.51 to 6.70 µA
+     - 9.58 to 9.92 µA
    * - Input noise, 1 Hz to the cutoff
-     - 43.9 to 46.2 µVrms
-     - 60.5 to 60.9 µVrms (100 kHz), 39.0 to 39.1 µVrms (30 kHz)
+     - 45.0 to 46.0 µVrms
+     - 60.1 to 62.2 µVrms (100 kHz), 38.9 to 40.0 µVrms (30 kHz)
    * - HD3 at 50 mVpp and a tenth of the cutoff
-     - −57.8 to −56.7 dBc
-     - −54.7 to −54.2 dBc (100 kHz), −55.8 to −55.6 dBc (30 kHz)
+     - −58.1 to −57.3 dBc
+     - −54.9 to −54.7 dBc (100 kHz), −56.1 to −55.8 dBc (30 kHz)
    * - Unit inverters in the array
      - 164
      - 236
-   * - MIM area of the filter, besides Cs (4,086 µm²)
+   * - MIM area of the filter, besides Cs (3,576 µm²)
      - 11,600 µm²
      - 56,917 µm², of which 41,941 µm² in the banks
    * - Source of the figures
      - extracted array
      - schematic array
 
-The channel's figures are those of section 4 (revision 7b9d77b), which the
-channel's rows of the run of revision e403ba1 repeat to the digits given.
-The variant's attenuation figure is the worst of the input common-mode
-cases, and so is the channel's, from the a2fc figure that the channel
-bench prints (13.06 to 13.35 dB over the three corners in the run of
-revision e403ba1).
+The figures of both are those of sections 4 and 11.3, from the sign-off
+run of revision 4c115ba. The variant's attenuation figure is the worst of
+the input common-mode cases, and so is the channel's, from the a2fc figure
+that the channel bench prints (13.12 to 13.28 dB at tt in that run).
 
 The variant is the choice where the attenuation at twice the cutoff, or a
 30 kHz band, matters more than current and area. Its MIM area is about
