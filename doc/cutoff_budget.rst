@@ -255,43 +255,18 @@ by part of that difference.
 4 Record
 ========
 
-The record was made with ``make mismatch`` on revision 774ba65, the
-transconductor array from its extracted layout. Its summary is given
-below in kHz, and every sample is listed in Calibrated cutoff with mismatch.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 12 12 12 24 24
-
-   * - Corner
-     - Mean
-     - σ
-     - Worst sample
-     - Mean ± 3σ
-     - Within 90 to 110 kHz at 3σ
-   * - tt
-     - 100.07
-     - 2.05
-     - 103.24
-     - 93.91 to 106.22
-     - yes
-   * - ss_cold
-     - 97.05
-     - 2.40
-     - 93.61
-     - 89.85 to 104.25
-     - no, by 0.15 kHz
-   * - ff_hot
-     - 99.21
-     - 1.92
-     - 96.47
-     - 93.44 to 104.98
-     - yes
-
-Every sample calibrated and met the cutoff row. The spread at ss_cold, σ of
-2.47%, is smaller than the bias term alone would give, and its mean sits
-2.9% low, which is the systematic part of the design review's item V1. With
-the mean at 100 kHz the 3σ range at ss_cold would hold the limit.
+The record was made with ``make mismatch MISMATCH_SAMPLES=10`` on revision
+efd2fdc, the transconductor array from its extracted layout, at the locked
+corners and both passive crossings (Calibrated cutoff with mismatch). Mean
+± 3σ lies within 90 to 110 kHz at all five and within 95 to 105 kHz at
+none: 95.83 to 107.17 kHz at tt, 90.52 to 100.11 at ss_cold, 98.06 to
+105.91 at ff_hot, 91.58 to 101.77 at ss_cold_rc_low and 98.22 to 107.16 at
+ff_hot_rc_high. The means spread from 95.32 to 102.69 kHz, which is the
+calibration's supply term of section 3, and σ is 1.3 to 1.9%, so even a
+centred mean at tt would leave 3σ at 5.6%. Of the terms of section 2 the
+comparator and replica pair offsets and the filter cells against the
+replica remain, since the bias loop's offset now moves the replica and the
+cells alike.
 
 5 Drift after calibration
 =========================

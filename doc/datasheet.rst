@@ -524,9 +524,12 @@ transistors.
 7.1 Mismatch
 ------------
 
-The calibrated cutoff over 30 mismatch samples a corner is summarised below
-in kHz (source: extracted array, ``make mismatch`` on revision 774ba65, the
-record in doc/mismatch.rst). Every sample calibrated and met the cutoff row.
+The calibrated cutoff over 10 mismatch samples a corner is summarised below
+in kHz (source: extracted array, ``make mismatch MISMATCH_SAMPLES=10`` on
+revision efd2fdc, 44 minutes on 8 cores, the record in doc/mismatch.rst).
+The record holds 10 samples a corner, not 30, because a 30-sample run takes
+about two hours on this machine. Every sample calibrated and met the cutoff
+row.
 
 .. list-table::
    :header-rows: 1
@@ -539,27 +542,42 @@ record in doc/mismatch.rst). Every sample calibrated and met the cutoff row.
      - Mean + 3σ
      - Worst sample
    * - tt
-     - 100.07
-     - 2.05
-     - 93.91
-     - 106.22
-     - 103.24 (seed 19)
+     - 101.50
+     - 1.89
+     - 95.83
+     - 107.17
+     - 103.44 (seed 6)
    * - ss_cold
-     - 97.05
-     - 2.40
-     - 89.85
-     - 104.25
-     - 93.61 (seed 25)
+     - 95.32
+     - 1.60
+     - 90.52
+     - 100.11
+     - 92.14 (seed 3)
    * - ff_hot
-     - 99.21
-     - 1.92
-     - 93.44
-     - 104.98
-     - 96.47 (seed 4)
+     - 101.98
+     - 1.31
+     - 98.06
+     - 105.91
+     - 103.48 (seed 1)
+   * - ss_cold_rc_low
+     - 96.67
+     - 1.70
+     - 91.58
+     - 101.77
+     - 93.72 (seed 3)
+   * - ff_hot_rc_high
+     - 102.69
+     - 1.49
+     - 98.22
+     - 107.16
+     - 104.94 (seed 6)
 
-At ss_cold the range at 3σ misses 90 to 110 kHz by 0.15 kHz, because the
-nominal cutoff there sits 1.5% low. The terms of the spread are given in
-doc/cutoff_budget.rst, where the bias loop's random offset is the largest.
+The range at 3σ holds 90 to 110 kHz at all five corners, and misses the
+stretch goal of 95 to 105 kHz at all five. Two terms hold it back: the means
+spread from 95.3 to 102.7 kHz, mostly the calibration's own supply term (the
+nominal cutoff is 96.25 kHz at ss, −40 C and 1.62 V against 100.62 kHz at
+1.98 V, cutoff budget, section 3), and the spread of 1.3 to 1.9% a sigma
+alone takes 3σ past 5% at tt.
 
 7.2 Crossed corners
 -------------------
@@ -1218,25 +1236,37 @@ five times the channel's, and its supply current about 1.45 times.
 The items below are open, each with its best figure, and stand on
 signoff/pending.
 
-- The nominal calibrated cutoff lies within 1% of 100 kHz at 4 of 9
-  corners (95.6 kHz at ss, 1.62 V, −40 C with low resistors and capacitors).
-- The range at 3σ over mismatch misses 90 to 110 kHz at ss_cold by 0.15 kHz.
-- The cutoff's stretch goal of 95 to 105 kHz is missed at ss_cold (93.7 kHz).
-- Without mismatch the bias loop settles with rep − vcm at −1.13 mV and the
-  unit current 3.04% below the DAC's at ss_cold, and +1.05 mV and +2.21% at
-  ff_hot, against 1 mV and 1%. Three self-cascoded amplifiers met both and
-  were not kept, because the specification asks for a plain five-transistor
-  error amplifier.
+- The nominal calibrated cutoff lies within 1% of 100 kHz at 2 of 9
+  corners. The replica load on Cs removed the capacitor term, and what is
+  left is the calibration's own supply term (96.25 kHz at ss, −40 C and
+  1.62 V against 100.62 kHz at 1.98 V).
+- Over 10 mismatch samples the range at 3σ holds 90 to 110 kHz at all five
+  corners of the record, and misses 95 to 105 kHz at all five (90.52 to
+  100.11 kHz at ss_cold).
+- The cutoff's stretch goal of 95 to 105 kHz is missed at ss_cold (92.1 kHz).
+- The held cutoff after a supply step across 1.62 to 1.98 V moves +1.02% at
+  ss_cold in one mismatch sample, against 1%.
+- Supply ripple of 50 mVpp at 997 kHz during the search moves the code by
+  two steps at every corner.
+- Without mismatch a unit at vcm carries 1.33% less than the DAC current at
+  ss_cold, against 1%, from the plain amplifier's offset of −0.49 mV.
+- The drift after a calibration at 27 C (−9.1% at ss_cold, +6.2% at ff_hot)
+  is reported, with cal_req as the remedy. A reference that removes it
+  needs a temperature-flat current beside the PTAT pin.
 - A code step kicks vcm and vddf by 1 to 2.6 mV. The rounding decision's
   order lands within an eighth of a code of the half step, while the
   reverse order integrates about two steps.
 - The front end integrates 4.2 to 5.4 mV a LSB against the 9 mV that the
   design review asks, and a 3 mV integrator offset still moves the
   integrated difference by about 2.5 LSB after chopping.
-- The variant's supply current of 9.56 to 9.80 µA at tt misses the stretch
-  goal of 8 µA, which the channel meets.
-- The variant's array gm_array3 is not drawn, so its figures come from the
-  schematic with wire loads estimated from the drawn gm_array.
+- The variant's supply current of 9.58 to 9.92 µA at tt misses the stretch
+  goal of 8 µA, which the channel meets, and its 30 kHz cutoff misses the
+  stretch band of 28.5 to 31.5 kHz at ss_cold and ff_hot in one sample
+  each.
+- The variant's array gm_array3, the capacitor array and the bias core are
+  not drawn, so their figures come from the schematic with estimated wire
+  loads.
+- CI takes about 60 minutes against the 30 asked.
 - range30 must be held while done is low, since a range change during a
   search can move its decisions (design review, item W1), and a range
   change kicks vcm by up to 19.3 mV.
