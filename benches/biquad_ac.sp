@@ -36,7 +36,7 @@ rc0 d0 code0 1k
 * ---------------------------------------------------------------------------
 xdac  iptat code5 code4 code3 code2 code1 code0 idac itail vdd 0 idac6
 xreg  idac itail vcm vddf vddf vdd 0 bias_reg
-xbq   inp inm outp outm rep_inp rep_inm rep_outp rep_outm vddf 0 biquad
+xbq   inp inm outp outm rep_inp rep_inm rep_outp rep_outm 0 vddf 0 biquad
 cvcm  vcm  0 0.5p
 coutp outp 0 0.2p
 coutm outm 0 0.2p

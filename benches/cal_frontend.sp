@@ -66,7 +66,7 @@ vdd vdd 0 {vdd}
 xdac    iptat code5 code4 code3 code2 code1 code0 idac itail vdd 0 idac6
 xreg    idac itail vcm vddf vddf vdd 0 bias_reg
 * The filter inputs sit at vcm, as the driving stage holds them.
-xfilter vcm vcm outp outm rep_inp rep_inm rep_outp rep_outm vddf 0 biquad
+xfilter vcm vcm outp outm rep_inp rep_inm rep_outp rep_outm cal_en vddf 0 biquad
 xclock  phi_clk phi1 phi1b phi2 phi2b vdd 0 clkgen
 xsc     cal_en chop phi1 phi1b phi2 phi2b rep_inp rep_inm sum_p sum_m vddf vdd 0 cal_sc
 xint    sum_p sum_m sum_p sum_m intp intm int_rst chop cal_en vddf vdd 0 cal_int

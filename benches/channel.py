@@ -66,6 +66,8 @@ CM_OFFSETS = (0.0, -3e-3, 3e-3)   # input common mode about vcm
 NOISE_FROM_HZ = 1.0     # to the cutoff
 SUPPLY_ENDS_V = (1.62, 1.98)   # held-code cutoff after a supply step
 BUTTERWORTH_A2FC_DB = {2: -12.30, 3: -18.13}   # gain at twice the cutoff
+# sar_ctrl through the search, from the ctrl_flow bench's typical power
+CONTROLLER_CAL_UA = 1.83
 LOGIC = ["cal_en", "phi_clk", "int_rst", "chop", "strobe"]
 HELD = {"cal_en": 0, "phi_clk": 0, "int_rst": 1, "chop": 0, "strobe": 1}
 
@@ -364,10 +366,10 @@ xctrl clk pg comp cal_req code5 code4 code3 code2 code1 code0 done cal_en phi_cl
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(pg) v(done) v(done_late) v(cal_req) {outputs} v(xdut.vddf) v(vcm)
+save v(vdd) v(pg) v(done) v(done_late) v(cal_req) v(cal_en) {outputs} v(xdut.vddf) v(vcm) i(vmeter)
 stop when v(done_late) gt {vdd / 2:g}
 tran 100n {stop_us:g}u
-wrdata {name}.txt v(vdd) v(pg) v(done) v(cal_req) {outputs} v(xdut.vddf) v(vcm)
+wrdata {name}.txt v(vdd) v(pg) v(done) v(cal_req) v(cal_en) {outputs} v(xdut.vddf) v(vcm) i(vmeter)
 .endc
 .end
 """
@@ -394,6 +396,21 @@ wrdata {name}.txt v(vdd) v(pg) v(done) v(cal_req) {outputs} v(xdut.vddf) v(vcm)
     code = sum((1 << bit) for bit in range(6) if column(table, f"v(code{bit})")[-1] > half)
     rails = {"vddf": float(column(table, "v(xdut.vddf)")[-1]), "vcm": float(column(table, "v(vcm)")[-1])}
     return {"t_pg": t_pg, "t_done": t_done, "code": code, "rails": rails, "table": table}
+
+
+def calibration_current(time, current, enable, done, threshold, after=None):
+    """Mean supply current from cal_en rising to done rising."""
+    if not np.all(np.isfinite(np.asarray(current, dtype=float))):
+        raise MeasureError("calibration current: the supply current holds a value that is not a number")
+    try:
+        start = figures.first_rise(time, enable, threshold, after=after)
+    except MeasureError:
+        raise MeasureError("calibration current: cal_en never rises") from None
+    try:
+        stop = figures.first_rise(time, done, threshold, after=start)
+    except MeasureError:
+        raise MeasureError("calibration current: done never rises after cal_en") from None
+    return figures.average(time, current, start, stop)
 
 
 def code_at(time, bits, threshold, at):
@@ -560,6 +577,8 @@ def channel(settings, channel):
     print("done_rose = 1")
     print(f"t_done_us = {(result['t_done'] - result['t_pg']) * 1e6:.3f}")
 
+    print_calibration_current(settings, result)
+
     # filter rows at the input common-mode limits and at vcm, worst of the three
     cutoffs, gains, slopes, noises, distortions, currents = {}, {}, {}, {}, {}, {}
     for offset in CM_OFFSETS:
@@ -594,6 +613,17 @@ def channel(settings, channel):
     print(f"calibrated = {int(calibrated(code, gain, fc, channel))}")
 
 
+def print_calibration_current(settings, result):
+    """The analog core's mean supply current through the calibration, and the channel's
+    with the controller's added."""
+    table = result["table"]
+    core_amps = calibration_current(column(table, "time"), column(table, "i(vmeter)"),
+                                    column(table, "v(cal_en)"), column(table, "v(done)"),
+                                    settings["vdd"] / 2, after=result["t_pg"])
+    print(f"idd_cal_core_ua = {core_amps * 1e6:.4f}")
+    print(f"idd_cal_ua = {core_amps * 1e6 + CONTROLLER_CAL_UA:.4f}")
+
+
 def calibrated(code, gain, fc, channel):
     """The search ended inside the code range and the filter passes and cuts near its cutoff."""
     return 0 < code < 63 and abs(gain) <= 3 and 0.5 * channel.cutoff_hz <= fc <= 2 * channel.cutoff_hz
@@ -610,6 +640,7 @@ def cutoff(settings, channel):
         return
     print("done_rose = 1")
     print(f"t_done_us = {(result['t_done'] - result['t_pg']) * 1e6:.3f}")
+    print_calibration_current(settings, result)
 
     cutoffs, gains = {}, {}
     for offset in CM_OFFSETS:

@@ -40,7 +40,7 @@ rr30b r30b_s r30b 1k
 * ---------------------------------------------------------------------------
 xdac  iptat code5 code4 code3 code2 code1 code0 idac itail vdd 0 idac6
 xreg  idac itail vcm vddf vddf vdd 0 bias_reg
-xf    inp inm outp outm rep_inp rep_inm rep_outp rep_outm r30 r30b vcm vddf 0 filt3
+xf    inp inm outp outm rep_inp rep_inm rep_outp rep_outm r30 r30b vcm 0 vddf 0 filt3
 cvcm  vcm  0 0.5p
 coutp outp 0 0.2p
 coutm outm 0 0.2p

@@ -4,6 +4,6 @@
 * ---------------------------------------------------------------------------
 .include "$ROOT/cells/biquad.spice"
 * The replica drives the integrator inputs, as in the channel.
-xflt  inp inm outp outm rep_inp rep_inm sum_m sum_p vddf 0 biquad
+xflt  inp inm outp outm rep_inp rep_inm sum_m sum_p cal_en vddf 0 biquad
 
 .include "$ROOT/benches/integrator_common.spice"

@@ -76,7 +76,7 @@ class Filter:
         return " ".join(f"{node}p {node}m" for node in self.nodes)
 
     def filter_ports(self):
-        """Ports of the filter between its outputs' replica pins and vddf."""
+        """Ports of the filter between its outputs' replica pins and cal_en."""
         return "r30 r30b vcm " if self.order == 3 else ""
 
     def range_drive(self):
@@ -174,7 +174,7 @@ echo point{index}_gm_s = $&gm
 .param code = 32
 {bias_block()}
 * array with its inputs at vcm and the filter nodes at their own levels
-xarr   drv drv {circuit.node_ports()} rep_inp rep_inm rep_outp rep_outm vddf 0 {circuit.array}
+xarr   drv drv {circuit.node_ports()} rep_inp rep_inm rep_outp rep_outm vddf vddf 0 {circuit.array}
 
 * replica gates driven about vcm, outputs held at vcm as the integrator holds them
 vrip   rip_s drv dc 0 ac 0.5
@@ -220,7 +220,7 @@ def pair_deck(settings, levels, circuit=CHANNEL):
 .param code = {PAIR_CODE}
 {drives}
 {bias_block()}
-xarr   inp inm {circuit.node_ports()} rep_inp rep_inm rep_outp rep_outm vddf 0 {circuit.array}
+xarr   inp inm {circuit.node_ports()} rep_inp rep_inm rep_outp rep_outm vddf vddf 0 {circuit.array}
 
 * ports held at vcm, one driven differentially with 1 V
 vinp   inp drv dc 0 ac {{0.5*drive_in}}
@@ -273,7 +273,7 @@ def front_end_deck(settings, circuit=CHANNEL):
 .include "{ROOT / 'cells/cal_int.spice'}"
 .param code = {PAIR_CODE}
 {bias_block()}
-xarr   drv drv {circuit.node_ports()} rep_inp rep_inm rep_outp rep_outm vddf 0 {circuit.array}
+xarr   drv drv {circuit.node_ports()} rep_inp rep_inm rep_outp rep_outm vddf vddf 0 {circuit.array}
 xsc    cal_en chop phi1 phi1b phi2 phi2b rep_inp rep_inm sum_p sum_m vddf vdd 0 cal_sc
 
 * controls held, Cs parked between phases
@@ -341,7 +341,7 @@ wrdata transfer_code{code}.txt v(intp) v(intm) v(comp) v(strobe) code_column
 .param start = 4u
 {bias_block()}{circuit.range_drive()}
 * The filter inputs sit at vcm, as the driving stage holds them.
-xfilter drv drv outp outm rep_inp rep_inm rep_outp rep_outm {circuit.filter_ports()}vddf 0 {circuit.filter}
+xfilter drv drv outp outm rep_inp rep_inm rep_outp rep_outm {circuit.filter_ports()}cal_en vddf 0 {circuit.filter}
 xclock  phi_clk phi1 phi1b phi2 phi2b vdd 0 clkgen
 xsc     cal_en chop phi1 phi1b phi2 phi2b rep_inp rep_inm sum_p sum_m vddf vdd 0 cal_sc
 xint    sum_p sum_m sum_p sum_m intp intm int_rst chop cal_en vddf vdd 0 cal_int
@@ -390,7 +390,7 @@ wrdata {circuit.filter}_code{code}.txt response
 {header(settings, circuit=circuit)}
 .param code = {PAIR_CODE}
 {bias_block()}{circuit.range_drive()}
-{circuit.instance:<6} inp inm outp outm rep_inp rep_inm rep_outp rep_outm {circuit.filter_ports()}vddf 0 {circuit.filter}
+{circuit.instance:<6} inp inm outp outm rep_inp rep_inm rep_outp rep_outm {circuit.filter_ports()}0 vddf 0 {circuit.filter}
 coutp  outp 0 {OUTPUT_LOAD}
 coutm  outm 0 {OUTPUT_LOAD}
 

@@ -33,7 +33,7 @@ vr30b r30b 0 {vdd*(1 - range30)}
 * ---------------------------------------------------------------------------
 xdac1 iptat1 code5 code4 code3 code2 code1 code0 idac1 itail1 vdd 0 idac6
 xreg1 idac1 itail1 vcm1 vddf1 vddf1 vdd 0 bias_reg
-xbq   inp1 inm1 outp1 outm1 vcm1 vcm1 vcm1 vcm1 vddf1 0 biquad
+xbq   inp1 inm1 outp1 outm1 vcm1 vcm1 vcm1 vcm1 0 vddf1 0 biquad
 cvcm1 vcm1 0 0.5p
 coutp1 outp1 0 0.2p
 coutm1 outm1 0 0.2p
@@ -45,7 +45,7 @@ xsc   vdd 0 0 vdd 0 vdd rep_inp1 rep_inm1 vcm1 vcm1 vddf1 vdd 0 cal_sc
 
 xdac3 iptat3 code5 code4 code3 code2 code1 code0 idac3 itail3 vdd 0 idac6
 xreg3 idac3 itail3 vcm3 vddf3 vddf3 vdd 0 bias_reg
-xf    inp3 inm3 outp3 outm3 vcm3 vcm3 vcm3 vcm3 r30 r30b vcm3 vddf3 0 filt3
+xf    inp3 inm3 outp3 outm3 vcm3 vcm3 vcm3 vcm3 r30 r30b vcm3 0 vddf3 0 filt3
 cvcm3 vcm3 0 0.5p
 coutp3 outp3 0 0.2p
 coutm3 outm3 0 0.2p

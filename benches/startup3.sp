@@ -8,6 +8,6 @@ erange range_in 0 vdd 0 {range30}
 xr30   range_in 0 0 vdd vdd r30  sky130_fd_sc_hd__buf_2
 xr30b  range_in 0 0 vdd vdd r30b sky130_fd_sc_hd__inv_1
 * The replica drives the integrator inputs, as in the channel.
-xflt  inp inm outp outm rep_inp rep_inm sum_m sum_p r30 r30b vcm vddf 0 filt3
+xflt  inp inm outp outm rep_inp rep_inm sum_m sum_p r30 r30b vcm cal_en vddf 0 filt3
 
 .include "$ROOT/benches/startup_common.spice"

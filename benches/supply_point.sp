@@ -43,7 +43,7 @@ rinm  drv  inm 1k
 xdac  iptat code5 code4 code3 code2 code1 code0 idac itail vdd 0 idac6
 viu   idac  iout 0
 xreg  iout itail vcm vddf vddf vdd 0 bias_reg
-xflt  inp inm outp outm rep_inp rep_inm sum_m sum_p vddf 0 biquad
+xflt  inp inm outp outm rep_inp rep_inm sum_m sum_p cal_en vddf 0 biquad
 cvcm  vcm  0 0.5p
 coutp outp 0 0.2p
 coutm outm 0 0.2p

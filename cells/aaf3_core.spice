@@ -16,8 +16,9 @@ xr30b   range30 vss vss vdd vdd r30b sky130_fd_sc_hd__inv_1
 
 * filter and calibration replica
 * The replica drives the integrator directly, rep_outm into sum_p and
-* rep_outp into sum_m, so comp is high when Gm is below 2 fclk Cs.
-xfilter inp inm outp outm rep_inp rep_inm sum_m sum_p r30 r30b vcm vddf vss filt3
+* rep_outp into sum_m, so comp is high when Gm is below 2 fclk Cs. The
+* filter cells are switched off while cal_en is high.
+xfilter inp inm outp outm rep_inp rep_inm sum_m sum_p r30 r30b vcm cal_en vddf vss filt3
 
 * calibration front end
 xclock  phi_clk phi1 phi1b phi2 phi2b vdd vss clkgen

@@ -11,8 +11,9 @@ xreg    idac itail vcm vddf vddf vdd vss bias_reg
 
 * filter and calibration replica
 * The replica drives the integrator directly, rep_outm into sum_p and
-* rep_outp into sum_m, so comp is high when Gm is below 2 fclk Cs.
-xfilter inp inm outp outm rep_inp rep_inm sum_m sum_p vddf vss biquad
+* rep_outp into sum_m, so comp is high when Gm is below 2 fclk Cs. The
+* filter cells are switched off while cal_en is high.
+xfilter inp inm outp outm rep_inp rep_inm sum_m sum_p cal_en vddf vss biquad
 
 * calibration front end
 xclock  phi_clk phi1 phi1b phi2 phi2b vdd vss clkgen

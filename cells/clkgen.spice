@@ -16,14 +16,15 @@ xphi2   n2    vss vss vdd vdd phi2  sky130_fd_sc_hd__inv_1
 xphi2b  phi2  vss vss vdd vdd phi2b sky130_fd_sc_hd__inv_1
 
 * non-overlap delays
-* Kit gate delays are near 0.1 ns, so 51 kohm into 0.4 pF sets the gap
-* (14 ns at tt). Two inverters square up the slow ramp.
-xr1     n1    ramp1 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xc1     ramp1 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* Kit gate delays are near 0.1 ns, so 0.36 Mohm into 60 fF sets the gap
+* (14 ns at tt). Two inverters square up the slow ramp. The small capacitor
+* keeps the charge drawn each edge, and so the supply current, low.
+xr1     n1    ramp1 vss sky130_fd_pr__res_high_po w=0.35 l=350
+xc1     ramp1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xsq1a   ramp1 vss vss vdd vdd sq1   sky130_fd_sc_hd__inv_1
 xsq1b   sq1   vss vss vdd vdd late1 sky130_fd_sc_hd__inv_1
-xr2     n2    ramp2 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xc2     ramp2 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xr2     n2    ramp2 vss sky130_fd_pr__res_high_po w=0.35 l=350
+xc2     ramp2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xsq2a   ramp2 vss vss vdd vdd sq2   sky130_fd_sc_hd__inv_1
 xsq2b   sq2   vss vss vdd vdd late2 sky130_fd_sc_hd__inv_1
 

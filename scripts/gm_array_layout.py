@@ -67,14 +67,15 @@ GATE_LEFT   = DIFF_LEFT + SIDE
 GATE_RIGHT  = GATE_LEFT + GATE
 DIFF_RIGHT  = GATE_RIGHT + SIDE
 SOURCE_X    = GATE_LEFT - CONTACT_GAP - CUT
+SOURCE_MID  = SOURCE_X + CUT // 2
 DRAIN_X     = GATE_RIGHT + CONTACT_GAP
 GATE_X      = (GATE_LEFT + GATE_RIGHT) // 2
 DRAIN_MID   = DRAIN_X + CUT // 2
 TOP         = NWELL_Y[1]
 
-# the array's ports, in the schematic's order
-PORTS = ["inp", "inm", "xp", "xm", "yp", "ym", "rep_inp", "rep_inm", "rep_outp", "rep_outm"]
-UNIT_LINE = re.compile(r"^x([a-z]+)(\d+)\s+(\S+)\s+(\S+)\s+vddf\s+vss\s+inv_unit$")
+# the array's ports on the bus, in the schematic's order
+PORTS = ["inp", "inm", "xp", "xm", "yp", "ym", "rep_inp", "rep_inm", "rep_outp", "rep_outm", "vfilt"]
+UNIT_LINE = re.compile(r"^x([a-z]+)(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+vddf\s+vss\s+inv_switched$")
 
 
 class LayoutError(Exception):
@@ -97,8 +98,8 @@ def cut_column(cell, layout, layer, left, bottom, top):
 # ---------------------------------------------------------------------------
 # Unit inverter with its taps and rails
 # ---------------------------------------------------------------------------
-def unit_cell(layout):
-    cell = layout.create_cell("inv_unit")
+def unit_cell(layout, name, source):
+    cell = layout.create_cell(name)
     nfet = (NFET_BOTTOM, NFET_BOTTOM + NFET_W)
     pfet = (PFET_BOTTOM, PFET_BOTTOM + PFET_W)
 
@@ -126,7 +127,7 @@ def unit_cell(layout):
     box(cell, layout, NPC, pad[0] - 100, pad[1] - 100, pad[2] + 100, pad[3] + 100)
     box(cell, layout, LI, pad[0], pad[1] - 120, pad[2], pad[3] + 120)
 
-    # taps, with sources strapped to them in li
+    # taps, with the nfet source strapped in li
     for rail in (VSS_RAIL, VDDF_RAIL):
         box(cell, layout, TAP, 200, rail[0], PITCH - 200, rail[1])
         box(cell, layout, LI, 200, rail[0] + 135, PITCH - 200, rail[1] - 135)
@@ -140,7 +141,14 @@ def unit_cell(layout):
     cut_column(cell, layout, LICON, strap, pfet[0], VDDF_RAIL[0])
     box(cell, layout, LI, strap, pfet[0], strap + CUT, VDDF_RAIL[1] - 135)
     box(cell, layout, LI, SOURCE_X, VSS_RAIL[0] + 135, SOURCE_X + CUT, nfet[1])
-    box(cell, layout, LI, SOURCE_X, pfet[0], SOURCE_X + CUT, VDDF_RAIL[1] - 135)
+
+    # pfet source, to the vddf tap or up to the vfilt rail
+    if source == "vddf":
+        box(cell, layout, LI, SOURCE_X, pfet[0], SOURCE_X + CUT, VDDF_RAIL[1] - 135)
+    else:
+        box(cell, layout, LI, SOURCE_X, pfet[0], SOURCE_X + CUT, pfet[1])
+        cut_column(cell, layout, MCON, SOURCE_X, *pfet)
+        box(cell, layout, MET1, SOURCE_MID - STRIP // 2, pfet[0], SOURCE_MID + STRIP // 2, pfet[1])
 
     # gate and drain strips, for the vias to the bus
     box(cell, layout, MET1, GATE_X - STRIP // 2, GATE_PAD_Y - 200, GATE_X + STRIP // 2, pfet[1])
@@ -152,17 +160,18 @@ def unit_cell(layout):
 # Placement order
 # ---------------------------------------------------------------------------
 def transconductors():
-    """[(instance, {port of gm_cell: net})] and the gm_cell units as (group, gate port, drain port)."""
-    cell_ports = ["inp", "inm", "outp", "outm"]
+    """[(instance, {port of gm_cell: net})] and the gm_cell units as (group, gate port, drain port, source port)."""
+    cell_ports = ["inp", "inm", "outp", "outm", "vfilt"]
     cells = []
     for line in netlists.gm_array():
         words = line.split()
         if words and words[0].startswith("xgm"):
-            cells.append((words[0], dict(zip(cell_ports, words[1:5]))))
+            cells.append((words[0], dict(zip(cell_ports, words[1:6]))))
     units = [UNIT_LINE.match(line).groups() for line in netlists.gm_cell() if UNIT_LINE.match(line)]
-    if len(cells) != 4 or len(units) != 2 * netlists.MAIN_UNITS + 4 * netlists.LOAD_UNITS:
+    if (len(cells) != 4 or len(units) != 2 * netlists.MAIN_UNITS + 4 * netlists.LOAD_UNITS
+            or any(source not in cell_ports for *_, source in units)):
         raise LayoutError("gm_cell or gm_array in scripts/netlists.py no longer has the expected shape")
-    return cells, [(group, gate, drain) for group, _, gate, drain in units]
+    return cells, [(group, gate, drain, source) for group, _, gate, drain, source in units]
 
 
 def spread(first, second):
@@ -186,7 +195,7 @@ def split(units, count):
 
 
 def row_order():
-    """Unit (gate, drain, name) tuples from left to right.
+    """Unit (gate, drain, name, pfet source) tuples from left to right.
 
     The row is mirror symmetric. Every main group, and the outp and outm
     halves of every transconductor, put half their units each side of the
@@ -202,18 +211,19 @@ def row_order():
     left, right, left_over, right_over = [], [], [], []
     for instance, ports in cells:
         halves = {}
-        for group, gate, drain in units:
+        for group, gate, drain, source in units:
             kind = "main" if gate in ("inp", "inm") else "load"
-            halves.setdefault((drain, kind), []).append((ports[gate], ports[drain], f"{instance}.{group}"))
+            halves.setdefault((drain, kind), []).append(
+                (ports[gate], ports[drain], f"{instance}.{group}", ports[source]))
         for kind, count in (("main", main), ("load", load)):
             plus, minus = (split(halves[drain, kind], count) for drain in ("outp", "outm"))
             for side, a, b in ((left, plus[0], minus[0]), (right, plus[1], minus[1]),
                                (left_over, plus[2], minus[2]), (right_over, plus[3], minus[3])):
                 side += spread(a, b)
-    replica = [("rep_inm", "rep_outp", "rep.rb"), ("rep_inp", "rep_outm", "rep.ra")]
+    replica = [("rep_inm", "rep_outp", "rep.rb", "vddf"), ("rep_inp", "rep_outm", "rep.ra", "vddf")]
     left += left_over + replica * (main // 2)
     right += right_over + replica * (main // 2)
-    dummy = [("vddf", "vss", "dummy")] * (dummies // 2)
+    dummy = [("vddf", "vss", "dummy", "vddf")] * (dummies // 2)
     return dummy + left + right[::-1] + dummy
 
 
@@ -223,16 +233,20 @@ def row_order():
 def draw(path):
     layout = db.Layout()
     layout.dbu = 0.001
-    unit = unit_cell(layout)
+    cells = {"vddf": unit_cell(layout, "inv_unit", "vddf"), "vfilt": unit_cell(layout, "inv_switched", "vfilt")}
     top = layout.create_cell("gm_array")
     order = row_order()
     width = len(order) * PITCH
     bus_y = {net: BUS_Y0 + index * BUS_STEP for index, net in enumerate(PORTS)}
 
-    for index, (gate, drain, _) in enumerate(order):
+    for index, (gate, drain, _, source) in enumerate(order):
+        if source not in cells:
+            raise LayoutError(f"unit {index} has its pfet source on {source}, which is neither vddf nor vfilt")
         x = index * PITCH
-        top.insert(db.CellInstArray(unit.cell_index(), db.Trans(x, 0)))
-        strips = ((gate, x + GATE_X, VDDF_RAIL[0]), (drain, x + DRAIN_MID, NFET_BOTTOM))
+        top.insert(db.CellInstArray(cells[source].cell_index(), db.Trans(x, 0)))
+        strips = [(gate, x + GATE_X, VDDF_RAIL[0]), (drain, x + DRAIN_MID, NFET_BOTTOM)]
+        if source == "vfilt":
+            strips.append((source, x + SOURCE_MID, None))
         for net, centre, rail_edge in strips:
             if net in bus_y:
                 y = bus_y[net] + BUS_WIDTH // 2

@@ -61,6 +61,10 @@ BANK_SWITCH_WIDTH_UM = 10
 HOLD_SWITCH_WIDTH_UM = 1
 SWITCH_LENGTH_UM = 0.15
 
+# Filter rail switch, pfets from vddf to vfilt with their gates on cal_en
+FILTER_SWITCH_FINGERS = 32
+FILTER_SWITCH_WIDTH_UM = 25
+
 RULE = "* " + "-" * 75
 
 
@@ -91,6 +95,28 @@ def units(prefix, count, net_in, net_out):
             for index in range(1, count + 1)]
 
 
+def switched_units(prefix, count, net_in, net_out):
+    return [f"x{prefix}{index:<2} {net_in:<8} {net_out:<8} vfilt vddf vss inv_switched"
+            for index in range(1, count + 1)]
+
+
+def filter_switch():
+    """pfets that join vfilt to vddf while cal_en is low."""
+    width = FILTER_SWITCH_WIDTH_UM
+    area = round(0.29 * width, 4)
+    perimeter = round(2 * width + 0.58, 4)
+    total = FILTER_SWITCH_FINGERS * width
+    lines = ["* filter rail switch",
+             "* The filter cells draw nothing while the calibration runs, so the front",
+             "* end's current does not add to theirs. cal_en at vdd holds the gates",
+             "* above vddf, and at vss the switch drops about 0.1 mV at the cells'",
+             f"* current ({total:g} um in all)."]
+    lines += [f"xsw{index:<4} vfilt cal_en vddf vddf sky130_fd_pr__pfet_01v8 w={width:g} l={SWITCH_LENGTH_UM:g} nf=1 "
+              f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"
+              for index in range(1, FILTER_SWITCH_FINGERS + 1)]
+    return lines
+
+
 def caps(prefix, count, top, bottom):
     return [f"x{prefix}{index:<2} {top:<5} {bottom:<5} sky130_fd_pr__cap_mim_m3_1 "
             f"w={CAP_SIDE_UM} l={CAP_SIDE_UM}" for index in range(1, count + 1)]
@@ -98,12 +124,12 @@ def caps(prefix, count, top, bottom):
 
 def gm_cell():
     lines = banner("gm_cell.spice", "Nauta transconductor of unit inverters")
-    lines += [".subckt gm_cell inp inm outp outm vddf vss", "",
+    lines += [".subckt gm_cell inp inm outp outm vfilt vddf vss", "",
               "* main inverters",
               f"* {MAIN_UNITS} units a side give Gm near 16 uS at 40 nA, and the random",
               f"* gm spread falls by the root of the unit count."]
-    lines += units("ma", MAIN_UNITS, "inp", "outm")
-    lines += units("mb", MAIN_UNITS, "inm", "outp")
+    lines += switched_units("ma", MAIN_UNITS, "inp", "outm")
+    lines += switched_units("mb", MAIN_UNITS, "inm", "outp")
     lines += ["", "* common-mode load",
               "* The diode and cross pairs cancel for the differential signal and",
               "* hold the output common mode near the trip point. "
@@ -111,25 +137,26 @@ def gm_cell():
               f"* common-mode loop gain near {common_mode_loop_gain(MAIN_UNITS, LOAD_UNITS):.2f}, "
               "so an input common-mode error reaches",
               f"* Gm3 at about {input_to_internal_gain(MAIN_UNITS, LOAD_UNITS):.2f} times its size."]
-    lines += units("da", LOAD_UNITS, "outp", "outp")
-    lines += units("db", LOAD_UNITS, "outm", "outm")
-    lines += units("ca", LOAD_UNITS, "outp", "outm")
-    lines += units("cb", LOAD_UNITS, "outm", "outp")
+    lines += switched_units("da", LOAD_UNITS, "outp", "outp")
+    lines += switched_units("db", LOAD_UNITS, "outm", "outm")
+    lines += switched_units("ca", LOAD_UNITS, "outp", "outm")
+    lines += switched_units("cb", LOAD_UNITS, "outm", "outp")
     lines += [".ends gm_cell", ""]
     return lines
 
 
 def gm_array():
     lines = banner("gm_array.spice", "four transconductors, calibration replica and dummies")
-    lines += [".subckt gm_array inp inm xp xm yp ym rep_inp rep_inm rep_outp rep_outm vddf vss", "",
+    lines += [".subckt gm_array inp inm xp xm yp ym rep_inp rep_inm rep_outp rep_outm vfilt vddf vss", "",
               "* biquad transconductors",
               "* gm_cell drives current into outp for a positive input, so Gm2 and",
               "* Gm4 are crossed at their outputs to give negative feedback.",
-              "xgm1 inp inm xp xm vddf vss gm_cell",
-              "xgm2 yp  ym  xm xp vddf vss gm_cell",
-              "xgm3 xp  xm  yp ym vddf vss gm_cell",
-              "xgm4 yp  ym  ym yp vddf vss gm_cell",
-              "", "* calibration replica, one main pair"]
+              "xgm1 inp inm xp xm vfilt vddf vss gm_cell",
+              "xgm2 yp  ym  xm xp vfilt vddf vss gm_cell",
+              "xgm3 xp  xm  yp ym vfilt vddf vss gm_cell",
+              "xgm4 yp  ym  ym yp vfilt vddf vss gm_cell",
+              "", "* calibration replica, one main pair",
+              "* On vddf, where it carries the unit current while the cells are off."]
     lines += units("ra", MAIN_UNITS, "rep_inp", "rep_outm")
     lines += units("rb", MAIN_UNITS, "rep_inm", "rep_outp")
     lines += ["", "* dummies at the array ends",
@@ -141,9 +168,10 @@ def gm_array():
 
 def biquad():
     lines = banner("biquad.spice", "second-order Butterworth gm-C low-pass")
-    lines += [".subckt biquad inp inm outp outm rep_inp rep_inm rep_outp rep_outm vddf vss", "",
-              "xarray inp inm xp xm outp outm rep_inp rep_inm rep_outp rep_outm vddf vss gm_array",
-              "", "* C1, floating across the internal node",
+    lines += [".subckt biquad inp inm outp outm rep_inp rep_inm rep_outp rep_outm cal_en vddf vss", "",
+              "xarray inp inm xp xm outp outm rep_inp rep_inm rep_outp rep_outm vfilt vddf vss gm_array", ""]
+    lines += filter_switch()
+    lines += ["", "* C1, floating across the internal node",
               f"* {C1_UNITS} units of {CAP_SIDE_UM} um square, with the gate loads near twice",
               "* C2 for Q = 0.707, and the unit shared with Cs so that the cutoff rests",
               "* on a MIM ratio."]
@@ -153,6 +181,7 @@ def biquad():
     lines += ["", "* wire load estimate",
               "cw_xp   xp   vss 60f", "cw_xm   xm   vss 60f",
               "cw_outp outp vss 40f", "cw_outm outm vss 40f",
+              "cw_vfilt vfilt vss 40f",
               ".ends biquad", ""]
     return lines
 
@@ -184,18 +213,19 @@ def bank(number, node_p, node_m):
 
 def gm_array3():
     lines = banner("gm_array3.spice", "six transconductors, calibration replica and dummies")
-    lines += [".subckt gm_array3 inp inm ap am xp xm yp ym rep_inp rep_inm rep_outp rep_outm vddf vss", "",
+    lines += [".subckt gm_array3 inp inm ap am xp xm yp ym rep_inp rep_inm rep_outp rep_outm vfilt vddf vss", "",
               "* first-order section",
               "* Gm6 has its input on its own output, a load of 1/Gm across C3.",
-              "xgm5 inp inm ap am vddf vss gm_cell",
-              "xgm6 ap  am  am ap vddf vss gm_cell",
+              "xgm5 inp inm ap am vfilt vddf vss gm_cell",
+              "xgm6 ap  am  am ap vfilt vddf vss gm_cell",
               "", "* biquad transconductors",
               "* As in gm_array, with Gm1's input on node a.",
-              "xgm1 ap  am  xp xm vddf vss gm_cell",
-              "xgm2 yp  ym  xm xp vddf vss gm_cell",
-              "xgm3 xp  xm  yp ym vddf vss gm_cell",
-              "xgm4 yp  ym  ym yp vddf vss gm_cell",
-              "", "* calibration replica, one main pair"]
+              "xgm1 ap  am  xp xm vfilt vddf vss gm_cell",
+              "xgm2 yp  ym  xm xp vfilt vddf vss gm_cell",
+              "xgm3 xp  xm  yp ym vfilt vddf vss gm_cell",
+              "xgm4 yp  ym  ym yp vfilt vddf vss gm_cell",
+              "", "* calibration replica, one main pair",
+              "* On vddf, where it carries the unit current while the cells are off."]
     lines += units("ra", MAIN_UNITS, "rep_inp", "rep_outm")
     lines += units("rb", MAIN_UNITS, "rep_inm", "rep_outp")
     lines += ["", "* dummies at the array ends",
@@ -210,16 +240,17 @@ def gm_array3():
               "cw_yp     yp      vss  370f", "cw_ym     ym      vss  370f", "cw_y      yp      ym   130f",
               "cw_rinp   rep_inp  vss 140f", "cw_rinm   rep_inm  vss 140f",
               "cw_routp  rep_outp vss 145f", "cw_routm  rep_outm vss 140f",
-              "cw_vddf   vddf    vss  2.7p",
+              "cw_vddf   vddf    vss  2.7p", "cw_vfilt  vfilt   vss  1.5p",
               ".ends gm_array3", ""]
     return lines
 
 
 def filt3():
     lines = banner("filt3.spice", "third-order Butterworth gm-C low-pass, two ranges")
-    lines += [".subckt filt3 inp inm outp outm rep_inp rep_inm rep_outp rep_outm r30 r30b vcm vddf vss", "",
-              "xarray inp inm ap am xp xm outp outm rep_inp rep_inm rep_outp rep_outm vddf vss gm_array3",
-              "", "* C3, floating across node a",
+    lines += [".subckt filt3 inp inm outp outm rep_inp rep_inm rep_outp rep_outm r30 r30b vcm cal_en vddf vss", "",
+              "xarray inp inm ap am xp xm outp outm rep_inp rep_inm rep_outp rep_outm vfilt vddf vss gm_array3", ""]
+    lines += filter_switch()
+    lines += ["", "* C3, floating across node a",
               f"* {C3_UNITS} units and a trim square of {C3_TRIM_SIDE_UM:g} um with {C3_NON_MIM_PF:.2f} pF of gates, junctions",
               f"* and wires, for the channel's whole C1 of {CHANNEL_C1_WHOLE_PF:.2f} pF over the root of two"]
     lines += trimmed_caps("c3_", C3_UNITS, C3_TRIM_SIDE_UM, "ap", "am")
@@ -249,6 +280,7 @@ def filt3():
               "cw_b3p  b3p  vss 40f", "cw_b3m  b3m  vss 40f",
               "cw_b1p  b1p  vss 40f", "cw_b1m  b1m  vss 40f",
               "cw_b2p  b2p  vss 40f", "cw_b2m  b2m  vss 40f",
+              "cw_vfilt vfilt vss 40f",
               ".ends filt3", ""]
     return lines
 

@@ -143,6 +143,71 @@ def test_a_missing_or_garbled_cutoff_fails_the_supply_step(reference, ends):
         channel.supply_step_pct(reference, ends)
 
 
+# ---------------------------------------------------------------------------
+# Supply current through the calibration
+# ---------------------------------------------------------------------------
+CAL_TIME = np.linspace(0, 100e-6, 10001)
+
+
+def step(rise_s, fall_s=None, high=1.8):
+    level = np.where(CAL_TIME >= rise_s, high, 0.0)
+    if fall_s is not None:
+        level = np.where(CAL_TIME >= fall_s, 0.0, level)
+    return level
+
+
+def cal_supply(before, during, after, start=20e-6, stop=80e-6):
+    return np.where(CAL_TIME < start, before, np.where(CAL_TIME < stop, during, after))
+
+
+def test_the_calibration_current_is_the_mean_from_cal_en_to_done():
+    current = cal_supply(5e-6, 15e-6, 6e-6)
+    amps = channel.calibration_current(CAL_TIME, current, step(20e-6, 80e-6), step(80e-6), 0.9)
+    assert amps == pytest.approx(15e-6, rel=2e-3)
+
+
+def test_the_calibration_current_is_a_mean_over_time():
+    # 10 uA for the first 20 us of the window and 20 uA for the other 40 us
+    current = np.where(CAL_TIME < 40e-6, 10e-6, 20e-6)
+    amps = channel.calibration_current(CAL_TIME, current, step(20e-6, 80e-6), step(80e-6), 0.9)
+    assert amps == pytest.approx(50e-6 / 3, rel=2e-3)
+
+
+def test_the_calibration_current_takes_rising_edges():
+    # cal_en falls when done rises, so a falling edge would open the window at its end
+    current = cal_supply(2e-6, 12e-6, 30e-6)
+    enable = step(20e-6, 80e-6)
+    done = step(80e-6)
+    assert channel.calibration_current(CAL_TIME, current, enable, done, 0.9) == pytest.approx(12e-6, rel=2e-3)
+    with pytest.raises(MeasureError):
+        channel.calibration_current(CAL_TIME, current, 1.8 - enable, done, 0.9, after=50e-6)
+
+
+def test_the_calibration_current_starts_after_the_time_given():
+    # a glitch on cal_en before power-good is passed over
+    enable = step(20e-6, 80e-6) + np.where((CAL_TIME > 2e-6) & (CAL_TIME < 3e-6), 1.8, 0.0)
+    current = cal_supply(40e-6, 12e-6, 6e-6)
+    amps = channel.calibration_current(CAL_TIME, current, enable, step(80e-6), 0.9, after=10e-6)
+    assert amps == pytest.approx(12e-6, rel=2e-3)
+
+
+@pytest.mark.parametrize("enable, done", [(np.zeros_like(CAL_TIME), step(80e-6)),
+                                          (step(20e-6, 80e-6), np.zeros_like(CAL_TIME)),
+                                          (step(20e-6, 80e-6), step(10e-6, 15e-6))])
+def test_a_missing_edge_fails_the_calibration_current(enable, done):
+    with pytest.raises(MeasureError):
+        channel.calibration_current(CAL_TIME, cal_supply(5e-6, 15e-6, 6e-6), enable, done, 0.9)
+
+
+def test_a_garbled_supply_current_fails():
+    current = cal_supply(5e-6, 15e-6, 6e-6)
+    current[5000] = np.nan
+    with pytest.raises(MeasureError):
+        channel.calibration_current(CAL_TIME, current, step(20e-6, 80e-6), step(80e-6), 0.9)
+    with pytest.raises(MeasureError):
+        channel.calibration_current(CAL_TIME, current[:-10], step(20e-6, 80e-6), step(80e-6), 0.9)
+
+
 def test_the_held_deck_takes_the_supply_given(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".temp 27\n")

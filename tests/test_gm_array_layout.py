@@ -7,6 +7,7 @@ import tomllib
 from collections import defaultdict
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -79,6 +80,25 @@ def test_bad_output_name_is_refused(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode != 0 and "gds" in done.stderr
     assert not (tmp_path / "a.txt").exists()
+
+
+def test_filter_sources_reach_vfilt(tmp_path):
+    order = gm_array_layout.row_order()
+    for _, _, name, source in order:
+        assert source == ("vfilt" if name.startswith("xgm") else "vddf"), name
+
+    gm_array_layout.draw(tmp_path / "gm_array.gds")
+    layout = db.Layout()
+    layout.read(str(tmp_path / "gm_array.gds"))
+    top = layout.cell("gm_array")
+    drawn = sorted((instance.trans.disp.x, instance.cell.name) for instance in top.each_inst())
+    assert [name for _, name in drawn] == ["inv_switched" if unit[3] == "vfilt" else "inv_unit" for unit in order]
+
+    rail = gm_array_layout.BUS_Y0 + gm_array_layout.PORTS.index("vfilt") * gm_array_layout.BUS_STEP
+    vias = [via.box.center() for via in top.shapes(layout.layer(*gm_array_layout.VIA1)).each()]
+    on_rail = sorted(via.x for via in vias if rail < via.y < rail + gm_array_layout.BUS_WIDTH)
+    assert on_rail == [index * gm_array_layout.PITCH + gm_array_layout.SOURCE_MID
+                       for index, unit in enumerate(order) if unit[3] == "vfilt"]
 
 
 def test_even_load_groups_share_the_centroid(monkeypatch):

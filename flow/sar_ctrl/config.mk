@@ -44,4 +44,8 @@ export PLACE_DENSITY      = 0.60
 # The port budgets follow the built tree, so timing is repaired in the hook
 # after the SDC has been read again.
 export SKIP_CTS_REPAIR_TIMING = 1
+# The tree takes the smallest clock buffer. It drives 29 flip-flops at
+# 1 MHz, and the default choice of clkbuf_16 drew 2.0 uW of the block's
+# 4.7 uW, against 0.65 uW with clkbuf_1.
+export CTS_BUF_LIST           = sky130_fd_sc_hd__clkbuf_1
 export POST_CTS_TCL           = $(CTRL_FLOW_DIR)/post_cts.tcl
