@@ -58,22 +58,28 @@ benches/crossings.toml.
 =====
 
 Each block's short bench was run once at every crossing, without mismatch,
-with ``make crossings CROSSINGS_JOBS=4`` on revision 23a4e2e. The target runs
+with ``make crossings CROSSINGS_JOBS=6`` on revision 4da2e67. The target runs
 ``signoff sim benches/crossings.toml BENCH --corner CROSSINGS --samples 0``
 for the benches channel, cal_frontend, bias_loop, startup and strongarm, each
-into its own folder under build/signoff. The transconductor array is
-simulated from its extracted layout in the channel bench, and every other
-block from the schematic. The runs are not part of CI.
+into its own folder under build/signoff. The benches that contain the filter
+(channel, cal_frontend, bias_loop and startup) simulate the transconductor
+array from its extracted layout and every other block from its schematic.
+The strongarm bench runs the comparator's schematic alone. The target exited
+with an error because the cal_frontend bench failed at two crossings
+(section 4). The runs are not part of CI.
 
 3 Results
 =========
 
 The channel figures are given below. The cutoff is given at vcm and as the
-worst of the three input common-mode cases, as the fc row takes it.
+worst of the three input common-mode cases, as the fc row takes it. The
+supply is the analog core's current with the code held. The supply during
+calibration is the mean from cal_en rising to done and includes the
+controller, which the bench counts at its typical 1.83 µA at every crossing.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 7 10 10 9 9 9 9 9
+   :widths: 14 6 9 9 8 8 9 8 8 11
 
    * - Corner
      - Code
@@ -84,67 +90,77 @@ worst of the three input common-mode cases, as the fc row takes it.
      - Noise, µVrms
      - Done, µs
      - Supply, µA
+     - Supply during calibration, µA
    * - ss_cold_1v98
-     - 49
-     - 100.54
-     - 101.79
-     - −0.42
-     - −51.4
-     - 39.4
-     - 80.7
-     - 6.30
+     - 52
+     - 100.47
+     - 101.72
+     - −0.41
+     - −51.5
+     - 39.3
+     - 88.7
+     - 6.31
+     - 8.49
    * - ss_hot_1v62
-     - 36
-     - 97.47
-     - 97.19
+     - 38
+     - 98.06
+     - 97.78
      - −0.26
      - −59.5
-     - 47.7
-     - 80.9
-     - 8.04
+     - 47.4
+     - 88.9
+     - 8.10
+     - 11.07
    * - ff_hot_1v62
-     - 22
-     - 98.16
-     - 97.92
+     - 25
+     - 100.95
+     - 101.24
      - −0.27
-     - −59.4
-     - 51.8
-     - 80.9
-     - 6.51
+     - −59.6
+     - 50.7
+     - 88.9
+     - 6.71
+     - 9.98
    * - ff_cold_1v98
-     - 32
-     - 100.49
-     - 101.74
-     - −0.44
-     - −52.3
-     - 42.9
-     - 80.7
-     - 5.06
+     - 36
+     - 102.42
+     - 103.75
+     - −0.43
+     - −52.4
+     - 42.1
+     - 88.7
+     - 5.18
+     - 8.43
    * - ss_cold_rc_low
-     - 32
-     - 95.59
-     - 94.43
-     - −0.38
+     - 34
+     - 98.08
+     - 96.85
+     - −0.40
      - −51.4
-     - 44.0
-     - 80.9
-     - 4.83
+     - 43.2
+     - 88.9
+     - 4.95
+     - 7.77
    * - ff_hot_rc_high
-     - 37
-     - 101.96
-     - 102.32
+     - 40
+     - 101.93
+     - 102.28
      - −0.28
-     - −60.1
+     - −60.0
      - 46.2
-     - 80.7
-     - 8.41
+     - 88.7
+     - 8.42
+     - 12.92
 
 The bias, start-up, front-end and comparator figures are given below. The
-phase margin is the least over codes 0, 32 and 63 with and without the
-calibration replica. The loop offset is the replica output against vcm.
-Start-up is the time at which vddf and vcm have settled after vdd reaches
-1.62 V, and the margin is what is left of the controller's 28 µs wait after
-power-good.
+phase margin is the least over codes 0, 32 and 63, with cal_en low and with
+cal_en high, where the front end is powered and the filter is switched off.
+The loop offset is the replica output against vcm at code 32. Start-up is the
+time at which vddf and vcm have settled after vdd reaches 1.62 V on a 1 µs
+ramp. The margin is what is left of the controller's 28 µs wait after
+power-good once the replica offset and the unit current have also settled to
+their tighter bands. The comparator is strobed ten times with +1 mV and
+−1 mV in turn, and the regeneration is the longest of its decisions.
 
 .. list-table::
    :header-rows: 1
@@ -160,86 +176,104 @@ power-good.
      - Wrong decisions
      - Regeneration, ns
    * - ss_cold_1v98
-     - 76.9
-     - 0.44
-     - 7.0
-     - 20.9
-     - 50.28
-     - 4.67
+     - 64.7
+     - 0.08
+     - 8.6
+     - 11.7
+     - 51.78
+     - 4.35
      - 0 of 10
      - 4.2
    * - ss_hot_1v62
-     - 80.4
-     - −0.22
-     - 6.4
-     - 21.6
-     - 37.13
-     - 6.92
+     - 70.7
+     - −0.24
+     - 6.0
+     - 15.7
+     - not found
+     - not found
      - 0 of 10
      - 8.6
    * - ff_hot_1v62
-     - 70.8
-     - 0.00
-     - 6.4
-     - 21.6
-     - 23.15
-     - 4.91
+     - 59.8
+     - −0.14
+     - 6.5
+     - 17.2
+     - not found
+     - not found
      - 0 of 10
      - 6.8
    * - ff_cold_1v98
-     - 65.4
-     - 0.66
-     - 7.1
-     - 20.9
-     - 33.48
-     - 3.28
+     - 52.9
+     - 0.21
+     - 8.0
+     - 14.1
+     - 35.95
+     - 3.08
      - 0 of 10
      - 3.4
    * - ss_cold_rc_low
-     - 63.9
-     - −0.96
-     - 7.9
-     - 20.0
-     - not found
-     - not found
+     - 52.7
+     - −0.42
+     - 9.3
+     - 12.8
+     - 33.69
+     - 2.89
      - 0 of 10
      - 76.1
    * - ff_hot_rc_high
-     - 79.9
-     - 1.33
-     - 6.4
-     - 21.5
-     - 38.48
-     - 6.80
+     - 71.5
+     - 0.54
+     - 5.1
+     - 16.3
+     - 40.11
+     - 7.27
      - 0 of 10
      - 2.8
 
 4 Findings
 ==========
 
-Every block works at every crossing, and every built row of the
-specification that the benches report holds there: the cutoff lies within
-94.4 to 102.3 kHz against 90 to 110 kHz, the phase margin is at least 63.9°
-against 55°, and start-up takes at most 7.9 µs against 20 µs.
+The channel calibrates at every crossing. Its cutoff lies within 96.85 to
+103.75 kHz against 90 to 110 kHz, and so also within the stretch goal of 95
+to 105 kHz. Done rises at most 88.9 µs after power-good. With the code held
+the analog core draws 4.95 to 8.42 µA, above the stretch goal of 8 µA at
+ss_hot_1v62 and ff_hot_rc_high. During the calibration the channel draws 7.77
+to 12.92 µA, below the 15 µA that the specification sets at tt. Start-up
+takes at most 9.3 µs (ss_cold_rc_low) against 20 µs, and at least 11.7 µs of
+the controller's wait is left (ss_cold_1v98).
 
-The front-end bench found no balance at ss_cold_rc_low. Its own search ended
-at code 34, but the integrated difference was already negative there
-(−1.74 mV at code 34 and −4.82 mV at code 35), so the search kept a code
-whose integrated difference reads as above balance. The cause is not found.
-The bench run fails there, and the case is listed on signoff/pending under
-"V1 cutoff offset". The same bench at tt on this revision also ended its
-search one code high (code 35, −0.07 mV), so it fails whenever its search
-overshoots. The bench now also runs the code below its search's end, and on
-revision 5c17ca4 it gives a balance of 33.41 at ss_cold_rc_low, where the
-channel's code was 32.
+On the present bias regulator the margin at code 0 fails the 55° limit at ff,
+−40 C, 1.98 V (ff_cold_1v98, 52.9°) and at ss, −40 C, 1.62 V with low
+resistors and capacitors (ss_cold_rc_low, 52.7°), a code that no search sets
+there. At these two crossings the margin is 70.1° and 70.5° at code 32, and
+73.4° and 71.5° at code 0 with cal_en high, and the channel's searches end on
+codes 36 and 34. At the other four crossings the least margin is 59.8°
+(ff_hot_1v62, code 0). The table gives this least margin. On revision 23a4e2e
+it was at least 63.9° at every crossing, which no longer holds.
 
-At the other five crossings the channel's own search ended one code below
-the floor of the front-end balance (for example code 36 against 37.13 at
-ss_hot_1v62). The front-end bench decides each code from a reset, while the
-channel decides it after the previous code step, so the bias loop's
-settling within the controller's settle cycles is the first suspect. This
-is one of the open terms of the calibrated cutoff (see the design review,
-item V1).
+The front-end bench found no balance at ss_hot_1v62 and ff_hot_1v62. At
+ss_hot_1v62 its search ended at code 37, and the integrated difference was
+positive at every code the bench read: 13.540 mV at 36, 7.226 mV at 37 and
+0.674 mV at 38. At ff_hot_1v62 the search ended at code 24, with 9.637 mV at
+23, 5.190 mV at 24 and 0.485 mV at 25. In both cases the comparator dropped
+the code above although its integrated difference at the strobe fall was
+positive, so the search stopped below the balance. The bench reads the code
+below its search's end, for a search that ends one code high, but not the
+code above, so it finds no change of sign. The cause is not found. The
+comparator's own bench decides ±1 mV correctly at both crossings, and the
+channel's searches end on codes 38 and 25 there. At ss_cold_rc_low, where
+the search ended one code high on revision 23a4e2e, it now ends at code 33
+below a balance of 33.69.
 
-The comparator regenerates in 76 ns at ss, 1.62 V, −40 C, against 3 to 9 ns
-elsewhere, and still decides within the 900 ns that the controller allows.
+Where the front-end bench found a balance, the channel's code is the code
+nearest to it: 52 against 51.78 at ss_cold_1v98, 36 against 35.95 at
+ff_cold_1v98, 34 against 33.69 at ss_cold_rc_low and 40 against 40.11 at
+ff_hot_rc_high.
+
+The comparator decides every strobe correctly at every crossing. It
+regenerates in 76 ns at ss, 1.62 V, −40 C with low resistors and capacitors,
+against 3 to 9 ns elsewhere, and still decides within the 900 ns that the
+controller allows. At ss_hot_1v62, ff_hot_1v62, ff_cold_1v98 and
+ff_hot_rc_high its output already stood high when the first strobe fell, so
+the first decision has no regeneration time there and the largest is taken
+over the other nine.

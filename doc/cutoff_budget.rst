@@ -64,6 +64,12 @@ as 1σ. Terms that overlap are said to.
        --samples 30``, revision 4bd523e. The bias regulator is in this run,
        and its offset explains most of the spread (correlation 0.84).
        Without it, 1.42% remains.
+   * - Filter rail switch, cells on vfilt against the replica on vddf
+     - −0.18% at tt
+     - The 800 µm switch that opens the filter cells during the
+       calibration drops about 0.1 mV with the code held. Cutoff bench,
+       nominal, code 36, 100.32 kHz at vcm on revision 4da2e67 against
+       100.50 kHz at the same code on revision 217ca08, before the switch.
    * - Input common mode, ±3 mV
      - ±1.2%
      - Channel bench, nominal, revision 4bd523e, 0.41% a millivolt (see
@@ -117,72 +123,86 @@ bench (``signoff sim benches/design.toml cutoff --corner C --samples 0``,
 and ``signoff sim benches/crossings.toml cutoff`` for the crossings),
 schematic with the extracted array, on revision 0527bcf with the replica
 load alone and on revision 343812c with the supply fixes of the design
-review's item P5 as well. The last column is the cutoff before the replica
-load and the rounding search (revision 23a4e2e).
+review's item P5 as well. The column of revision 4da2e67, with the filter
+switched off during the calibration, comes from the channel bench
+(``signoff sim signoff/channel.toml channel --corner C --samples 0`` at the
+locked corners and ``make crossings`` at the others). The last column is
+the cutoff before the replica load and the rounding search (revision
+23a4e2e).
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 12 12 18 18 12
+   :widths: 16 10 10 16 16 16 12
 
    * - Corner
      - C1 over Cs, pure-MIM Cs
      - C1 over Cs
      - Code and cutoff, 0527bcf, kHz
      - Code and cutoff, 343812c, kHz
+     - Code and cutoff, 4da2e67, kHz
      - Before, kHz
    * - tt
      - 2.0909
      - 2.1252
      - 34, 100.34
      - 36, 100.50
+     - 36, 100.32
      - 100.34
    * - ss_cold
      - 2.0608
      - 2.1266
      - 49, 96.29
      - 49, 96.25
+     - 49, 96.09
      - 98.55
    * - ff_hot
      - 2.1279
      - 2.1225
      - 23, 102.45
      - 25, 101.91
+     - 25, 101.70
      - 99.01
    * - ss_cold_rc_low
      - 2.1176
      - 2.1272
      - 33, 96.97
      - 34, 98.25
+     - 34, 98.08
      - 95.59
    * - ff_hot_rc_high
      - 2.0689
      - 2.1229
      - 37, 101.96
      - 40, 102.13
+     - 40, 101.93
      - 101.96
    * - ss_cold_1v98
      - 2.0684
      - 2.1226
      - 49, 100.54
      - 52, 100.62
+     - 52, 100.47
      - 100.54
    * - ss_hot_1v62
      - 2.0670
      - 2.1255
      - 36, 97.47
      - 38, 98.28
+     - 38, 98.06
      - 97.47
    * - ff_hot_1v62
      - 2.1215
      - 2.1260
      - 24, 101.57
      - 25, 101.16
+     - 25, 100.95
      - 98.16
    * - ff_cold_1v98
      - 2.1248
      - 2.1218
      - 33, 101.92
      - 36, 102.60
+     - 36, 102.42
      - 100.49
 
 The replica load holds C1 over Cs within 0.25% over the nine corners,
@@ -199,7 +219,10 @@ voltage's dependence on vddf would both explain, but no short run has
 separated them. One code moves the cutoff by 1.2 to 1.5% at these codes, so
 the rounded search alone leaves up to about 0.7%. On revision 343812c the
 cutoff at vcm lies between 96.25 and 102.60 kHz and within 1% of 100 kHz at
-tt and ss_cold_1v98 only, so the goal stands on signoff/pending under "V1
+tt and ss_cold_1v98 only. On revision 4da2e67 every corner reaches the same
+code as on 343812c, and the switch on the filter's rail lowers each held
+cutoff by 0.15 to 0.22%, to 96.09 to 102.42 kHz, within 1% of 100 kHz at tt,
+ss_cold_1v98 and ff_hot_1v62. The goal stands on signoff/pending under "V1
 cutoff offset".
 
 The variant calibrates through the same front end, so it was run with the

@@ -19,9 +19,12 @@ controller searches the DAC code until a replica transconductor's current
 balances a switched capacitor Cs clocked at 1 MHz, so the calibrated cutoff
 rests on the ratio of Cs to C1 and on the clock. The comparison is made in
 two chopped integrators of unit inverters and judged by a StrongARM
-comparator. The search rounds to the nearest code. After the search the
-code is held, done is asserted, and the calibration clock and front end are
-switched off, until a request on cal_req runs the calibration again.
+comparator. The search rounds to the nearest code. While the calibration
+runs, the filter's transconductors are switched off at their supply rail,
+so the front end's current takes the place of theirs. After the search the
+code is held, done is asserted, the calibration clock and front end are
+switched off and the filter is switched on again, until a request on
+cal_req runs the calibration again.
 
 The channel consists of the analog core aaf_core (SPICE subcircuits under
 cells/) and the controller sar_ctrl (synthesisable SystemVerilog,
@@ -71,13 +74,15 @@ The pins of the analog core aaf_core are listed below.
      - Common mode for the driving stage, at most 0.5 pF and a gate
    * - iptat
      - in
-     - PTAT reference, 40 nA at 27 C, drawn out of the pin
+     - PTAT reference, 40 nA at 27 C, drawn out of the pin. The start-up
+       figures hold for a reference with no capacitance on the pin;
+       capacitance on iptat slows the start-up on slow supply ramps.
    * - code5 to code0
      - in
      - DAC code from sar_ctrl, reset value 32
    * - cal_en
      - in
-     - Powers the calibration front end
+     - Powers the calibration front end and switches the filter off
    * - phi_clk
      - in
      - Gated 1 MHz calibration clock
@@ -147,7 +152,12 @@ The channel is specified over the conditions below.
      -
    * - Reference iptat
      - 40 nA at 27 C, PTAT
-     - Supplied by the system
+     - Supplied by the system, with no capacitance on the pin for the
+       start-up figures, since capacitance on iptat slows the start-up on
+       slow supply ramps. The calibration absorbs 0.70 to 1.30 times the
+       reference at 27 C (section 8.4). At slow process and −40 C the code
+       range ends close to the nominal reference, so a reference below its
+       nominal value is not covered there.
    * - Clock clk
      - 1 MHz
      - Sets the calibrated cutoff
@@ -170,8 +180,8 @@ and high resistors and capacitors (ss_cold), and the fast process with
 ============================
 
 The figures below come from one sign-off run, ``signoff run
-signoff/channel.toml`` as ``make test`` runs it in .ci/run on a clean clone
-of revision 4c115ba, with the array from its extracted layout (source:
+signoff/channel.toml`` as ``make signoff``, the target that CI runs, makes
+it on a clean clone of revision 4da2e67, with the array from its extracted layout (source:
 extracted array). For the channel, bias_loop and
 startup benches each corner holds four mismatch samples with fixed seeds,
 and the range over them is given. The drift row is taken on the nominal
@@ -192,39 +202,39 @@ clock stopped, because ngspice has no periodic noise analysis.
    * - Cutoff after calibration, kHz
      - 90 to 110
      - extracted array
-     - 98.0 to 102.8
-     - 92.1 to 96.9
-     - 99.4 to 103.5
+     - 98.5 to 102.9
+     - 93.1 to 97.9
+     - 99.6 to 105.2
    * - Cutoff at the reset code 32, kHz
      - reported
      - extracted array
-     - 96.7 to 100.7
-     - 78.6 to 83.6
-     - 115.0 to 118.8
+     - 96.5 to 100.5
+     - 78.5 to 83.5
+     - 114.8 to 118.6
    * - Code reached
      -
      - extracted array
      - 33 to 36
-     - 43 to 48
-     - 23 to 24
+     - 44 to 49
+     - 23 to 26
    * - Passband gain at 1 kHz, dB
      - −1 to 1
      - extracted array
      - −0.43 to −0.29
-     - −0.54 to −0.40
+     - −0.53 to −0.39
      - −0.37 to −0.23
    * - HD3, 50 mVpp differential at 10 kHz, dBc
      - at most −40
      - extracted array
-     - −58.1 to −57.3
-     - −51.6 to −50.8
-     - −60.3 to −59.7
+     - −58.1 to −57.4
+     - −51.7 to −50.8
+     - −60.4 to −59.9
    * - Input noise, 1 Hz to 100 kHz, µVrms (.noise estimate)
      - at most 200
      - extracted array
-     - 45.0 to 46.0
-     - 40.1 to 41.6
-     - 50.2 to 51.2
+     - 44.6 to 46.1
+     - 39.7 to 41.3
+     - 49.5 to 51.5
    * - Done after power-good, µs
      - at most 100
      - extracted array
@@ -234,27 +244,27 @@ clock stopped, because ngspice has no periodic noise analysis.
    * - Supply current of the analog core, code held, µA
      - at most 15 (stretch 8)
      - extracted array
-     - 6.51 to 6.70
+     - 6.44 to 6.75
      -
      -
    * - Bias loop phase margin, degrees
      - at least 55
      - extracted array
-     - 65.4 to 66.8
-     - 66.4 to 67.9
-     - 61.7 to 63.4
+     - 62.8 to 66.9
+     - 63.3 to 68.4
+     - 59.4 to 63.3
    * - Calibration integrator phase margin, degrees (a)
      - at least 55
      - extracted array
-     - 98.3 to 98.5
-     - 96.2
-     - 100.7 to 100.9
+     - 96.8 to 97.0
+     - 94.8 to 94.9
+     - 99.4 to 99.8
    * - Start-up after vdd reaches 1.62 V, 1 µs and 100 µs ramps, µs
      - at most 20
      - extracted array
-     - 0 to 7.6
-     - 1.6 to 11.3
-     - 0 to 6.8
+     - 0.9 to 7.6
+     - 3.2 to 13.3
+     - 0.1 to 6.7
    * - Cutoff drift at the corner temperature after calibration at 27 C, %
      - reported
      - extracted array, nominal
@@ -264,9 +274,9 @@ clock stopped, because ngspice has no periodic noise analysis.
    * - Model cutoff against the transistor biquad, %
      - at most 5
      - model and extracted array
+     - 0.03
      - 0.05
-     - 0.02
-     - 0.28
+     - 0.20
 
 (a) The integrator bench opens each
 integrator's loop between its summing node and the units' gates by double
@@ -277,20 +287,23 @@ together in differential and in common mode. The worst margin, common mode
 at code 63, is given.
 
 The cutoff meets its limit at every corner. The stretch goal of 95 to
-105 kHz is missed at ss_cold, where mismatch sample 3 reaches 92.1 kHz. A
-start-up of 0 µs means that vddf and vcm were within 10 mV of their
-operating point before vdd reached 1.62 V. The start-up bench also judges
-the end of every run within 1 mV of rep − vcm and 1% of the unit current of
-the sample's own operating point, which every sample meets.
+105 kHz is missed in three samples: at ss_cold in samples 3 and 4 (93.1 and
+94.5 kHz) and at ff_hot in sample 1 (105.2 kHz). The start-up bench also
+judges the end of every run within 1 mV of rep − vcm and 1% of the unit
+current of the sample's own operating point, which every sample meets.
 
 The same run gives the figures of the project's own rows, listed below.
-The unit current without mismatch misses its 1% at ss_cold, and the held
-cutoff after a supply step misses its 1% at ss_cold in one sample. Both
-stand on signoff/pending. The supply step holds the code reached and runs
-the cutoff at vcm at 1.62 V and at 1.98 V, and the larger move from the
-cutoff at the corner's own supply is given. The calibration takes up a static
-loop offset, because its replica is judged at the trip point of the
-self-biased test-voltage string as the cells sit (design review, item B3).
+The unit current without mismatch misses its 1% at ss_cold and at ff_hot,
+and stands on signoff/pending. At ff_hot it passed the row before the
+filter was switched off during the calibration, since the regulator now
+carries the front end alone through the start-up wait (failure note 15.3).
+The held cutoff after a supply step meets its 1% at every corner, with
++0.95% at worst (ss_cold, sample 3). The supply step holds the code reached
+and runs the cutoff at vcm at 1.62 V and at 1.98 V, and the larger move
+from the cutoff at the corner's own supply is given. The calibration takes
+up a static loop offset, because its replica is judged at the trip point of
+the self-biased test-voltage string as the cells sit (design review, item
+B3).
 
 .. list-table::
    :header-rows: 1
@@ -305,21 +318,21 @@ self-biased test-voltage string as the cells sit (design review, item B3).
    * - Replica output against vcm without mismatch, mV
      - −1 to 1
      - extracted array
-     - −0.08
-     - −0.49
-     - +0.39
+     - −0.01
+     - −0.43
+     - +0.52
    * - Unit current against the DAC current without mismatch, %
      - −1 to 1
      - extracted array
-     - −0.19
-     - −1.33
-     - +0.83
+     - −0.02
+     - −1.17
+     - +1.09
    * - Margin from the bias settling to the end of the start-up wait, µs
      - at least 0
      - extracted array
-     - 9.1 to 14.5
-     - 7.8 to 14.1
-     - 2.7 to 16.8
+     - 9.6 to 15.2
+     - 7.0 to 13.8
+     - 3.1 to 17.3
    * - Code step after a re-calibration request, nominal
      - at most 1
      - extracted array
@@ -329,9 +342,9 @@ self-biased test-voltage string as the cells sit (design review, item B3).
    * - Held cutoff after a supply step across 1.62 to 1.98 V, %
      - −1 to 1
      - extracted array
-     - −0.36 to +0.40
-     - +0.74 to +1.02
-     - −0.81 to −0.73
+     - −0.41 to −0.36
+     - +0.75 to +0.95
+     - −0.79 to −0.75
 
 The frequency response at the code reached is shown below for mismatch
 sample 1 of each corner, with the input common mode at vcm (source:
@@ -346,8 +359,9 @@ build/signoff/channel).
 =============
 
 The calibration runs once after power-good. The controller releases its
-reset through a two-stage synchroniser, powers the front end (cal_en) and
-waits 26 cycles for the bias to settle under load. It then decides the
+reset through a two-stage synchroniser, powers the front end and switches
+the filter off (cal_en), and waits 26 cycles for the bias to settle under
+the front end's load. It then decides the
 six bits from the top and rounds the result. Each decision sets the trial bit, waits for the bias
 to settle after the code step, resets the integrators for one cycle,
 integrates for four cycles (after two the chopper reverses the test
@@ -360,8 +374,14 @@ c + 1 from the clk edge where chop rises, so the window integrates the mean
 of the two. comp high keeps c + 1, and comp low returns to c, so the kept
 code is the nearest to the balance. At code 63 the window runs with 63 in
 both halves and its decision is not used. The code is then held, done is
-asserted, cal_en falls and phi_clk stops. The schedule in 1 µs cycles from
-pg is given below.
+asserted, cal_en falls and phi_clk stops. The filter is switched on again
+at that edge, and its output needs a further 8.3 µs after done rises to
+settle, so it must be ignored for that time too. In that time vddf dips by
+0.36 V as the filter's nodes charge and recovers to within 1% in 3.4 µs
+(a hand run of the calibration at tt, nominal, extended 40 µs past done
+with a 50 mVpp 10 kHz input, revision 4da2e67, extracted array; the output
+is then within 1% of the tone's amplitude). The schedule in
+1 µs cycles from pg is given below.
 
 .. list-table::
    :header-rows: 1
@@ -386,24 +406,27 @@ A high level on cal_req at a clk edge while done is high starts a
 re-calibration. done falls at that edge, the code returns to 32 with cal_en
 high for the 26-cycle wait, so that the bias and the front end settle as at
 power-up, and the whole search runs again. done returns 87 cycles after the
-request. The filter follows the search's codes in that time, so the system
-must ignore its output until done is high again. A request at tt ends on the
+request. The filter is switched off in that time, so the system must ignore
+its output until it has settled after done. A request at tt ends on the
 power-up code (``signoff sim signoff/channel.toml recal --corner tt
 --samples 0`` on revision 3383c76, schematic with the extracted array): code
 34 at power-up and again after the request, done 88.9 µs after pg and 87.3 µs
 after the request.
 
 The rounding window was run on the front end alone at the codes either side
-of the balance (``signoff sim benches/design.toml cal_frontend --corner C
---samples 0`` on revision c2298d2, schematic with the extracted array). With
-c in the first half and c + 1 in the second, as the controller runs it, the
-window integrates 0.415 of the step from c to c + 1 at tt (codes 35 and 36)
-and 0.556 at ss_cold (codes 51 and 52), against the 0.5 of an ideal half
-step. In the other order it integrates 2.23 and 1.97 of a step, because a
-code step lifts vcm and vddf by 1 to 2.6 mV whichever way the code moves and
-they have not recovered by the strobe. The order that the controller uses
-therefore judges within an eighth of a code of c + 1/2 at both corners,
-while the kick itself stands as an open item.
+of the balance, with the filter switched off as in the calibration
+(``signoff sim benches/design.toml cal_frontend --corner C --samples 0`` on
+revision 4da2e67, schematic with the extracted array). With c in the first
+half and c + 1 in the second, as the controller runs it, the window
+integrates 0.869 of the step from c to c + 1 at tt (codes 36 and 37) and
+0.494 at ff_hot (codes 25 and 26), against the 0.5 of an ideal half step. At
+ss_cold the bench found no balance, because its own search ended on a code
+whose neighbours both read above it. A code step lifts vcm and vddf
+whichever way the code moves, and they have not recovered by the strobe, so
+at tt the search keeps code c up to about c + 0.87 rather than c + 0.5.
+With the filter running beside the front end (revision c2298d2) the window
+had integrated 0.415 at tt and 0.556 at ss_cold. The kick stands as an open
+item.
 
 The code against time after power-good is shown below for mismatch sample 1
 of each corner (source: extracted array, the run of section 4). The code is
@@ -428,7 +451,7 @@ model, a calibration at 27 C is followed by −8.5% at −40 C and +9.0% at
 below 27 C and 0.11% a kelvin above. A system that needs a tighter cutoff
 than that gives asserts cal_req when the die temperature has moved from
 that of the last calibration, and ignores the filter's output for the
-87 µs until done returns. The cause and
+87 µs until done returns and for the settling after it. The cause and
 the reference slope that would remove the drift are given in the cutoff
 budget, section 5.
 
@@ -480,43 +503,57 @@ calibration, since the design review's item P7 is still open.
 
 After a brown-out that drops pg, the controller resets and calibrates again
 from code 32. At tt done returns 88.9 µs after pg returns, with the same
-code as before. From the fall of pg until done returns, the filter runs on
-the search's codes, and its output must be ignored.
+code as before. From the start of the wait until done returns, the filter
+is switched off, and its output must be ignored until it has settled.
 
 6 Supply current
 ================
 
-The supply current splits between the analog core and the controller, as
-given below. The analog core's current is taken with the code held, from a
-10 kHz tone run after the calibration (source: extracted array, the run of
-section 4). The controller's current is the power that the OpenROAD flow's
-final layout draws with clk at 1 MHz, at the typical Liberty corner
-(tt_025C_1v80) and 1.8 V, divided by 1.8 V (source: the ctrl_flow bench,
-``signoff sim signoff/channel.toml ctrl_flow`` on revision 4278833). The
+The supply current splits between the analog core and the controller, in
+two states: with the code held, and during the calibration. While cal_en is
+high the filter cells are switched off, so the front end's current takes
+the place of theirs. The analog core's current with the code held is taken
+from the 10 kHz tone run after the calibration, and during the calibration
+as the mean from cal_en rising to done in the calibration run (source:
+extracted array, the run of section 4, four mismatch samples at tt). The
+controller's current is the power that the OpenROAD flow's final layout
+draws with clk at 1 MHz, at the typical Liberty corner (tt_025C_1v80) and
+1.8 V, divided by 1.8 V (source: the ctrl_flow bench in the same run). The
 flow estimates it with comp and pg toggling on one cycle in ten, so it
-stands for the calibration. After done the clock still runs, and the
-controller's current falls to its clock load.
+stands for the calibration. After done the clock still runs, and the table
+keeps the same figure for the controller, an upper bound in that state. The
+currents at tt are given below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 34 22 22 22
 
    * - Part
-     - Current at tt, µA
+     - Code held, µA
+     - cal_en rising to done, µA
      - Source
-   * - Analog core, code held
-     - 6.41 to 6.75
+   * - Analog core
+     - 6.44 to 6.75
+     - 8.00 to 8.38
      - extracted array
    * - Controller, clk at 1 MHz
-     - 2.60
+     - 1.83
+     - 1.83
      - flow's layout, typical Liberty
    * - Channel
-     - 9.01 to 9.35
+     - 8.27 to 8.58
+     - 9.83 to 10.21
      - sum of the two
 
-The specification's supply row (at most 15 µA, stretch 8 µA) is judged on
-the analog core's current, which the channel bench measures on the
-transistors.
+The specification's supply row (at most 15 µA at tt, stretch 8 µA) is
+judged in both states: on the analog core with the code held (row idd),
+and on the channel with the controller during the calibration (row
+idd_cal), which the channel bench prints with the controller's figure
+added. During the calibration the front end draws in place of the filter
+cells: cal_int's 84 units and cal_sc's 56-unit test-voltage strings from
+vddf, the calibration replica, and clkgen at 1 MHz from vdd. Both rows are
+met in every sample, and the analog core with the code held also meets
+the stretch goal.
 
 7 Mismatch and crossed corners
 ==============================
@@ -583,13 +620,14 @@ alone takes 3σ past 5% at tt.
 -------------------
 
 Each block's short bench was run once at the six crossings, without
-mismatch (source: extracted array in the channel bench and schematic
-elsewhere, ``make crossings`` on revision 23a4e2e, the record in
-doc/crossings.rst). The channel figures are given below.
+mismatch (source: schematic with the extracted array, ``make crossings
+CROSSINGS_JOBS=6`` on revision 4da2e67, the record in doc/crossings.rst).
+The channel figures are given below. The supply is the analog core's with
+the code held, and the supply during calibration includes the controller.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 10 10 8 12 10 10 10
+   :widths: 16 16 10 7 10 8 8 9 11
 
    * - Corner
      - Process, vdd, temperature
@@ -599,57 +637,70 @@ doc/crossings.rst). The channel figures are given below.
      - Gain, dB
      - HD3, dBc
      - Supply, µA
+     - Supply during calibration, µA
    * - ss_cold_1v98
      - ss, 1.98 V, −40 C
      - high
-     - 49
-     - 101.79
-     - −0.42
-     - −51.4
-     - 6.30
+     - 52
+     - 101.72
+     - −0.41
+     - −51.5
+     - 6.31
+     - 8.49
    * - ss_hot_1v62
      - ss, 1.62 V, 85 C
      - high
-     - 36
-     - 97.19
+     - 38
+     - 97.78
      - −0.26
      - −59.5
-     - 8.04
+     - 8.10
+     - 11.07
    * - ff_hot_1v62
      - ff, 1.62 V, 85 C
      - low
-     - 22
-     - 97.92
+     - 25
+     - 101.24
      - −0.27
-     - −59.4
-     - 6.51
+     - −59.6
+     - 6.71
+     - 9.98
    * - ff_cold_1v98
      - ff, 1.98 V, −40 C
      - low
-     - 32
-     - 101.74
-     - −0.44
-     - −52.3
-     - 5.06
+     - 36
+     - 103.75
+     - −0.43
+     - −52.4
+     - 5.18
+     - 8.43
    * - ss_cold_rc_low
      - ss, 1.62 V, −40 C
      - low
-     - 32
-     - 94.43
-     - −0.38
+     - 34
+     - 96.85
+     - −0.40
      - −51.4
-     - 4.83
+     - 4.95
+     - 7.77
    * - ff_hot_rc_high
      - ff, 1.98 V, 85 C
      - high
-     - 37
-     - 102.32
+     - 40
+     - 102.28
      - −0.28
-     - −60.1
-     - 8.41
+     - −60.0
+     - 8.42
+     - 12.92
 
-At the crossings the bias loop's phase margin is at least 63.9° and
-start-up takes at most 7.9 µs.
+The cutoff lies within 96.85 to 103.75 kHz. On the present bias regulator
+the margin at code 0 fails the 55° limit at ff, −40 C, 1.98 V and at ss,
+−40 C, 1.62 V with low resistors and capacitors, a code that no search sets
+there. The margin there is 52.9° and 52.7°, against 70.1° and 70.5° at code
+32 and 73.4° and 71.5° at code 0 with cal_en high, and the searches end on
+codes 36 and 34. At the other crossings the margin is at least 59.8°.
+Start-up takes at most 9.3 µs. The front-end bench found no balance at ss
+and at ff, 85 C, 1.62 V, where its search stopped below the balance.
 
 8 Real-number model
 ===================
@@ -787,13 +838,15 @@ Records too long for CI are made on the model by ``make model-records``
 process corner as above. After a calibration at 27 C with the code held,
 the cutoff moves by −8.5 to +9.0% over −40 to 85 C at tt (−8.6 to +9.1% at
 ss and −8.0 to +8.4% at ff), nearly the same at every supply. The
-transistor drift row, taken at the corners' own process and temperature,
-gives −10.2% at ss_cold and +6.3% at ff_hot. With the PTAT reference scaled
-from 0.70 to 1.30 times its value and a calibration at 27 C and 1.8 V, the
-code reached moves from 63 to 19 at tt, with the cutoff within 100.3 to
-101.3 kHz. At ss the search reaches code 63 below 0.80 times the reference,
+transistor drift row of section 4, taken at the corners' own process and
+temperature, gives −9.1% at ss_cold and +6.2% at ff_hot. With the PTAT
+reference scaled from 0.70 to 1.30 times its value and a calibration at
+27 C and 1.8 V, the code reached moves from 63 to 19 at tt, with the cutoff
+within 100.3 to 101.3 kHz. At ss the search reaches code 63 below 0.80 times the reference,
 and the cutoff falls to 88.9 kHz at 0.70. At ff the code stays within 53 to
-14 and the cutoff within 99.2 to 100.9 kHz.
+14 and the cutoff within 99.2 to 100.9 kHz. This range holds at 27 C. At
+slow process and −40 C the code range ends close to the nominal reference,
+so a reference below its nominal value is not covered there.
 
 9 Controller
 ============
@@ -810,9 +863,9 @@ at a time and a derate of 0.95 on early and 1.05 on late delays. The clock
 is 1 MHz, every output carries 0.1 pF and must settle within 50 ns of the
 clock edge, and comp may arrive up to 400 ns after it. The latch clock gate
 is timed by data checks at its AND gate. cal_req has the same input budget
-as comp. The figures below come from ``signoff sim signoff/channel.toml
-ctrl_flow`` on revision 4278833 (source: the flow's routed layout with its
-own extraction).
+as comp. The figures below come from the ctrl_flow bench in the sign-off
+run of section 4, on revision 4da2e67 (source: the flow's routed layout
+with its own extraction).
 
 .. list-table::
    :header-rows: 1
@@ -823,22 +876,22 @@ own extraction).
      - Result
    * - Setup slack, slow corner, ns
      - at least 0
-     - 9.98
+     - 10.15
    * - Setup slack, fast corner, ns
      - at least 0
-     - 9.96
+     - 10.00
    * - Hold slack, slow corner, ns
      - at least 0
-     - 0.15
+     - 0.22
    * - Hold slack, fast corner, ns
      - at least 0
-     - 0.08
+     - 0.10
    * - Clock gate setup slack, slow and fast, ns
      - at least 0
-     - 498.6 and 499.4
+     - 498.2 and 499.3
    * - Clock gate hold slack, slow and fast, ns
      - at least 0
-     - 0.67 and 0.20
+     - 1.06 and 0.32
    * - Routing violations
      - 0
      - 0
@@ -847,11 +900,11 @@ own extraction).
      - 255
    * - Cell area, µm²
      - reported
-     - 2,472
+     - 2,302
 
 The worst setup slack is set by the 10 ns bound on the path from pg, not
-by the logic. The worst hold path is the synchroniser's removal check at
-the rounding decision's flip-flop, which is met with 81 ps at the fast
+by the logic. The worst hold path is the synchroniser's removal check at a
+flip-flop of the phase register, which is met with 96 ps at the fast
 corner. The flow's single extraction is used at both corners. DRC and
 LVS of the controller's layout are not run.
 
@@ -893,10 +946,12 @@ calibration replica and the dummies, is drawn as one row of 164 unit
 inverters, 442.8 µm by 35.4 µm (15,642 µm²), by scripts/gm_array_layout.py.
 The row is mirror symmetric about its centre, where the replica sits, so
 the main inverters and both output halves of each transconductor share one
-centroid. It is signed off with ``signoff run signoff/gm_array.toml -j 1``
-on revision 774ba65 (source: extracted layout): DRC is clean in KLayout and
-Magic, LVS matches uniquely, and the passband gain of the biquad built on
-the extracted array is −0.26 to +0.07 dB over tt, ss_cold and ff_hot with
+centroid. The transconductors' pfet sources reach the switched rail vfilt
+on a met2 line, and the replica's stay on vddf. The array is signed off
+with ``signoff run signoff/gm_array.toml`` as ``make test`` runs it, on a
+clean clone of revision 4da2e67 (source: extracted layout): DRC is clean in
+KLayout and Magic, LVS matches, and the passband gain of the biquad built
+on the extracted array is −0.34 to −0.19 dB over tt, ss_cold and ff_hot with
 four mismatch samples each, against −1 to 1 dB. The details are in
 doc/gm_array.rst. The picture below is drawn from the layout of that
 revision by scripts/gm_array_picture.py, with wells and implants hidden.
@@ -969,8 +1024,8 @@ five time constants of the 30 kHz cutoff, which is an estimate.
 -------------------------------
 
 The figures below come from one sign-off run, ``signoff run
-signoff/channel3.toml`` as ``make test`` runs it in .ci/run, on a clean
-clone of revision 4c115ba, with four mismatch samples a corner (source: schematic,
+signoff/channel3.toml`` as ``make signoff``, the target that CI runs,
+makes it on a clean clone of revision 4da2e67, with four mismatch samples a corner (source: schematic,
 since gm_array3 is not drawn; its wire loads are estimated from the drawn
 gm_array's extraction). The drift and model rows are nominal. As for the
 channel, the filter figures are the worst of three input common-mode cases,
@@ -994,33 +1049,33 @@ calibration with range30 high from the supply ramp reached the same code
    * - Cutoff after calibration, kHz, 100 kHz range
      - 90 to 110
      - schematic
-     - 99.0 to 102.7
-     - 95.8 to 98.4
-     - 100.9 to 103.8
+     - 98.8 to 102.3
+     - 94.4 to 98.3
+     - 100.8 to 102.1
    * - Cutoff after calibration, kHz, 30 kHz range
      - 27 to 33
      - schematic
-     - 29.7 to 30.8
-     - 28.4 to 29.2
-     - 30.7 to 31.7
+     - 29.7 to 30.7
+     - 28.0 to 29.2
+     - 30.7 to 31.1
    * - Cutoff at the reset code 32, kHz, 100 kHz range
      - reported
      - schematic
-     - 97.0 to 100.5
-     - 79.3 to 83.5
-     - 115.0 to 118.0
+     - 96.9 to 100.4
+     - 79.2 to 83.4
+     - 114.8 to 117.8
    * - Cutoff at the reset code 32, kHz, 30 kHz range
      - reported
      - schematic
-     - 29.1 to 30.2
+     - 29.1 to 30.1
      - 23.5 to 24.7
-     - 35.1 to 36.0
+     - 35.0 to 35.9
    * - Gain at twice the cutoff against 1 kHz, dB, 100 kHz range
      - −19.13 to −17.13
      - schematic
      - −17.89 to −17.59
      - −17.94 to −17.54
-     - −17.84 to −17.61
+     - −17.85 to −17.61
    * - Gain at twice the cutoff against 1 kHz, dB, 30 kHz range
      - −19.13 to −17.13
      - schematic
@@ -1030,39 +1085,39 @@ calibration with range30 high from the supply ramp reached the same code
    * - Passband gain at 1 kHz, dB, 100 kHz range
      - −1 to 1
      - schematic
-     - −0.68 to −0.42
+     - −0.67 to −0.42
      - −0.90 to −0.50
      - −0.59 to −0.38
    * - Passband gain at 1 kHz, dB, 30 kHz range
      - −1 to 1
      - schematic
-     - −0.68 to −0.42
+     - −0.67 to −0.42
      - −0.90 to −0.50
      - −0.59 to −0.38
    * - HD3, 50 mVpp differential at a tenth of the cutoff, dBc, 100 kHz range
      - at most −40
      - schematic
-     - −54.9 to −54.7
+     - −54.8 to −54.7
      - −48.7 to −48.4
-     - −57.5 to −57.2
+     - −57.4 to −57.1
    * - HD3, 50 mVpp differential at a tenth of the cutoff, dBc, 30 kHz range
      - at most −40
      - schematic
      - −56.1 to −55.8
      - −51.2 to −50.6
-     - −58.1 to −57.7
+     - −57.9 to −57.6
    * - Input noise, 1 Hz to the cutoff, µVrms (.noise estimate), 100 kHz range
      - at most 200
      - schematic
-     - 60.1 to 62.2
+     - 60.2 to 62.2
      - 54.1 to 56.1
-     - 66.6 to 68.2
+     - 67.4 to 68.3
    * - Input noise, 1 Hz to the cutoff, µVrms (.noise estimate), 30 kHz range
      - at most 200
      - schematic
-     - 38.9 to 40.0
+     - 38.8 to 40.0
      - 36.0 to 37.3
-     - 41.8 to 42.6
+     - 42.2 to 42.7
    * - Done after power-good, µs, 100 kHz range
      - at most 100
      - schematic
@@ -1078,102 +1133,107 @@ calibration with range30 high from the supply ramp reached the same code
    * - Supply current, code held, µA, 100 kHz range
      - at most 15 (stretch 8)
      - schematic
-     - 9.58 to 9.92
+     - 9.57 to 9.78
      - -
      - -
    * - Supply current, code held, µA, 30 kHz range
      - at most 15 (stretch 8)
      - schematic
-     - 9.58 to 9.92
+     - 9.57 to 9.78
+     - -
+     - -
+   * - Supply current from cal_en rising to done, with the controller, µA
+     - at most 15
+     - schematic and flow's layout
+     - 9.53 to 10.04
      - -
      - -
    * - Bias loop phase margin, degrees, 100 kHz range
      - at least 55
      - schematic
-     - 71.1 to 75.3
-     - 72.7 to 76.7
-     - 65.9 to 70.2
+     - 69.0 to 74.8
+     - 72.0 to 76.2
+     - 63.1 to 70.4
    * - Bias loop phase margin, degrees, 30 kHz range
      - at least 55
      - schematic
-     - 69.6 to 73.3
-     - 70.5 to 74.5
-     - 65.3 to 69.1
+     - 67.8 to 72.5
+     - 69.8 to 73.9
+     - 62.8 to 68.7
    * - Calibration integrator phase margin, degrees, 100 kHz range
      - at least 55
      - schematic
-     - 97.7 to 98.0
-     - 95.7 to 95.8
-     - 100.0 to 100.3
+     - 96.0 to 96.2
+     - 94.0 to 94.1
+     - 98.5 to 98.9
    * - Calibration integrator phase margin, degrees, 30 kHz range
      - at least 55
      - schematic
-     - 97.7 to 98.0
-     - 95.7 to 95.8
-     - 100.0 to 100.2
+     - 96.0 to 96.1
+     - 94.0 to 94.1
+     - 98.5 to 98.8
    * - Start-up after vdd reaches 1.62 V, 1 µs and 100 µs ramps, µs, 100 kHz range
      - at most 20
      - schematic
-     - 0 to 8.2
-     - 2.0 to 11.2
-     - 0 to 7.3
+     - 1.2 to 8.1
+     - 3.3 to 15.0
+     - 0.3 to 7.1
    * - Start-up after vdd reaches 1.62 V, 1 µs and 100 µs ramps, µs, 30 kHz range
      - at most 20
      - schematic
-     - 0 to 7.6
-     - 1.8 to 10.4
-     - 0 to 6.9
+     - 1.0 to 7.8
+     - 3.0 to 14.9
+     - 0.3 to 6.7
    * - Margin from the bias settling to the end of the start-up wait, µs, 100 kHz range
      - at least 0
      - schematic
-     - 8.6 to 14.1
-     - 7.4 to 14.0
-     - 2.0 to 16.3
+     - 8.8 to 15.0
+     - 5.5 to 13.5
+     - 2.3 to 16.8
    * - Margin from the bias settling to the end of the start-up wait, µs, 30 kHz range
      - at least 0
      - schematic
-     - 9.1 to 14.7
-     - 8.2 to 14.4
-     - 2.7 to 16.9
+     - 9.4 to 15.6
+     - 5.6 to 13.5
+     - 2.9 to 17.5
    * - Cutoff drift at the corner temperature after calibration at 27 C, %, 100 kHz range
      - reported
      - schematic, nominal
      - -
-     - −9.1
-     - +6.1
+     - −9.0
+     - +6.0
    * - Cutoff drift at the corner temperature after calibration at 27 C, %, 30 kHz range
      - reported
      - schematic, nominal
      - -
      - −9.0
-     - +6.3
+     - +6.2
    * - Model cutoff against the transistor filter, %, 100 kHz range
      - at most 5
      - model and schematic
-     - 0.12
-     - 0.14
-     - 0.10
+     - 0.22
+     - 0.24
+     - 0.02
    * - Model cutoff against the transistor filter, %, 30 kHz range
      - at most 5
      - model and schematic
-     - 0.59
-     - 0.61
-     - 0.38
+     - 0.70
+     - 0.70
+     - 0.51
 
-In that run the bias loop bench failed to read one sample (ss_cold, 30 kHz
-range, sample 1), because its DC solution fell back on ngspice's transient
-operating point (failure note 10.5). The bias loop margins above therefore
-come from the bench with that fixed, ``signoff sim signoff/channel3.toml
-bias_loop3 --corner C --samples 4 --at range30=0,1`` on revision 5bdfdc7,
-and every other row from the sign-off run. Every row is met at both ranges
-and every corner. The stretch cutoff of 95 to 105 kHz is met (95.8 kHz at
-worst, ss_cold), and that of 28.5 to 31.5 kHz is missed at ff_hot (31.67
-kHz in sample 2) and at ss_cold (28.43 kHz in sample 1). The stretch supply current of 8 µA is missed (9.58 to
-9.92 µA) and stands on signoff/pending. The held cutoff after a supply step
-(row supply_step) moves −0.41 to −0.33% at tt, +0.64 to +1.00% at ss_cold
-and −0.81 to −0.65% at ff_hot over both ranges, within its 1%. In the same
-run the bank laid out with 50 squares in place of its 34 and trim square was
-caught by the model3_fc row, the model against the transistor filter.
+Every row is met at both ranges and every corner except the held cutoff
+after a supply step (row supply_step), which moves −0.41 to −0.32% at tt,
++0.64 to +1.05% at ss_cold and −0.77 to −0.66% at ff_hot over both ranges.
+It misses its 1% in one sample (+1.05% at ss_cold, 30 kHz range, sample 3)
+and stands on signoff/pending. The stretch cutoff of 95 to 105 kHz is
+missed at ss_cold in sample 3 (94.4 kHz), and that of 28.5 to 31.5 kHz at
+ss_cold in samples 1 and 3 (28.40 and 27.97 kHz). Both are met at tt and
+ff_hot. The stretch supply current of 8 µA is missed with the code held
+(9.57 to 9.78 µA). During the calibration the filter is switched off, so
+the variant then draws about what the channel draws. In the same run the
+bank laid out with 50 squares in place of its 34 and trim square was
+caught by the model3_fc row, the model against the transistor filter
+(32.4 to 33.1% at the 30 kHz range over the three corners).
 
 The response at the code reached is shown below for mismatch sample 1 of
 each corner, at both ranges, with the input common mode at vcm (source:
@@ -1203,14 +1263,17 @@ and of this section.
      - 100 kHz
      - 100 kHz and 30 kHz, by range30
    * - Supply current of the analog core, code held
-     - 6.51 to 6.70 µA
-     - 9.58 to 9.92 µA
+     - 6.44 to 6.75 µA
+     - 9.57 to 9.78 µA
+   * - Supply current from cal_en rising to done, with the controller
+     - 9.83 to 10.21 µA
+     - 9.53 to 10.04 µA
    * - Input noise, 1 Hz to the cutoff
-     - 45.0 to 46.0 µVrms
-     - 60.1 to 62.2 µVrms (100 kHz), 38.9 to 40.0 µVrms (30 kHz)
+     - 44.6 to 46.1 µVrms
+     - 60.2 to 62.2 µVrms (100 kHz), 38.8 to 40.0 µVrms (30 kHz)
    * - HD3 at 50 mVpp and a tenth of the cutoff
-     - −58.1 to −57.3 dBc
-     - −54.9 to −54.7 dBc (100 kHz), −56.1 to −55.8 dBc (30 kHz)
+     - −58.1 to −57.4 dBc
+     - −54.8 to −54.7 dBc (100 kHz), −56.1 to −55.8 dBc (30 kHz)
    * - Unit inverters in the array
      - 164
      - 236
@@ -1221,14 +1284,16 @@ and of this section.
      - extracted array
      - schematic array
 
-The figures of both are those of sections 4 and 11.3, from the sign-off
-run of revision 4c115ba. The variant's attenuation figure is the worst of
+The figures of both are those of sections 4, 6 and 11.3, from the sign-off
+run of revision 4da2e67. The variant's attenuation figure is the worst of
 the input common-mode cases, and so is the channel's, from the a2fc figure
-that the channel bench prints (13.12 to 13.28 dB at tt in that run).
+that the channel bench prints (13.12 to 13.29 dB at tt in that run).
 
 The variant is the choice where the attenuation at twice the cutoff, or a
 30 kHz band, matters more than current and area. Its MIM area is about
-five times the channel's, and its supply current about 1.45 times.
+five times the channel's, and its supply current with the code held about
+1.5 times. During the calibration both filters are switched off, so the
+two draw about the same.
 
 12 Open items
 =============
@@ -1236,33 +1301,37 @@ five times the channel's, and its supply current about 1.45 times.
 The items below are open, each with its best figure, and stand on
 signoff/pending.
 
-- The nominal calibrated cutoff lies within 1% of 100 kHz at 2 of 9
+- The nominal calibrated cutoff lies within 1% of 100 kHz at 3 of 9
   corners. The replica load on Cs removed the capacitor term, and what is
-  left is the calibration's own supply term (96.25 kHz at ss, −40 C and
-  1.62 V against 100.62 kHz at 1.98 V).
+  left is the calibration's own supply term (96.09 kHz at ss, −40 C and
+  1.62 V against 100.47 kHz at 1.98 V).
 - Over 10 mismatch samples the range at 3σ holds 90 to 110 kHz at all five
   corners of the record, and misses 95 to 105 kHz at all five (90.52 to
-  100.11 kHz at ss_cold).
-- The cutoff's stretch goal of 95 to 105 kHz is missed at ss_cold (92.1 kHz).
-- The held cutoff after a supply step across 1.62 to 1.98 V moves +1.02% at
-  ss_cold in one mismatch sample, against 1%.
-- Supply ripple of 50 mVpp at 997 kHz during the search moves the code by
-  two steps at every corner.
-- Without mismatch a unit at vcm carries 1.33% less than the DAC current at
-  ss_cold, against 1%, from the plain amplifier's offset of −0.49 mV.
+  100.11 kHz at ss_cold). The record predates the filter's rail switch and
+  was not run again.
+- The cutoff's stretch goal of 95 to 105 kHz is missed at ss_cold (93.1 kHz)
+  and at ff_hot (105.2 kHz).
+- The variant's held cutoff after a supply step across 1.62 to 1.98 V moves
+  +1.05% at ss_cold in one mismatch sample at the 30 kHz range, against 1%.
+- Supply ripple of 50 mVpp at 997 kHz during the search moved the code by
+  two steps at every corner, on a revision before the filter's rail switch.
+- Without mismatch a unit at vcm carries 1.17% less than the DAC current at
+  ss_cold and 1.09% more at ff_hot, against 1%, from the plain amplifier's
+  offset of −0.43 and +0.52 mV.
 - The drift after a calibration at 27 C (−9.1% at ss_cold, +6.2% at ff_hot)
   is reported, with cal_req as the remedy. A reference that removes it
   needs a temperature-flat current beside the PTAT pin.
-- A code step kicks vcm and vddf by 1 to 2.6 mV. The rounding decision's
-  order lands within an eighth of a code of the half step, while the
-  reverse order integrates about two steps.
+- A code step kicks vcm and vddf, and with the filter switched off the
+  rounding window integrates 0.869 of a step at tt against the half step
+  (0.494 at ff_hot), so the search can keep a code up to 0.87 of a step
+  below the balance.
 - The front end integrates 4.2 to 5.4 mV a LSB against the 9 mV that the
   design review asks, and a 3 mV integrator offset still moves the
   integrated difference by about 2.5 LSB after chopping.
-- The variant's supply current of 9.58 to 9.92 µA at tt misses the stretch
-  goal of 8 µA, which the channel meets, and its 30 kHz cutoff misses the
-  stretch band of 28.5 to 31.5 kHz at ss_cold and ff_hot in one sample
-  each.
+- The variant's supply current with the code held, 9.57 to 9.78 µA at tt,
+  misses the stretch goal of 8 µA, which the channel meets. Its cutoff
+  misses the stretch bands at ss_cold, in one sample at the 100 kHz range
+  (94.4 kHz) and in two at the 30 kHz range (27.97 kHz at worst).
 - The variant's array gm_array3, the capacitor array and the bias core are
   not drawn, so their figures come from the schematic with estimated wire
   loads.

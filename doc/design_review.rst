@@ -15,8 +15,9 @@ findings R1 to R11. The second gave four cases, listed here as S1 to S4.
 The built channel was then run at its corners and crossings (V1 to V4),
 the load resizing was read (L1 to L9), and the built channel with the
 plan's changes for the precision of the cutoff was read and disturbed
-(P1 to P7 and T1 to T5), and the third-order variant as built was read
-(W1 to W9).
+(P1 to P7 and T1 to T5), the third-order variant as built was read
+(W1 to W9), and the filter's switched rail was read before it was built
+(G1 to G4, with the supply fault behind it as C1).
 Each finding keeps its failing case, its severity, the fix that the design
 carries or the reason for none, and the test or run that covers it. The
 status column says what has been run so far, and at which corner.
@@ -788,3 +789,70 @@ what was done about each.
        figure with its source, the range rule and the settling time.
      - Done. Datasheet section 11. gm_array3 is not drawn, and stands on
        signoff/pending.
+
+9 Review of the switched filter rail
+====================================
+
+The change that switches the filter cells off while cal_en is high was
+read by a fresh reviewer before it was built, given the specification, the
+plan and the change: the cells' pfet sources on a rail vfilt, joined to
+vddf by a pfet switch with its gate on cal_en, and their wells, the
+calibration replica and the front end left on vddf. The reviewer worked by
+arithmetic and five ngspice runs of the switch and of a behavioural bias
+loop at tt, ss and ff. Its cases are listed below, after the fault that
+led to the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - C1
+     - From cal_en rising to done the channel drew 17.6 µA at tt with the
+       controller, the front end running beside the filter, against the
+       specification's 15 µA, and no bench measured it.
+     - high
+     - The filter is switched off during the calibration (failure note
+       15.1).
+     - Done. Rows idd_cal and idd3_cal, from the channel benches.
+   * - G1
+     - A switch of 100 µm (50 to 95 Ω over the corners) holds the cells
+       0.36 to 0.83 mV below the replica's rail, which lowers the held
+       cutoff by 0.6 to 1.0%, a term the cutoff budget does not hold.
+     - medium
+     - Widen the switch to about 800 µm, or give the replica a matching
+       switch.
+     - Done. 800 µm leaves −0.18% at tt (cutoff bench, nominal, failure
+       note 15.2). The fc rows are met at every corner with mismatch in
+       the sign-off run of revision 4da2e67.
+   * - G2
+     - No bench measures the current during the calibration, and the bias
+       loop and start-up benches must show the filter switched off.
+     - high
+     - A current figure from cal_en rising to done, the bias loop at
+       cal_en low and high, and start-up with cal_en's own rise.
+     - Done. The channel benches print idd_cal_ua. The bias_loop and
+       startup decks already drove cal_en, and the filter's switch now
+       follows it.
+   * - G3
+     - At done the switch closes onto filter nodes near 0 V. A behavioural
+       loop dipped vddf by 146 mV and took 17.5 µs to settle the nodes, and
+       no figure bounds the time to a valid output.
+     - medium
+     - State the time to a valid output, or hold done until it.
+     - In part. vddf dipped 0.36 V and the output settled to 1% of a
+       50 mVpp 10 kHz tone 8.3 µs after done, in a hand run of the
+       calibration at tt (nominal, revision 4da2e67), which the datasheet
+       states. Not run at the other corners, and no row binds it.
+   * - G4
+     - The change's text gave the switch's off-state drive as 0.3 to
+       0.6 V (0.14 to 0.95 V), took the clkgen and clock-tree savings
+       without listing them, and called the held current unchanged.
+     - low
+     - Correct the text.
+     - Done in the failure notes and the datasheet.
+

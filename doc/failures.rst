@@ -676,3 +676,55 @@ corner is given.
    codes and held the bias start-up at ss_cold off to 18.7 µs, because the
    start-up kick draws the DAC's supply down through the resistor. It was
    taken out (revision c375a2a), and the finding stays open.
+
+15 Supply current during calibration
+====================================
+
+15.1 Front end beside the filter
+   Cause: while cal_en was high, the 84 units of cal_int, the 56-unit
+   test-voltage strings of cal_sc and the calibration replica drew from
+   vddf beside the filter cells, and clkgen charged two 0.4 pF delay
+   capacitors at 1 MHz. From cal_en rising to done the analog core drew
+   15.03 µA at tt (code 36, cutoff bench, nominal, extracted array,
+   revision 217ca08), and the channel 17.63 µA with the controller's
+   2.60 µA, against 15 µA. No bench measured the calibration, because the
+   supply row was read with the code held.
+   Fix: the channel bench reports the mean from cal_en rising to done
+   (idd_cal). clkgen's capacitors became 60 fF with 0.36 MΩ, for the same
+   gap (14.10 µA core), and the controller's clock tree takes clkbuf_1
+   (1.83 µA). The filter cells sit on a rail, vfilt, that a pfet switch
+   opens while cal_en is high, which gives 7.96 µA core and 9.79 µA with
+   the controller at tt (revision 4da2e67). The front end could not shrink
+   instead, because Cs must settle to 0.2% in φ1 and the packet transfer
+   is already near 96% with 42 units a side.
+
+15.2 Cutoff lowered by the rail switch
+   Cause: a switch of 100 µm held the cells 0.4 to 0.8 mV below the
+   replica's rail over the corners, so the held cutoff fell 0.74% at tt
+   (99.76 against 100.50 kHz at vcm, code 36, cutoff bench, nominal).
+   Fix: 800 µm in 32 pfets of 25 µm, which leaves −0.18% at tt
+   (100.32 kHz).
+
+15.3 Unit point moved at ff_hot
+   Cause: with the filter switched off while cal_en is high, the regulator
+   carries the front end alone through the start-up wait. Without mismatch
+   the replica's offset moved from +0.39 to +0.52 mV at ff_hot and from
+   −0.49 to −0.43 mV at ss_cold, so the unit current at vcm sits 1.087%
+   above the DAC's at ff_hot against the design's own 1% row (+0.825%
+   before), and 1.168% below it at ss_cold (−1.332% before), where the row
+   was already missed (startup bench, revisions 217ca08 and 4da2e67).
+   Fix: none. The row stays on signoff/pending with failure notes 10.1 and
+   10.4. The cutoff rows hold at every corner with mismatch in the same
+   sign-off run.
+
+15.4 Rounding window moved with the filter off
+   Cause: with the filter switched off during the calibration, the rounding
+   decision in the controller's order integrates 0.869 of a code step at tt
+   and 0.494 at ff_hot, against 0.415 at tt and 0.556 at ss_cold with the
+   filter running (cal_frontend bench, nominal, revisions 4da2e67 and
+   c2298d2), so at tt the search keeps code c up to about c + 0.87. The
+   code step's kick on vcm and vddf, which the filter cells' load damped
+   before, is the suspect, and it is not traced further.
+   Fix: none yet. The cutoff rows hold at every corner with mismatch in the
+   sign-off run of revision 4da2e67, and the half-step row stays on
+   signoff/pending.

@@ -10,8 +10,11 @@ Transconductor array layout
 ========
 
 gm_array is drawn as one row of 164 unit inverters, 442.8 µm by 35.4 µm. The four
-transconductors, the calibration replica and the dummies all use one unit
-cell, so every unit sees the same surroundings. The layout is drawn by
+transconductors, the calibration replica and the dummies all use the same
+devices, taps and rails, so every unit sees the same surroundings. The
+transconductors' units (inv_switched) take their pfet sources from vfilt,
+which the biquad's switch opens during the calibration, while the replica
+and the dummies (inv_unit) keep theirs on vddf. The layout is drawn by
 scripts/gm_array_layout.py with klayout.db into build/gds/gm_array.gds
 (`make layout`, a part of `make all`). The script takes its unit counts and
 its connections from the netlists that scripts/netlists.py types out, so a
@@ -20,9 +23,11 @@ change of MAIN_UNITS, LOAD_UNITS or DUMMY_UNITS redraws the row.
 1.1 Unit cell
 -------------
 
-The unit cell holds the two devices of inv_unit with a common vertical gate,
-its taps and its share of the rails. Its geometry is given in the table
-below.
+The unit cell holds the two devices with a common vertical gate, its taps
+and its share of the rails. It is drawn in two variants that differ only in
+the pfet source: inv_unit straps it in li to the well tap on the vddf rail,
+and inv_switched takes it up a met1 strip to the vfilt line. Its geometry is
+given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -49,6 +54,9 @@ below.
    * - Gate and drain strips
      - met1, 0.32 µm wide
      - Each takes one via1 to the bus.
+   * - Source strip, inv_switched
+     - met1, 0.32 µm wide
+     - One via1 to the vfilt line, 0.32 µm from the gate strip.
 
 1.2 Placement
 -------------
@@ -72,10 +80,13 @@ their drains on vss.
 1.3 Wiring
 ----------
 
-Ten met2 lines, 0.6 µm wide on a 1.6 µm pitch, run the length of the row
-over the pfets, one for each signal port. Every unit drops one via1 from
-its gate strip and one from its drain strip to the lines of its nets. The
-sources are strapped in li to the taps, and the rails are met1.
+Eleven met2 lines, 0.6 µm wide on a 1.6 µm pitch, run the length of the row
+over the pfets, one for each signal port and the top one for vfilt. Every
+unit drops one via1 from its gate strip and one from its drain strip to the
+lines of its nets, and each transconductor unit one from its source strip to
+vfilt. The replica and dummy sources are strapped in li to the taps, and the
+rails are met1. The n-well and every well tap stay on vddf, so the well is
+biased while vfilt is open.
 
 2 Ports
 =======
@@ -105,9 +116,12 @@ as listed below.
    * - rep_outp, rep_outm
      - met2
      - Replica drains
+   * - vfilt
+     - met2
+     - pfet sources of the four transconductors
    * - vddf
      - met1
-     - pfet sources, n-well, dummy gates
+     - Replica and dummy pfet sources, n-well, dummy gates
    * - vss
      - met1
      - nfet sources, substrate, dummy drains
@@ -115,10 +129,10 @@ as listed below.
 3 Verification
 ==============
 
-The array is signed off with `signoff run signoff/gm_array.toml -j 1` on
-revision 774ba65. DRC is clean in the kit's KLayout deck and in Magic's
-full rules, and netgen matches the circuits uniquely (328 transistors,
-merged into 34 parallel groups, and 12 nets). The results are given in the
+The array is signed off with `signoff run signoff/gm_array.toml` as `make
+test` runs it, on a clean clone of revision 4da2e67. DRC is clean in the
+kit's KLayout deck and in Magic's full rules, and netgen matches the
+circuits (328 devices and 13 ports). The results are given in the
 table below.
 
 .. list-table::
@@ -139,21 +153,21 @@ table below.
      - 15,642
    * - Extracted wiring capacitance, fF
      - reported
-     - 3,010
+     - 3,678 (vfilt 971, vddf 1,829)
    * - Passband gain at 1 kHz, dB, tt
      - −1 to 1
-     - −0.23 to −0.06
+     - −0.32 to −0.19
    * - Passband gain at 1 kHz, dB, ss_cold
      - −1 to 1
-     - −0.24 to +0.07
+     - −0.34 to −0.19
    * - Passband gain at 1 kHz, dB, ff_hot
      - −1 to 1
-     - −0.26 to −0.12
+     - −0.34 to −0.20
 
 The gain rows come from the extracted array, with four mismatch samples a
 corner. The bench (benches/array.sp) builds the biquad with C1 and C2 from
-the schematic, biases it with the schematics of bias_reg and idac6 at the
-reset code, drives the inputs from a buffer of vcm through 1 kΩ, and loads
+the schematic and its rail switch closed, biases it with the schematics of
+bias_reg and idac6 at the reset code, drives the inputs from a buffer of vcm through 1 kΩ, and loads
 each output with 0.2 pF and vcm with 0.5 pF. The replica is parked with its
 gates at vddf. The extracted capacitance between the two lines of a pair
 is below 0.1 pF, about 1% of C2.
@@ -165,7 +179,7 @@ A missing gate mcon in the unit cell is planted as a layout fault
 =========
 
 The figure below is generated by scripts/gm_array_picture.py (`make
-picture`) from the layout of revision 774ba65. Wells and implants are
+picture`) from the layout of revision 4da2e67. Wells and implants are
 hidden.
 
 .. figure:: gm_array.png

@@ -6,8 +6,8 @@ module sar_ctrl (
     input  logic       pg,
     input  logic       comp,
     // A request seen while done is high drops done and runs the power-up
-    // wait and search again. The filter follows the search's codes, so its
-    // output must be ignored until done returns.
+    // wait and search again. cal_en switches the filter off meanwhile, so its
+    // output must be ignored until it has settled after done returns.
     input  logic       cal_req,
     output logic [5:0] code,
     output logic       done,

@@ -7,8 +7,8 @@
 .param cosim_library = "$ROOT/build/cosim/sar_ctrl_cosim.so"
 
 * cal_req is taken only while done is high. It drops done and repeats the
-* power-up wait and search, and the filter follows the search's codes, so
-* its output must be ignored until done returns.
+* power-up wait and search, and cal_en switches the filter off meanwhile, so
+* its output must be ignored until it has settled after done returns.
 .subckt controller clk pg comp cal_req code5 code4 code3 code2 code1 code0
 + done cal_en phi_clk int_rst chop strobe vdd vss
 

@@ -14,8 +14,11 @@ successive-approximation controller searches its code until a replica
 transconductor's current balances a switched capacitor clocked at 1 MHz.
 The comparison is made in two chopped unit-inverter integrators and judged
 by a StrongARM comparator. The calibrated cutoff then rests on a capacitor
-ratio and the clock. The variant's range switches capacitor banks and
-never the current, so one calibration serves both of its ranges.
+ratio and the clock. While the calibration runs, a switch opens the
+filter's transconductors from vddf, so the front end's current takes the
+place of theirs and the supply current stays under 15 µA in every state.
+The variant's range switches capacitor banks and never the current, so
+one calibration serves both of its ranges.
 
 ## 1 Block diagram
 
@@ -58,9 +61,9 @@ The pins of aaf_core are listed below.
 | inp, inm | in | Differential input, common mode within ±3 mV of vcm |
 | outp, outm | out | Filter output, at most 0.2 pF a side, no DC load |
 | vcm | out | Common mode for the driving stage, at most 0.5 pF and a gate |
-| iptat | in | PTAT reference, 40 nA at 27 C, drawn out of the pin |
+| iptat | in | PTAT reference, 40 nA at 27 C, drawn out of the pin. The start-up figures hold for a reference with no capacitance on the pin; capacitance on iptat slows the start-up on slow supply ramps. |
 | code5 to code0 | in | DAC code from sar_ctrl, reset value 32 |
-| cal_en | in | Powers the calibration front end |
+| cal_en | in | Powers the calibration front end and switches the filter off |
 | phi_clk | in | Gated 1 MHz calibration clock |
 | int_rst, chop, strobe | in | Integrator reset, chopper phase, comparator clock |
 | comp | out | Comparator decision, high when the replica's Gm is below 2·fclk·Cs |
@@ -81,8 +84,8 @@ rising edge of clk, except phi_clk, which is clk gated by a latch.
 A high cal_req at a clk edge while done is high starts a re-calibration.
 done falls at that edge, the code returns to 32 for the 26-cycle wait, and
 the whole search runs again, so done returns 87 cycles after the request.
-The filter follows the search's codes meanwhile, and the system must ignore
-its output until done is high again.
+The filter is switched off meanwhile, and the system must ignore its output
+until it has settled after done, 8.3 µs later at tt (datasheet section 5).
 
 ## 2 Results
 
@@ -99,58 +102,65 @@ the schematic", which stands on signoff/pending as a tool row.
 
 | Row | Limit | Source | Result over tt, ss_cold and ff_hot | Datasheet |
 |---|---|---|---|---|
-| Cutoff after calibration, kHz | 90 to 110 | extracted array | 92.1 to 103.5 | section 4 |
-| Passband gain at 1 kHz, dB | −1 to 1 | extracted array | −0.54 to −0.23 | section 4 |
+| Cutoff after calibration, kHz | 90 to 110 | extracted array | 93.1 to 105.2 | section 4 |
+| Passband gain at 1 kHz, dB | −1 to 1 | extracted array | −0.53 to −0.23 | section 4 |
 | HD3 at 50 mVpp and 10 kHz, dBc | at most −40 | extracted array | −50.8 at worst | section 4 |
-| Input noise, 1 to 100 kHz, µVrms (.noise estimate) | at most 200 | extracted array | 51.2 at worst | section 4 |
+| Input noise, 1 to 100 kHz, µVrms (.noise estimate) | at most 200 | extracted array | 51.5 at worst | section 4 |
 | Done after power-good, µs | at most 100 | extracted array | 88.9 at worst | section 5 |
-| Supply current of the analog core at tt, µA | at most 15 (stretch 8) | extracted array | 6.51 to 6.70 | section 6 |
-| Bias loop phase margin, degrees | at least 55 | extracted array | 61.7 at worst | section 4 |
-| Calibration integrator phase margin, degrees | at least 55 | extracted array | 96.2 at worst | section 4 |
-| Start-up after vdd reaches 1.62 V, µs | at most 20 | extracted array | 11.3 at worst | section 4 |
-| Model cutoff against the transistor biquad, % | at most 5 | model and extracted array | 0.28 at worst | section 8 |
+| Supply current of the analog core at tt, µA | at most 15 (stretch 8) | extracted array | 6.44 to 6.75 | section 6 |
+| Supply current during calibration, channel with controller, at tt, µA | at most 15 | extracted array and flow's layout | 9.83 to 10.21 | section 6 |
+| Bias loop phase margin, degrees | at least 55 | extracted array | 59.4 at worst | section 4 |
+| Calibration integrator phase margin, degrees | at least 55 | extracted array | 94.8 at worst | section 4 |
+| Start-up after vdd reaches 1.62 V, µs | at most 20 | extracted array | 13.3 at worst | section 4 |
+| Model cutoff against the transistor biquad, % | at most 5 | model and extracted array | 0.20 at worst | section 8 |
 | Re-calibration on request at tt, code step | at most 1 | extracted array, nominal | 0 | section 5 |
-| Held cutoff after a supply step across 1.62 to 1.98 V, % (project row) | −1 to 1 | extracted array | +1.02 at worst (ss_cold), on signoff/pending | section 4 |
-| Controller setup and hold slack, ns, 5% derate | at least 0 | flow's routed layout | 0.08 at worst (hold, fast) | section 9 |
+| Held cutoff after a supply step across 1.62 to 1.98 V, % (project row) | −1 to 1 | extracted array | +0.95 at worst (ss_cold) | section 4 |
+| Controller setup and hold slack, ns, 5% derate | at least 0 | flow's routed layout | 0.10 at worst (hold, fast) | section 9 |
 | Controller routing violations | 0 | flow's routed layout | 0 | section 9 |
-| Variant: cutoff after calibration, 100 kHz range, kHz | 90 to 110 | schematic | 95.8 to 103.8 | section 11 |
-| Variant: cutoff after calibration, 30 kHz range, kHz | 27 to 33 | schematic | 28.4 to 31.7 | section 11 |
+| Variant: cutoff after calibration, 100 kHz range, kHz | 90 to 110 | schematic | 94.4 to 102.3 | section 11 |
+| Variant: cutoff after calibration, 30 kHz range, kHz | 27 to 33 | schematic | 28.0 to 31.1 | section 11 |
 | Variant: gain at twice the cutoff against 1 kHz, dB | −19.13 to −17.13 | schematic | −17.94 to −17.43 | section 11 |
 | Variant: passband gain at 1 kHz, dB | −1 to 1 | schematic | −0.90 to −0.38 | section 11 |
 | Variant: HD3 at 50 mVpp and a tenth of the cutoff, dBc | at most −40 | schematic | −48.4 at worst | section 11 |
-| Variant: input noise, 1 Hz to the cutoff, µVrms | at most 200 | schematic | 68.2 (100 kHz), 42.6 (30 kHz) at worst | section 11 |
+| Variant: input noise, 1 Hz to the cutoff, µVrms | at most 200 | schematic | 68.3 (100 kHz), 42.7 (30 kHz) at worst | section 11 |
 | Variant: done after power-good, µs | at most 100 | schematic | 88.9 at worst | section 11 |
-| Variant: supply current at tt, µA | at most 15 (stretch 8) | schematic | 9.58 to 9.92 | section 11 |
-| Variant: bias loop and integrator phase margins, degrees | at least 55 | schematic | 65.3 and 95.7 at worst | section 11 |
-| Variant: start-up after vdd reaches 1.62 V, µs | at most 20 | schematic | 11.2 at worst | section 11 |
-| Variant: model cutoff against the transistor filter, % | at most 5 | model and schematic | 0.61 at worst | section 11 |
+| Variant: supply current at tt, µA | at most 15 (stretch 8) | schematic | 9.57 to 9.78 | section 11 |
+| Variant: supply current during calibration, with controller, at tt, µA | at most 15 | schematic and flow's layout | 9.53 to 10.04 | section 11 |
+| Variant: bias loop and integrator phase margins, degrees | at least 55 | schematic | 62.8 and 94.0 at worst | section 11 |
+| Variant: start-up after vdd reaches 1.62 V, µs | at most 20 | schematic | 15.0 at worst | section 11 |
+| Variant: model cutoff against the transistor filter, % | at most 5 | model and schematic | 0.70 at worst | section 11 |
+| Variant: held cutoff after a supply step across 1.62 to 1.98 V, % | −1 to 1 | schematic | +1.05 at worst (ss_cold, 30 kHz range), on signoff/pending | section 11 |
 
-Every channel row comes from the sign-off run, `signoff run signoff/channel.toml`,
-that `make test` makes in `.ci/run` on a clean clone of revision 4c115ba,
-with four mismatch samples a corner. Its table (build/signoff/channel/) is
-the record, and the sign-off run in CI repeats it. The stretch cutoff of 95
-to 105 kHz is missed at ss_cold (92.1 kHz in that run). The unit current
-without mismatch misses the design's own 1% row at ss_cold (−1.33%), and
-the held cutoff after a supply step misses its 1% row at ss_cold in one
-sample (+1.02%). Both stand on signoff/pending with the other open items.
-In that run the planted faults were caught as follows: the bias loop's
-compensation capacitor on the wrong node by the bias_pm row (29.9 to
-44.2° over the samples), C1 laid out with C2's square count by the model_fc row (35.4 to
-36.3%), a missing gate contact in the array by LVS, and the controller's
-logic fault by its own bench (73,488 failures). The reference diode drawn
-at the unit pfet's width cannot count as caught while the operating-point
-row that it aims at fails without it, and stands on signoff/pending.
+Every channel row comes from the sign-off run, `signoff run
+signoff/channel.toml`, as `make signoff` (the target that CI runs) makes it
+on a clean clone of revision 4da2e67, with four mismatch samples a corner. Its table
+(build/signoff/channel/) is the record, and the sign-off run in CI repeats
+it. Every row is met but one. The unit current without mismatch misses the
+design's own 1% row at ss_cold (−1.17%) and at ff_hot (+1.09%), and stands
+on signoff/pending with the other open items. At ff_hot it moved past the
+row when the filter was switched off during the calibration (failure note
+15.3). The held cutoff after a supply step meets its 1% row at every
+corner (+0.95% at worst, ss_cold). The stretch cutoff of 95 to 105 kHz
+is missed at ss_cold (93.1 kHz) and at ff_hot (105.2 kHz). In that run the
+planted faults were caught as follows: the bias loop's compensation
+capacitor on the wrong node by the bias_pm row (27.8 to 45.4° over the
+samples), C1 laid out with C2's square count by the model_fc row (35.3 to
+36.3%), a missing gate contact in the array by LVS in the gm_array run
+(which signs off with PASS), and the controller's logic fault by its own
+bench (73,488 failures). The reference diode drawn at the unit pfet's
+width cannot count as caught while the operating-point row that it aims at
+fails without it, and stands on signoff/pending.
 
 The variant's rows, at both ranges, come from `signoff run
-signoff/channel3.toml` as `make test` runs it in `.ci/run` on a clean clone
-of revision 4c115ba, with four mismatch samples a corner and gm_array3 from
-its schematic, since it is not drawn. Every row is met, and the run caught
-the planted bank of the wrong square count by the model3_fc row. Its bias
-loop bench failed to read one sample through a DC fallback that the bench
-now avoids (failure note 10.5), so the bias loop margins come from that
-bench's rerun on revision 5bdfdc7. The stretch supply current of 8 µA and
-the stretch 30 kHz cutoff of 28.5 to 31.5 kHz are missed and stand on
-signoff/pending.
+signoff/channel3.toml` in the same `make signoff` on revision 4da2e67,
+with four mismatch samples a corner and gm_array3 from its schematic,
+since it is not drawn. Every row is met except the held cutoff after a
+supply step, which misses its 1% in one sample (+1.05% at ss_cold, 30 kHz
+range, sample 3) and stands on signoff/pending. The run caught the planted
+bank of the wrong square count by the model3_fc row (32.4 to 33.1% at the
+30 kHz range). The stretch supply current of 8 µA with the code held is
+missed, and so are the stretch cutoffs at ss_cold (94.4 kHz at the 100 kHz
+range, 27.97 kHz at the 30 kHz range).
 
 The other records of the design are listed below. Each names the runs that
 made its figures.
