@@ -273,6 +273,7 @@ def front_end_deck(settings, circuit=CHANNEL):
 .include "{ROOT / 'cells/cal_int.spice'}"
 .param code = {PAIR_CODE}
 {bias_block()}
+* The array runs without the filter's rail switch, so its cells load vddf here.
 xarr   drv drv {circuit.node_ports()} rep_inp rep_inm rep_outp rep_outm vddf vddf 0 {circuit.array}
 xsc    cal_en chop phi1 phi1b phi2 phi2b rep_inp rep_inm sum_p sum_m vddf vdd 0 cal_sc
 

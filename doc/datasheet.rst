@@ -457,7 +457,8 @@ budget, section 5.
 
 The calibration and the held cutoff were also run under disturbances at
 the locked corners without mismatch (``make disturbances`` on revision
-343812c, extracted array, the record in doc/disturbances.rst). Each case
+1711911, whose circuits are those of 4da2e67, extracted array, the record
+in doc/disturbances.rst). Each case
 is given below as the code step and the cutoff's move at vcm against the
 clean run.
 
@@ -470,25 +471,25 @@ clean run.
      - ss_cold
      - ff_hot
    * - 50 mVpp supply ripple at 100 kHz from pg to done
+     - +1, +1.32%
      - 0, 0%
-     - 0, 0%
-     - +1, +1.63%
+     - +1, +1.62%
    * - 50 mVpp supply ripple at 997 kHz from pg to done
-     - +2, +2.67%
-     - +2, +2.36%
-     - +2, +3.32%
+     - +2, +2.66%
+     - +1, +1.16%
+     - +2, +3.31%
    * - 50 mVpp input tone at 10 kHz or 95 kHz through the calibration
      - 0, 0%
      - not run
      - not run
    * - Calibrated at 1.62 V, code held, measured at 1.98 V
-     - +0.72%
-     - +0.93%
+     - +0.74%
+     - +0.92%
      - +0.74%
    * - Calibrated at 1.98 V, code held, measured at 1.62 V
-     - −0.72%
-     - −0.93%
      - −0.74%
+     - −0.95%
+     - −0.73%
    * - Brown-out after done, vdd to 1.2 V for 20 µs with pg following
      - 0, 0%
      - not run
@@ -498,8 +499,10 @@ A supply that settles anywhere in its range after power-up thus moves the
 held cutoff by less than 1% without mismatch. The supply_step row of
 section 4 takes the same step on every mismatch sample. Supply ripple near
 the clock frequency beats with the clock and moves the code by up to two
-steps, so a system with such ripple on vdd must filter it during the
-calibration, since the design review's item P7 is still open.
+steps, and ripple at 100 kHz by one step at tt and ff_hot, so a system with
+such ripple on vdd must filter it during the calibration, since the design
+review's item P7 is still open. The input tones cannot move the code,
+because the filter is switched off while the search runs.
 
 After a brown-out that drops pg, the controller resets and calibrates again
 from code 32. At tt done returns 88.9 µs after pg returns, with the same
@@ -1313,8 +1316,8 @@ signoff/pending.
   and at ff_hot (105.2 kHz).
 - The variant's held cutoff after a supply step across 1.62 to 1.98 V moves
   +1.05% at ss_cold in one mismatch sample at the 30 kHz range, against 1%.
-- Supply ripple of 50 mVpp at 997 kHz during the search moved the code by
-  two steps at every corner, on a revision before the filter's rail switch.
+- Supply ripple of 50 mVpp at 997 kHz during the search moves the code by
+  up to two steps, and at 100 kHz by one step at tt and ff_hot.
 - Without mismatch a unit at vcm carries 1.17% less than the DAC current at
   ss_cold and 1.09% more at ff_hot, against 1%, from the plain amplifier's
   offset of −0.43 and +0.52 mV.
