@@ -16,7 +16,7 @@ The built channel was then run at its corners and crossings (V1 to V4),
 the load resizing was read (L1 to L9), and the built channel with the
 plan's changes for the precision of the cutoff was read and disturbed
 (P1 to P7 and T1 to T5), the third-order variant as built was read
-(W1 to W9), and the filter's switched rail was read before it was built
+(W1 to W9), and the filter's switched rail was read as it was built
 (G1 to G4, with the supply fault behind it as C1).
 Each finding keeps its failing case, its severity, the fix that the design
 carries or the reason for none, and the test or run that covers it. The
@@ -794,13 +794,15 @@ what was done about each.
 ====================================
 
 The change that switches the filter cells off while cal_en is high was
-read by a fresh reviewer before it was built, given the specification, the
-plan and the change: the cells' pfet sources on a rail vfilt, joined to
-vddf by a pfet switch with its gate on cal_en, and their wells, the
-calibration replica and the front end left on vddf. The reviewer worked by
-arithmetic and five ngspice runs of the switch and of a behavioural bias
-loop at tt, ss and ff. Its cases are listed below, after the fault that
-led to the change.
+read by a fresh reviewer, given the specification, the plan and the change
+as written before its netlists: the cells' pfet sources on a rail vfilt,
+joined to vddf by a pfet switch with its gate on cal_en, and their wells,
+the calibration replica and the front end left on vddf. The netlists were
+written while the review ran, and its report came as their first runs
+started, with a switch of 100 µm. The reviewer worked by arithmetic and
+five ngspice runs of the switch and of a behavioural bias loop at tt, ss
+and ff. Its cases are listed below, after the fault that led to the
+change.
 
 .. list-table::
    :header-rows: 1
