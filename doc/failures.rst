@@ -728,3 +728,13 @@ corner is given.
    Fix: none yet. The cutoff rows hold at every corner with mismatch in the
    sign-off run of revision 4da2e67, and the half-step row stays on
    signoff/pending.
+
+15.5 Variant's supply step past 1% in one sample
+   Cause: in the sign-off run of revision 4da2e67 the variant's mismatch
+   sample 3 at ss_cold reached code 44, two below the 46 it reached before
+   the rail switch (revision 217ca08), and at that code the held cutoff
+   moves +1.053% from 1.62 to 1.98 V at the 30 kHz range against 1%
+   (+0.997% before). The 30 kHz range adds about 0.2% through the bank
+   switches' gate drive from vdd (+0.833% at the 100 kHz range in the same
+   sample), and the rest is the regulator's offset (failure note 10.4).
+   Fix: none yet. The row stands on signoff/pending.
